@@ -1,0 +1,284 @@
+"""Waveform measurements of the amebrx testbenches.
+
+Each testbench writes its waveforms with wrdata into $SIGNOFF_DIR, and
+`python3 benches/measure.py BENCH` prints its figures as `name = number`.
+Anything missing or unreadable raises, so that the run fails.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import stimulus  # noqa: E402
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(waveforms, name):
+    for key in waveforms:
+        if key.lower() == name.lower():
+            return waveforms[key]
+    raise MeasureError(f"no waveform {name}")
+
+
+def crossings(time, value, level):
+    """Times at which value crosses level, each with +1 (rising) or -1 (falling)."""
+    found = []
+    for index in range(1, len(time)):
+        before = value[index - 1] - level
+        after = value[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            share = before / (before - after)
+            when = time[index - 1] + share * (time[index] - time[index - 1])
+            found.append((when, 1 if after >= 0 else -1))
+    return found
+
+
+def first_crossing(time, value, level, direction, after=-math.inf):
+    for when, sense in crossings(time, value, level):
+        if sense == direction and when >= after:
+            return when
+    raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level} after {after}")
+
+
+def value_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when} lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (when - time[low]) / span
+    return value[low] + share * (value[high] - value[low])
+
+
+def count_bit_errors(time, dout, level, bits, start, unit, count_from, max_latency_bits=8):
+    """Bit errors of dout against bits sent from start, one every unit.
+
+    The sampling phase is the eye centre, half a unit after the mean phase of
+    the dout crossings; the whole-bit latency is the one with the fewest
+    errors.  Bits are counted when their sample lies at or after count_from
+    and inside the record.
+    """
+    if unit <= 0:
+        raise MeasureError("the unit interval must be positive")
+    edges = [when for when, _ in crossings(time, dout, level) if when >= start]
+    if edges:
+        angle_x = sum(math.cos(2 * math.pi * (when - start) / unit) for when in edges)
+        angle_y = sum(math.sin(2 * math.pi * (when - start) / unit) for when in edges)
+        phase = (math.atan2(angle_y, angle_x) / (2 * math.pi)) % 1.0 * unit
+    else:
+        phase = 0.0
+    best = None
+    for latency in range(max_latency_bits + 1):
+        delay = phase + 0.5 * unit + latency * unit
+        errors = checked = 0
+        first_sample = None
+        for index, bit in enumerate(bits):
+            sample = start + index * unit + delay
+            if sample < count_from or sample > time[-1]:
+                continue
+            received = 1 if value_at(time, dout, sample) >= level else 0
+            errors += received != bit
+            checked += 1
+            if first_sample is None:
+                first_sample = sample
+        if checked and (best is None or errors < best["errors"]):
+            best = {"errors": errors, "checked": checked, "delay": delay, "first_sample": first_sample}
+    if best is None:
+        raise MeasureError("no bit lies inside the counted window")
+    return best
+
+
+def duty_cycle_distortion(time, dout, level, count_from, periods, unit):
+    """|T_high - T_low| / (2 unit) in percent, over whole periods from the first rise after count_from."""
+    edges = [(when, sense) for when, sense in crossings(time, dout, level) if when >= count_from]
+    while edges and edges[0][1] < 0:
+        edges.pop(0)
+    needed = 2 * periods + 1
+    if len(edges) < needed:
+        raise MeasureError(f"{len(edges)} dout crossings after {count_from}, {needed} needed")
+    edges = edges[:needed]
+    for (_, sense), (_, next_sense) in zip(edges, edges[1:]):
+        if sense == next_sense:
+            raise MeasureError("dout crossings do not alternate")
+    high = sum(edges[2 * k + 1][0] - edges[2 * k][0] for k in range(periods)) / periods
+    low = sum(edges[2 * k + 2][0] - edges[2 * k + 1][0] for k in range(periods)) / periods
+    return 100.0 * abs(high - low) / (2 * unit)
+
+
+def period_averages(time, value, start, period, count):
+    """Mean of value over each of count periods from start (trapezoids on the record's points)."""
+    averages = []
+    for index in range(count):
+        begin = start + index * period
+        end = begin + period
+        if begin < time[0] or end > time[-1]:
+            raise MeasureError(f"period {begin}..{end} lies outside the record")
+        points = [(begin, value_at(time, value, begin))]
+        points += [(t, v) for t, v in zip(time, value) if begin < t < end]
+        points.append((end, value_at(time, value, end)))
+        area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+        averages.append(area / period)
+    return averages
+
+
+def step_response(time, value, step_time, period, before=4, after=None, band=0.02):
+    """Overshoot in percent of the step, and the time to stay within band of it.
+
+    value is averaged over each period; the start is the mean of `before`
+    periods ahead of the step, the end the mean of the last four periods.
+    """
+    if after is None:
+        after = int((time[-1] - step_time) // period)
+    if after < 8:
+        raise MeasureError("fewer than eight periods after the step")
+    initial = sum(period_averages(time, value, step_time - before * period, period, before)) / before
+    averages = period_averages(time, value, step_time, period, after)
+    final = sum(averages[-4:]) / 4
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the response does not move")
+    sign = 1 if step > 0 else -1
+    overshoot = max(0.0, max(sign * (average - final) for average in averages)) / abs(step)
+    settled_index = 0
+    for index, average in enumerate(averages):
+        if abs(average - final) > band * abs(step):
+            settled_index = index + 1
+    return {
+        "overshoot_pct": 100.0 * overshoot,
+        "settle_ns": settled_index * period,
+        "step": step,
+    }
+
+
+def average_power(time, supplies, begin, end):
+    """Mean power, in W, of (volts, current waveform) pairs over begin..end."""
+    total = 0.0
+    for volts, current in supplies:
+        charge = sum(period_averages(time, current, begin, end - begin, 1))
+        total += volts * abs(charge)
+    return total
+
+
+def measure_burst(waveforms, vdd):
+    time = column(waveforms, "time")
+    half = vdd / 2
+    t_en = first_crossing(time, column(waveforms, "v(en)"), half, 1)
+    t_ready = first_crossing(time, column(waveforms, "v(ready)"), half, 1)
+    bits = stimulus.burst_bits()
+    light = stimulus.BURST_LIGHT_NS * 1e-9
+    t_acquire = first_crossing(time, column(waveforms, "v(acquire)"), half, 1)
+    if not 0 <= light - t_acquire <= stimulus.LIGHT_DELAY_NS * 1e-9 + 0.5e-9:
+        raise MeasureError(f"the light starts {light - t_acquire:.3e} s after acquire")
+    result = count_bit_errors(
+        time, column(waveforms, "v(dout)"), half, bits, light, stimulus.UNIT_INTERVAL_NS * 1e-9, t_ready
+    )
+    code = 0
+    for index in range(5):
+        level = value_at(time, column(waveforms, f"v(code{index})"), t_ready)
+        code |= (1 if level >= half else 0) << index
+    power = average_power(
+        time,
+        [(vdd, column(waveforms, "i(vvdda)")), (vdd, column(waveforms, "i(vvddd)"))],
+        t_ready,
+        time[-1],
+    )
+    return {
+        "bit_errors": result["errors"],
+        "bits_checked": result["checked"],
+        "wake_ns": (max(t_ready, result["first_sample"]) - t_en) * 1e9,
+        "power_mw": power * 1e3,
+        "trim_code": code,
+        "latency_ns": result["delay"] * 1e9,
+    }
+
+
+def measure_dcd(waveforms, vdd):
+    time = column(waveforms, "time")
+    half = vdd / 2
+    dout = column(waveforms, "v(dout)")
+    ready = column(waveforms, "v(ready)")
+    unit = stimulus.UNIT_INTERVAL_NS * 1e-9
+    t_ready = first_crossing(time, ready, half, 1)
+    t_forced = first_crossing(time, ready, half, 1, after=stimulus.DCD_EN_HIGH_NS * 1e-9)
+    return {
+        "dcd_pct": duty_cycle_distortion(time, dout, half, t_ready, stimulus.DCD_PERIODS, unit),
+        "dcd_untrimmed_pct": duty_cycle_distortion(time, dout, half, t_forced, stimulus.DCD_PERIODS, unit),
+    }
+
+
+def measure_loop_step(waveforms, step_time, period):
+    time = column(waveforms, "time")
+    shift = [p - n for p, n in zip(column(waveforms, "v(ls_p)"), column(waveforms, "v(ls_n)"))]
+    result = step_response(time, shift, step_time, period)
+    return {"overshoot_pct": result["overshoot_pct"], "settle_ns": result["settle_ns"] * 1e9}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("burst", "dcd", "loop_step"):
+        print("usage: measure.py burst|dcd|loop_step", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd_text:
+        print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        waveforms = read_wrdata(pathlib.Path(folder, f"{bench}.txt"))
+        if bench == "burst":
+            figures = measure_burst(waveforms, float(vdd_text))
+        elif bench == "dcd":
+            figures = measure_dcd(waveforms, float(vdd_text))
+        else:
+            figures = measure_loop_step(waveforms, LOOP_STEP_NS * 1e-9, LOOP_PERIOD_NS * 1e-9)
+    except MeasureError as error:
+        print(f"measure.py {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+LOOP_STEP_NS = 800.0
+LOOP_PERIOD_NS = 2 * stimulus.UNIT_INTERVAL_NS
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

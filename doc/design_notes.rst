@@ -1,0 +1,110 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was built, with its cause and
+the fix. Figures name the testbench that made them. Observations at the
+corners that have not been acted on yet are listed at the end.
+
+TIA and trim DAC
+----------------
+
+- A wider TIA input device raises the open-loop gain but adds more input
+  capacitance than it gains. At 400 um the ss_hot bandwidth fell by about 10%,
+  so the device stays at 150 um. The gain with R_F and the level shifter
+  loading the output is 6.4 to 7.5, below the target of 9, while the Thevenin
+  gain is 9.4 to 12.1 and ``tia_ac`` meets 200 MHz with 17% margin at ss_hot.
+- With the level-shifter divider left on in power-down, each TIA input device
+  is diode-connected through R_F and sinks about 0.5 mA. The divider has a
+  PMOS off switch at vdda.
+- At ff_hot the summing nodes sit at 0.44 V. The DAC's largest sink keeps
+  about 40 mV above its saturation voltage there, and its full scale moves
+  1.6% between 0.6 V and 0.45 V at the summing node.
+- The DAC's noise is 25.6 nA at tt against 25 nA. Lower noise needs more
+  overdrive on the sinks, which the 0.44 V summing node at ff_hot does not
+  leave.
+
+Bias and slicer
+---------------
+
+- The first start-up circuit of the bias did not release. Its 2 um sense
+  device could not pull the kick node below the kick device's threshold
+  against the pull-up, so the start-up kept injecting current into the core.
+  The sense device was widened to 5 um.
+- With a 20 um long pull-up on the kick node, start-up took 101 ns at ss_hot,
+  mostly spent charging that node. At 10 um the worst case is 76 ns
+  (``bias_start``).
+- Long-channel lv NMOS has a threshold near 0.25 V. A 35 um2 slicer input pair
+  under PMOS diode loads was left with about 50 mV of drain-source voltage, so
+  the preamplifier has rppd loads with a 0.3 V drop. The same low threshold
+  makes long NMOS devices leak tens of nA with the gate at vssa, so every NMOS
+  current path has a series switch of minimum length.
+- The first slicer (preamplifier, OTA, inverters) had a systematic offset of
+  -2.4 mV at ss_cold and +4.7 mV at ff_hot, because the OTA output rests at an
+  NMOS V_GS while the inverter trip point follows vdd/2.
+- A matched current comparator after the OTA removed the offset but made the
+  falling edge 180 ps slower (4.5% DCD), because the OTA output swings rail to
+  rail and the new threshold sat near the low rail.
+- The slicer now makes two complementary outputs, each driving an inverter
+  that sets or resets a NAND latch, so both input edges take the same kind of
+  path. The reset edge crossed one more gate than the set edge (45 ps), and the
+  reset side is sized stronger, leaving under 10 ps. The latch holds inside a
+  symmetric dead band of +-1.5 mV (ss_cold) to +-8 mV (ff_hot) at the slicer
+  input, which adds no duty-cycle error and keeps dout clean on a slow input.
+
+Limiter and offset loop
+-----------------------
+
+- The first limiter stages gave 2.65 to 2.75 instead of 3.4. The pairs at
+  l=0.13u had 1.7 kohm of output resistance against a 433 ohm load. The pairs
+  moved to l=0.16u at about 6.5 uA/um with a 0.30 V load drop.
+- Wider pairs recovered the gain but cut stages 1 and 2 to 0.9 GHz, because each
+  pair's gate-drain overlap is multiplied by the stage gain. Cross-coupled
+  cap_cmim at about 0.8 of the overlap bring the stages to 1.08, 1.23 and
+  1.08 GHz (``postamp_ac`` at tt, stand-in slicer load).
+- The first discharge branch sank current from an NMOS diode that nothing fed,
+  so the detectors ran at 0.1 nA. A PMOS mirror now turns the current around
+  (5 uA to 0.5 uA to 0.1 uA).
+- The reset-level replica's current source ran at 7 uA instead of 5 uA, because
+  its drain sat 0.45 V above the reference's, which put the reset level 70 mV
+  too low. The replica now uses the limiter's tail finger with a 25 kohm
+  resistor that brings its drain to the tails' level.
+- A 1 um NMOS reset switch barely conducted at a 0.76 V reset level, and the
+  follower on the saturated output held its C_pk 20 mV above the other.
+  Transmission gates replaced it.
+- The reset buffer's output moved 11 mV under the current that a hard-driven
+  follower pushes into it. Its tail is now 60 uA, switched on only while pk_rst
+  is asserted, and a wider PMOS mirror keeps its input pair saturated at a 0.9 V
+  reset level.
+- A_f gave 0.76 with 200 uA and 80 ohm of degeneration, and its tail had only
+  0.10 V at ss_cold with l=0.13u inputs. It now has 240 uA, 60 ohm and l=0.25u
+  inputs (0.93, and 0.17 V on the tail at ss_cold). A PMOS input is not usable,
+  because the followers run in weak inversion and the detector outputs sit only
+  0.15 V below the limiter outputs.
+
+Channel
+-------
+
+- The first ``burst`` runs used a 20 ps transient step, which ngspice also
+  takes as the largest step, and a run at tt took 5 min 50 s. A 100 ps step
+  (the integrator still shortens it on every edge) took the run at ss_cold to
+  2 min 38 s with the same figures.
+- The first ``dcd`` testbench kept the 20 mV test offset of ``burst``. The
+  trim_force arm at code 16 then leaves 20 mV against a 1.15 mV signal, dout
+  stops toggling and the measurement fails. The specification's DCD case has
+  no added offset, so ``dcd`` has none.
+
+Corners and mismatch, not yet acted on
+--------------------------------------
+
+- At ss_cold the burst's search ends at code 31, the end of the range. The DAC
+  unit follows the bias, whose full scale at the input falls to 43 uA at
+  ss_cold against about 39 uA for the test offset there, and the search also
+  carries the limiter's and TIA's own offsets. The row trim_in_range lists it.
+- ``tia_noise`` gives 193 nA at tt against 200 nA, above the 145 nA budget.
+- Limiter stage 3 reaches 822 MHz with the slicer and detectors as its load
+  (``chain_ac`` at tt), below the 1 GHz aim, because the slicer's input is
+  282 fF a side with its Miller capacitance. The stage ratio is 2.58 against
+  1.96.
+- ``dcd`` over the ten mismatch samples at tt gave 1.0% to 12% in a first run
+  that still carried the 20 mV offset, so the mismatch budget of the slicer,
+  followers and A_f has not been shown yet.
