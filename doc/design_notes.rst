@@ -93,6 +93,13 @@ Channel
   stops toggling and the measurement fails. The specification's DCD case has
   no added offset, so ``dcd`` has none.
 
+- The plan's light started at the release of pk_rst, which was no pin. The
+  sequencer now has an acquire output, and the testbenches start the light one
+  clock period after it, the latest time allowed. A burst whose light started
+  at ready instead gave 0 errors in 132 bits at tt (a run outside CI), because
+  the detectors charge at a large overdrive and the loop settled within about
+  40 ns of the first light.
+
 Corners and mismatch, not yet acted on
 --------------------------------------
 
@@ -100,11 +107,20 @@ Corners and mismatch, not yet acted on
   unit follows the bias, whose full scale at the input falls to 43 uA at
   ss_cold against about 39 uA for the test offset there, and the search also
   carries the limiter's and TIA's own offsets. The row trim_in_range lists it.
-- ``tia_noise`` gives 193 nA at tt against 200 nA, above the 145 nA budget.
+- ``tia_noise`` gives 185 nA at tt and 169 to 189 nA at the other corners,
+  above the 145 nA budget. The largest terms are the two R_F (54 and 56 nA), the
+  limiter's first pair (57 nA a device), the level shifter's resistors and A_f
+  (about 40 nA a device each), and the reset switches (60 nA each), which hold
+  C_pk in this testbench. With the detectors released instead, the loop closed
+  and the followers linearised at their 0.1 uA discharge current, ``.noise``
+  gives 233 nA at tt, most of the increase below 1 MHz. Neither case is the
+  peak-hold state of a burst, so the testbench holds the detectors in reset,
+  whose kT/C on C_pk is that of a held peak.
 - Limiter stage 3 reaches 822 MHz with the slicer and detectors as its load
   (``chain_ac`` at tt), below the 1 GHz aim, because the slicer's input is
   282 fF a side with its Miller capacitance. The stage ratio is 2.58 against
   1.96.
-- ``dcd`` over the ten mismatch samples at tt gave 1.0% to 12% in a first run
-  that still carried the 20 mV offset, so the mismatch budget of the slicer,
-  followers and A_f has not been shown yet.
+- ``dcd`` over the ten mismatch samples at tt gives 0.09% to 13.9% after trim
+  and 0.09% to 18.5% before it (``signoff sim signoff/amebrx.toml dcd --corner
+  tt``). One sample misses 8%, so the offsets outside the loop (slicer,
+  followers, discharge currents, A_f) are not yet within their 1.5 mV budget.
