@@ -46,7 +46,29 @@ From en, the sequencer takes two cycles to synchronise it, releases pdn, and wai
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 44b264e on 2026-12-21 (`signoff run signoff/amebrx.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic netlists with estimated wire loads; no block is drawn yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.5 | 61.3 | 58.9 | met |
+| TIA bandwidth (MHz) | >= 200 | 316 | 338 | 219 | 297 | met |
+| TIA phase margin, smaller loop (deg) | >= 45 | 81.2 | 78.9 | 82.4 | 83.7 | met |
+| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.59 | 2.14 | 3.54 | 3.11 | met |
+| Input-referred noise, 175 MHz (nA rms) | <= 200 | 185 | 186 | 169 | 189 | met |
+| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met |
+| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met |
+| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.0 | 906.3 | 905.6 | met |
+| Offset loop step overshoot (%) | <= 0.5 | 0.002 | 0.001 | 0.002 | 0.0001 | met |
+| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.10 | 0.47 | 1.22 | 0.37 | met |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.09 to 13.9 | | | | missed (pending) |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 0.09 to 18.5 | | | | printed |
+| Active power during the burst (mW) | <= 12 at tt | 8.55 | 5.77 | 5.93 | 12.4 | met at tt |
+| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.14 | 0.11 | 0.19 | 0.92 | met |
+| Bias start-up to 95% (ns) | <= 200 | 51.5 | 68.2 | 76.4 | 45.2 | met |
+| Final trim code of the burst | 1 to 30 | 28 | 31 | 27 | 25 | missed at ss_cold (pending) |
+| Model settling against transistors, sensitivity, sequencer bench, reset test, flow | | | | | | not built (pending) |
+
+A burst run at ss_cold took 3 min 11 s on one thread (`signoff sim signoff/amebrx.toml burst --corner ss_cold`, machine otherwise idle), against an aim of 5 minutes. The whole CI run took 19 min 15 s on 8 cores (133 min of CPU), against an aim of 30 minutes. Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
