@@ -107,8 +107,9 @@ Corners and mismatch, not yet acted on
   unit follows the bias, whose full scale at the input falls to 43 uA at
   ss_cold against about 39 uA for the test offset there, and the search also
   carries the limiter's and TIA's own offsets. The row trim_in_range lists it.
-- ``tia_noise`` gives 185 nA at tt and 169 to 189 nA at the other corners,
-  above the 145 nA budget. The largest terms are the two R_F (54 and 56 nA), the
+- ``tia_noise`` gives 185 nA at tt and 169 to 189 nA at the other corners in
+  the CI run of commit 44b264e, above the 145 nA budget. In a split by device
+  at tt (``signoff sim``, outside CI) the largest terms are the two R_F (54 and 56 nA), the
   limiter's first pair (57 nA a device), the level shifter's resistors and A_f
   (about 40 nA a device each), and the reset switches (60 nA each), which hold
   C_pk in this testbench. With the detectors released instead, the loop closed
