@@ -23,20 +23,12 @@ vclk clk 0 pulse(0 {vdd} 8n 100p 100p 7.9n 16n)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 50n 0 50.1n {vdd})
 vforce trim_force 0 0
-vtrim trim_level 0 0
-aseq_in [clk rst_n en dout trim_force trim_level trim_level trim_level trim_level trim_level]
-+ [d_clk d_rst_n d_en d_dout d_force d_t4 d_t3 d_t2 d_t1 d_t0] to_logic
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-
-* sequencer rtl
-aseq [d_clk d_rst_n d_en d_dout d_force d_t4 d_t3 d_t2 d_t1 d_t0]
-+ [d_pdn d_pk_rst d_acquire d_ready d_c4 d_c3 d_c2 d_c1 d_c0 d_r4 d_r3 d_r2 d_r1 d_r0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/amebrx_seq_cosim.vvp"]
-
-* sequencer outputs, with real edges into the kit buffers
-aseq_out [d_pdn d_pk_rst d_acquire d_ready d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [pdn pk_rst acquire ready code4 code3 code2 code1 code0] to_volts
-.model to_volts dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+.include $ROOT/benches/sequencer.inc
 
 .save v(en) v(acquire) v(ready) v(dout) v(code0) v(code1) v(code2) v(code3) v(code4) i(vvdda) i(vvddd)
 .save v(xrx.tia_out) v(xrx.tia_ref) v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn)

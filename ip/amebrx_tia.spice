@@ -1,11 +1,11 @@
 .subckt amebrx_tia_cell sum out fb pbias vdda vssa
 
 * input device and load
-xm1 out sum vssa vssa sg13_lv_nmos w=150u l=0.16u ng=30
-xm2 out pbias vdda vdda sg13_lv_pmos w=300u l=0.8u ng=60
+xm1 out sum vssa vssa sg13_lv_nmos w=150u l=0.16u ng=30  ; 1.9 mA, gm 23 mS, wider adds more input capacitance than gain
+xm2 out pbias vdda vdda sg13_lv_pmos w=300u l=0.8u ng=60  ; 1.5 mA source, l=0.8u for the open-loop gain, vdsat 0.27 V
 
-* feedback resistor, 1.000 kohm at tt with its heads
-xrf fb sum vssa rsil w=1u l=144.4u
+* feedback resistor
+xrf fb sum vssa rsil w=1u l=144.4u  ; 1.000 kohm at tt with its heads
 
 * estimated wire loads
 cwire_sum sum vssa 30f
@@ -21,13 +21,13 @@ cwire_out out vssa 20f
 xsig sum_sig tia_out fb_sig pbias vdda vssa amebrx_tia_cell
 xdum sum_dum tia_ref fb_dum pbias vdda vssa amebrx_tia_cell
 
-* load bias, 20 uA in, about 50 uA in the pmos diode
-xmb1 ib ib vssa vssa sg13_lv_nmos w=4u l=4u
-xmb2 pbias ib vssa vssa sg13_lv_nmos w=9u l=4u
-xmb3 pbias pbias vdda vdda sg13_lv_pmos w=10u l=0.8u ng=2
+* load bias
+xmb1 ib ib vssa vssa sg13_lv_nmos w=4u l=4u  ; 20 uA from the bias block
+xmb2 pbias ib vssa vssa sg13_lv_nmos w=9u l=4u  ; 45 uA, same length as mb1
+xmb3 pbias pbias vdda vdda sg13_lv_pmos w=10u l=0.8u ng=2  ; 1:30 to each load, same length
 
 * power-down
-xmo1 pbias pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u
-xmo2 ib pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xmo1 pbias pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; turns both loads off
+xmo2 ib pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the mirror gate low
 
 .ends amebrx_tia
