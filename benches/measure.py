@@ -126,8 +126,8 @@ def count_bit_errors(time, dout, level, bits, start, unit, count_from, max_laten
     return best
 
 
-def duty_cycle_distortion(time, dout, level, count_from, periods, unit):
-    """|T_high - T_low| / (2 unit) in percent, over whole periods from the first rise after count_from."""
+def duty_errors(time, dout, level, count_from, periods, unit):
+    """(T_high - T_low) / (2 unit) in percent for each whole period from the first rise after count_from."""
     edges = [(when, sense) for when, sense in crossings(time, dout, level) if when >= count_from]
     while edges and edges[0][1] < 0:
         edges.pop(0)
@@ -138,9 +138,26 @@ def duty_cycle_distortion(time, dout, level, count_from, periods, unit):
     for (_, sense), (_, next_sense) in zip(edges, edges[1:]):
         if sense == next_sense:
             raise MeasureError("dout crossings do not alternate")
-    high = sum(edges[2 * k + 1][0] - edges[2 * k][0] for k in range(periods)) / periods
-    low = sum(edges[2 * k + 2][0] - edges[2 * k + 1][0] for k in range(periods)) / periods
-    return 100.0 * abs(high - low) / (2 * unit)
+    errors = []
+    for k in range(periods):
+        high = edges[2 * k + 1][0] - edges[2 * k][0]
+        low = edges[2 * k + 2][0] - edges[2 * k + 1][0]
+        errors.append(100.0 * (high - low) / (2 * unit))
+    return errors
+
+
+def duty_cycle_distortion(time, dout, level, count_from, periods, unit):
+    """|T_high - T_low| / (2 unit) in percent, over whole periods from the first rise after count_from."""
+    errors = duty_errors(time, dout, level, count_from, periods, unit)
+    return abs(sum(errors) / periods)
+
+
+def duty_settling(time, dout, level, count_from, periods, unit):
+    """DCD of the first period after count_from, and its change over the last four periods."""
+    if periods < 4:
+        raise MeasureError("the change needs four periods or more")
+    errors = duty_errors(time, dout, level, count_from, periods, unit)
+    return abs(errors[0]), abs(errors[-1] - errors[-4])
 
 
 def period_averages(time, value, start, period, count):
@@ -197,6 +214,21 @@ def average_power(time, supplies, begin, end):
     return total
 
 
+def read_code(waveforms, when, level):
+    time = column(waveforms, "time")
+    code = 0
+    for index in range(5):
+        code |= (1 if value_at(time, column(waveforms, f"v(code{index})"), when) >= level else 0) << index
+    return code
+
+
+def check_light_start(time, acquire, level, light_ns, after=-math.inf):
+    t_acquire = first_crossing(time, acquire, level, 1, after=after)
+    late = light_ns * 1e-9 - t_acquire
+    if not 0 <= late <= stimulus.LIGHT_DELAY_NS * 1e-9 + 0.5e-9:
+        raise MeasureError(f"the light starts {late:.3e} s after acquire")
+
+
 def measure_burst(waveforms, vdd):
     time = column(waveforms, "time")
     half = vdd / 2
@@ -204,16 +236,10 @@ def measure_burst(waveforms, vdd):
     t_ready = first_crossing(time, column(waveforms, "v(ready)"), half, 1)
     bits = stimulus.burst_bits()
     light = stimulus.BURST_LIGHT_NS * 1e-9
-    t_acquire = first_crossing(time, column(waveforms, "v(acquire)"), half, 1)
-    if not 0 <= light - t_acquire <= stimulus.LIGHT_DELAY_NS * 1e-9 + 0.5e-9:
-        raise MeasureError(f"the light starts {light - t_acquire:.3e} s after acquire")
+    check_light_start(time, column(waveforms, "v(acquire)"), half, stimulus.BURST_LIGHT_NS)
     result = count_bit_errors(
         time, column(waveforms, "v(dout)"), half, bits, light, stimulus.UNIT_INTERVAL_NS * 1e-9, t_ready
     )
-    code = 0
-    for index in range(5):
-        level = value_at(time, column(waveforms, f"v(code{index})"), t_ready)
-        code |= (1 if level >= half else 0) << index
     power = average_power(
         time,
         [(vdd, column(waveforms, "i(vvdda)")), (vdd, column(waveforms, "i(vvddd)"))],
@@ -225,7 +251,7 @@ def measure_burst(waveforms, vdd):
         "bits_checked": result["checked"],
         "wake_ns": (max(t_ready, result["first_sample"]) - t_en) * 1e9,
         "power_mw": power * 1e3,
-        "trim_code": code,
+        "trim_code": read_code(waveforms, t_ready, half),
         "latency_ns": result["delay"] * 1e9,
     }
 
@@ -236,12 +262,41 @@ def measure_dcd(waveforms, vdd):
     dout = column(waveforms, "v(dout)")
     ready = column(waveforms, "v(ready)")
     unit = stimulus.UNIT_INTERVAL_NS * 1e-9
+    periods = stimulus.DCD_PERIODS
     t_ready = first_crossing(time, ready, half, 1)
     t_forced = first_crossing(time, ready, half, 1, after=stimulus.DCD_EN_HIGH_NS * 1e-9)
+    at_ready, change = duty_settling(time, dout, half, t_ready, periods, unit)
     return {
-        "dcd_pct": duty_cycle_distortion(time, dout, half, t_ready, stimulus.DCD_PERIODS, unit),
-        "dcd_untrimmed_pct": duty_cycle_distortion(time, dout, half, t_forced, stimulus.DCD_PERIODS, unit),
+        "dcd_pct": duty_cycle_distortion(time, dout, half, t_ready, periods, unit),
+        "dcd_ready_pct": at_ready,
+        "dcd_change_pct": change,
+        "dcd_untrimmed_pct": duty_cycle_distortion(time, dout, half, t_forced, periods, unit),
+        "trim_code": read_code(waveforms, t_ready, half),
     }
+
+
+def measure_dcd_forced(waveforms, vdd):
+    """DCD of the two trim_force wakes, the first at a code below the centre, the second above it."""
+    time = column(waveforms, "time")
+    half = vdd / 2
+    dout = column(waveforms, "v(dout)")
+    ready = column(waveforms, "v(ready)")
+    acquire = column(waveforms, "v(acquire)")
+    unit = stimulus.UNIT_INTERVAL_NS * 1e-9
+    periods = stimulus.DCD_PERIODS
+    figures = {}
+    for name, en_ns, acquire_ns, code in zip(
+        ("below", "above"), stimulus.FORCED_EN_NS, stimulus.FORCED_ACQUIRE_NS, stimulus.FORCED_CODES
+    ):
+        check_light_start(time, acquire, half, acquire_ns + stimulus.LIGHT_DELAY_NS, after=en_ns * 1e-9)
+        t_ready = first_crossing(time, ready, half, 1, after=en_ns * 1e-9)
+        if read_code(waveforms, t_ready, half) != code:
+            raise MeasureError(f"the {name} wake runs at code {read_code(waveforms, t_ready, half)}, not {code}")
+        at_ready, change = duty_settling(time, dout, half, t_ready, periods, unit)
+        figures[f"dcd_{name}_pct"] = duty_cycle_distortion(time, dout, half, t_ready, periods, unit)
+        figures[f"dcd_{name}_ready_pct"] = at_ready
+        figures[f"dcd_{name}_change_pct"] = change
+    return figures
 
 
 def measure_loop_step(waveforms, step_time, period):
@@ -252,8 +307,8 @@ def measure_loop_step(waveforms, step_time, period):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("burst", "dcd", "loop_step"):
-        print("usage: measure.py burst|dcd|loop_step", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("burst", "dcd", "dcd_forced", "loop_step"):
+        print("usage: measure.py burst|dcd|dcd_forced|loop_step", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     vdd_text = os.environ.get("SIGNOFF_VDD")
@@ -267,6 +322,8 @@ def main(argv):
             figures = measure_burst(waveforms, float(vdd_text))
         elif bench == "dcd":
             figures = measure_dcd(waveforms, float(vdd_text))
+        elif bench == "dcd_forced":
+            figures = measure_dcd_forced(waveforms, float(vdd_text))
         else:
             figures = measure_loop_step(waveforms, LOOP_STEP_NS * 1e-9, LOOP_PERIOD_NS * 1e-9)
     except MeasureError as error:

@@ -41,6 +41,14 @@ DCD_PERIODS = 8
 DCD_FORCED_CODE = 16
 DCD_STOP_NS = DCD_FORCED_READY_NS + (DCD_PERIODS + 3) * 2 * UNIT_INTERVAL_NS
 
+# dcd_forced: two trim_force wakes, one code either side of the centre of the 1010
+FORCED_CODES = (15, 17)
+FORCED_EN_NS = (EN_NS, 864.0)
+FORCED_EN_LOW_NS = 816.0
+FORCED_ACQUIRE_NS = (360.0, 1176.0)
+FORCED_READY_NS = (712.0, 1528.0)
+FORCED_STOP_NS = FORCED_READY_NS[1] + (DCD_PERIODS + 3) * 2 * UNIT_INTERVAL_NS
+
 
 def prbs7(count, phase=0):
     """Bits of x^7 + x^6 + 1 from an all-ones seed, starting at bit `phase`."""
@@ -96,6 +104,17 @@ def dcd_points():
     return first + second[1:]
 
 
+def forced_points():
+    points = [(0.0, 0.0)]
+    ends = (FORCED_EN_LOW_NS, FORCED_STOP_NS)
+    for acquire, end in zip(FORCED_ACQUIRE_NS, ends):
+        start = acquire + LIGHT_DELAY_NS
+        periods = int((end - start) // (2 * UNIT_INTERVAL_NS))
+        arm = bit_waveform([1, 0] * periods, start, 0.0, DCD_HIGH_UA)
+        points += dark_after(arm, start + periods * 2 * UNIT_INTERVAL_NS)[1:]
+    return points
+
+
 def pwl_card(name, node_from, node_to, points):
     """An ngspice current source whose current flows from node_from into node_to."""
     lines = [f"{name} {node_from} {node_to} pwl("]
@@ -116,6 +135,7 @@ def files():
     return {
         "burst_light.inc": include_text(burst_points(), "PRBS7 burst light"),
         "dcd_light.inc": include_text(dcd_points(), "1010 light of the dcd testbench"),
+        "dcd_forced_light.inc": include_text(forced_points(), "1010 light of the dcd_forced testbench"),
     }
 
 

@@ -129,6 +129,46 @@ def test_dcd_scales_with_the_error():
     assert measure.duty_cycle_distortion(time, dout, 0.6, 0.0, 8, UNIT) == pytest.approx(5.0, abs=0.2)
 
 
+def settling_square(errors, start=10e-9, step=20e-12, level=1.2):
+    """A 1010 whose period k has the duty error errors[k], in percent of a unit."""
+    time, value = [], []
+    edges = []
+    t = start
+    for error in errors:
+        high = UNIT * (1 + error / 100)
+        edges.append((t, t + high))
+        t += 2 * UNIT
+    stop = t + 5e-9
+    now = 0.0
+    while now <= stop:
+        time.append(now)
+        value.append(level if any(begin <= now < end for begin, end in edges) else 0.0)
+        now += step
+    return time, value
+
+
+def test_duty_errors_keep_their_sign_and_order():
+    time, dout = settling_square([6.0, -2.0, 0.0, 4.0])
+    errors = measure.duty_errors(time, dout, 0.6, 0.0, 3, UNIT)
+    assert errors == pytest.approx([6.0, -2.0, 0.0], abs=0.6)
+
+
+def test_settling_gives_the_first_period_and_the_late_change():
+    time, dout = settling_square([12.0, 9.0, 6.0, 5.0, 4.0, 4.0, 2.0, 1.0, 0.0])
+    at_ready, change = measure.duty_settling(time, dout, 0.6, 0.0, 8, UNIT)
+    assert at_ready == pytest.approx(12.0, abs=0.6)
+    assert change == pytest.approx(3.0, abs=0.6)
+
+
+def test_settling_of_a_falling_error_is_positive_too():
+    time, dout = settling_square([-8.0, -8.0, -8.0, -8.0, -8.0, -8.0, -8.0, -1.0, 0.0])
+    at_ready, change = measure.duty_settling(time, dout, 0.6, 0.0, 8, UNIT)
+    assert at_ready == pytest.approx(8.0, abs=0.6)
+    assert change == pytest.approx(7.0, abs=0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_settling(time, dout, 0.6, 0.0, 3, UNIT)
+
+
 def test_dcd_needs_enough_periods():
     time, dout = square(4e-9, 4e-9, 3)
     with pytest.raises(measure.MeasureError):
@@ -276,3 +316,57 @@ def test_burst_counts_errors_after_ready_only():
 def test_burst_reads_the_code_bit_order():
     assert measure.measure_burst(burst_record(code=0b00011), 1.2)["trim_code"] == 3
     assert measure.measure_burst(burst_record(code=0b11000), 1.2)["trim_code"] == 24
+
+
+# the dcd_forced measurement on a made-up record
+
+
+def forced_record(codes=stimulus.FORCED_CODES, errors=(5.0, -2.5), light_late_ns=0.0):
+    # whole picoseconds, so that the edges fall on the grid
+    step_ps = 100
+    stop_ps = int(stimulus.FORCED_STOP_NS * 1000)
+    time = [k * step_ps * 1e-12 for k in range(stop_ps // step_ps + 1)]
+    dout = [0.0] * len(time)
+    for acquire_ns, error in zip(stimulus.FORCED_ACQUIRE_NS, errors):
+        start_ps = int((acquire_ns + stimulus.LIGHT_DELAY_NS) * 1000) + 1000
+        high_ps = round(4000 * (1 + error / 100))
+        for index in range(len(time)):
+            into_ps = index * step_ps - start_ps
+            if 0 <= into_ps < 110 * 4000 and into_ps % 8000 < high_ps:
+                dout[index] = 1.2
+
+    def steps(times_ns, ends_ns):
+        return [1.2 if any(t0 * 1e-9 <= now < t1 * 1e-9 for t0, t1 in zip(times_ns, ends_ns)) else 0.0 for now in time]
+
+    ends = (stimulus.FORCED_EN_LOW_NS, stimulus.FORCED_STOP_NS + 1)
+    acquire = [t - light_late_ns for t in stimulus.FORCED_ACQUIRE_NS]
+    waveforms = {
+        "time": time,
+        "v(en)": steps(stimulus.FORCED_EN_NS, ends),
+        "v(acquire)": steps(acquire, ends),
+        "v(ready)": steps(stimulus.FORCED_READY_NS, ends),
+        "v(dout)": dout,
+    }
+    for index in range(5):
+        waveforms[f"v(code{index})"] = steps(
+            [stimulus.FORCED_EN_NS[k] for k in range(2) if codes[k] >> index & 1],
+            [ends[k] for k in range(2) if codes[k] >> index & 1],
+        )
+    return waveforms
+
+
+def test_forced_arms_are_told_apart():
+    figures = measure.measure_dcd_forced(forced_record(), 1.2)
+    assert figures["dcd_below_pct"] == pytest.approx(5.0, abs=0.3)
+    assert figures["dcd_above_pct"] == pytest.approx(2.5, abs=0.3)
+    assert figures["dcd_above_change_pct"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_forced_arm_at_the_wrong_code_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.measure_dcd_forced(forced_record(codes=(16, 17)), 1.2)
+
+
+def test_forced_arm_with_late_light_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.measure_dcd_forced(forced_record(light_late_ns=20.0), 1.2)
