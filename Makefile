@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl stimulus test burst signoff clean
+.PHONY: all rtl stimulus test burst signoff run-length crossings clean
 
 all: rtl
 
@@ -24,6 +24,19 @@ burst: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# records outside CI
+RUN_BITS ?= 8,16,32,48,64,96,128
+CROSSING_BENCHES ?= tia_ac tia_noise chain_ac dac_dc slicer_tran bias_start loop_step
+JOBS ?= 4
+
+run-length: rtl
+	signoff sim $(CONFIG) run_length --corner tt --samples 0 --at run_bits=$(RUN_BITS) -j $(JOBS)
+
+crossings: rtl
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/amebrx_crossings.toml $$bench -j $(JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -299,6 +299,24 @@ def measure_dcd_forced(waveforms, vdd):
     return figures
 
 
+def measure_run_length(waveforms, vdd, run_bits):
+    """Bit errors after ready of the run_length testbench's 1010 and runs of run_bits."""
+    time = column(waveforms, "time")
+    half = vdd / 2
+    check_light_start(time, column(waveforms, "v(acquire)"), half, stimulus.BURST_LIGHT_NS)
+    t_ready = first_crossing(time, column(waveforms, "v(ready)"), half, 1)
+    result = count_bit_errors(
+        time,
+        column(waveforms, "v(dout)"),
+        half,
+        stimulus.run_length_bits(run_bits),
+        stimulus.BURST_LIGHT_NS * 1e-9,
+        stimulus.UNIT_INTERVAL_NS * 1e-9,
+        t_ready,
+    )
+    return {"run_bits": run_bits, "bit_errors": result["errors"], "bits_checked": result["checked"]}
+
+
 def measure_loop_step(waveforms, step_time, period):
     time = column(waveforms, "time")
     shift = [p - n for p, n in zip(column(waveforms, "v(ls_p)"), column(waveforms, "v(ls_n)"))]
@@ -306,9 +324,23 @@ def measure_loop_step(waveforms, step_time, period):
     return {"overshoot_pct": result["overshoot_pct"], "settle_ns": result["settle_ns"] * 1e9}
 
 
+def read_run_bits(folder):
+    path = pathlib.Path(folder, "run_bits.txt")
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        value = float(path.read_text().split()[0])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: no run length in it") from None
+    if value != int(value) or value < 1:
+        raise MeasureError(f"{path}: {value} is no run length")
+    return int(value)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("burst", "dcd", "dcd_forced", "loop_step"):
-        print("usage: measure.py burst|dcd|dcd_forced|loop_step", file=sys.stderr)
+    benches = ("burst", "dcd", "dcd_forced", "loop_step", "run_length")
+    if len(argv) != 2 or argv[1] not in benches:
+        print("usage: measure.py " + "|".join(benches), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     vdd_text = os.environ.get("SIGNOFF_VDD")
@@ -324,6 +356,8 @@ def main(argv):
             figures = measure_dcd(waveforms, float(vdd_text))
         elif bench == "dcd_forced":
             figures = measure_dcd_forced(waveforms, float(vdd_text))
+        elif bench == "run_length":
+            figures = measure_run_length(waveforms, float(vdd_text), read_run_bits(folder))
         else:
             figures = measure_loop_step(waveforms, LOOP_STEP_NS * 1e-9, LOOP_PERIOD_NS * 1e-9)
     except MeasureError as error:

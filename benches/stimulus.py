@@ -41,6 +41,17 @@ DCD_PERIODS = 8
 DCD_FORCED_CODE = 16
 DCD_STOP_NS = DCD_FORCED_READY_NS + (DCD_PERIODS + 3) * 2 * UNIT_INTERVAL_NS
 
+# run_length: a 1010 from the light start to ready, then runs of equal bits
+RUN_1010_BITS = int(round((READY_NS - BURST_LIGHT_NS) / UNIT_INTERVAL_NS))
+
+
+def run_length_bits(run_bits, runs=2):
+    """Every bit of the run_length light, from the light start on."""
+    if run_bits < 1:
+        raise ValueError("a run has at least one bit")
+    return [1, 0] * (RUN_1010_BITS // 2) + ([1] * run_bits + [0] * run_bits) * runs
+
+
 # dcd_forced: two trim_force wakes, one code either side of the centre of the 1010
 FORCED_CODES = (15, 17)
 FORCED_EN_NS = (EN_NS, 864.0)

@@ -370,3 +370,53 @@ def test_forced_arm_at_the_wrong_code_fails():
 def test_forced_arm_with_late_light_fails():
     with pytest.raises(measure.MeasureError):
         measure.measure_dcd_forced(forced_record(light_late_ns=20.0), 1.2)
+
+
+# the run_length measurement
+
+
+def run_record(run_bits, flip=()):
+    bits = stimulus.run_length_bits(run_bits)
+    received = list(bits)
+    for index in flip:
+        received[index] ^= 1
+    light = stimulus.BURST_LIGHT_NS * 1e-9
+    time, dout = nrz(received, light, 1.1e-9, step=0.1e-9)
+
+    def step_at(when):
+        return [1.2 if t >= when else 0.0 for t in time]
+
+    return {
+        "time": time,
+        "v(acquire)": step_at(stimulus.ACQUIRE_NS * 1e-9),
+        "v(ready)": step_at(stimulus.READY_NS * 1e-9),
+        "v(dout)": dout,
+    }
+
+
+def test_run_length_counts_errors_in_the_runs_only_after_ready():
+    first = stimulus.RUN_1010_BITS
+    figures = measure.measure_run_length(run_record(12, flip=(first - 3, first + 11, first + 30)), 1.2, 12)
+    assert figures["bit_errors"] == 2
+    assert figures["run_bits"] == 12
+    clean = measure.measure_run_length(run_record(12), 1.2, 12)
+    assert clean["bit_errors"] == 0
+    assert clean["bits_checked"] >= 4 * 12 - 2
+
+
+def test_run_length_of_the_wrong_pattern_shows_errors():
+    assert measure.measure_run_length(run_record(8), 1.2, 16)["bit_errors"] > 0
+
+
+@pytest.mark.parametrize("text", ["", "x", "0", "2.5"])
+def test_garbled_run_bits_fail(tmp_path, text):
+    (tmp_path / "run_bits.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_run_bits(tmp_path)
+
+
+def test_run_bits_are_read(tmp_path):
+    (tmp_path / "run_bits.txt").write_text("24\n")
+    assert measure.read_run_bits(tmp_path) == 24
+    with pytest.raises(measure.MeasureError):
+        measure.read_run_bits(tmp_path / "nothing")

@@ -62,3 +62,13 @@ def test_a_stale_include_is_found(tmp_path):
     stimulus.main(["--write", str(tmp_path)])
     (tmp_path / "burst_light.inc").write_text("* edited\n")
     assert stimulus.main(["--check", str(tmp_path)]) == 1
+
+
+def test_run_length_bits_follow_the_1010_with_runs():
+    bits = stimulus.run_length_bits(5)
+    first = stimulus.RUN_1010_BITS
+    assert bits[:first] == [1, 0] * (first // 2)
+    assert bits[first:] == ([1] * 5 + [0] * 5) * 2
+    assert stimulus.BURST_LIGHT_NS + first * stimulus.UNIT_INTERVAL_NS == stimulus.READY_NS
+    with pytest.raises(ValueError):
+        stimulus.run_length_bits(0)
