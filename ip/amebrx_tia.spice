@@ -7,10 +7,6 @@ xm2 out pbias vdda vdda sg13_lv_pmos w=300u l=0.8u ng=60  ; 1.5 mA source, l=0.8
 * feedback resistor
 xrf fb sum vssa rsil w=1u l=144.4u  ; 1.000 kohm at tt with its heads
 
-* estimated wire loads
-cwire_sum sum vssa 30f
-cwire_out out vssa 20f
-
 .ends amebrx_tia_cell
 
 * fb_sig and fb_dum are the output ends of the feedback resistors. They are
