@@ -100,6 +100,29 @@ Channel
   the detectors charge at a large overdrive and the loop settled within about
   40 ns of the first light.
 
+TIA layout
+----------
+
+- The ptap1 and ntap1 PCells keep their Metal1 inside the bar, 0.16 um from
+  its ends along w and 0.03 um along l, so four bars abutted as a guard ring
+  left a Metal1 gap at every corner, which failed M1.b. The layout script draws
+  its own Metal1 over the whole ring.
+- The first output routing ran tia_out and tia_ref side by side along the
+  channel between the PMOS rows, 0.5 um apart over 46 um. The extraction gave
+  12.2 fF between the two outputs and 75 fF on tia_out. The outputs now run on
+  the loads' own drain buses, one half of the channel each, and cross once at
+  the centre and once where they enter from the NMOS row, and the drain
+  Metal2 lands only at the foot of each strip. This leaves 3.4 fF between the
+  outputs and 61 fF on tia_out.
+- Moving the drain vias to the foot of each strip shortened the Metal2 of mb2's
+  drain, which then no longer reached the pbias line, and LVS reported pbias in
+  two pieces. That Metal2 now runs up to the line.
+- The 20 fF estimated at each TIA output was low. The extraction gives 61 fF on
+  tia_out, against 14 fF on sum_sig, whose estimate was 30 fF. At ss_hot the
+  amplifier pole falls from 1.16 GHz with the estimates to 1.02 GHz, but the
+  bandwidth only from 218.9 MHz to 217.5 MHz, because the input pole sets it
+  (``signoff sim signoff/amebrx_tia.toml tia_ac --corner ss_hot``).
+
 Corners and mismatch, not yet acted on
 --------------------------------------
 
