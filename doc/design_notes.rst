@@ -122,6 +122,12 @@ TIA layout
   amplifier pole falls from 1.16 GHz with the estimates to 1.02 GHz, but the
   bandwidth only from 218.9 MHz to 217.5 MHz, because the input pole sets it
   (``signoff sim signoff/amebrx_tia.toml tia_ac --corner ss_hot``).
+- Magic extracts every finger as a device, so the drawn TIA pair is 198
+  PSP instances in place of the schematic's 9, and the channel's transient
+  runs slow down. A ``burst`` run at tt took 3 min 55 s from the extraction
+  against 2 min 2 s from the schematic (``signoff sim signoff/amebrx.toml burst
+  --corner tt``, with and without ``--schematic``, on a shared machine), and
+  one at ss_cold took 3 min 56 s, within the 5-minute aim.
 
 Corners and mismatch, not yet acted on
 --------------------------------------
