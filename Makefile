@@ -1,11 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl stimulus test burst signoff run-length crossings clean
+.PHONY: all rtl layout layout-png stimulus test burst signoff run-length crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/amebrx_seq_cosim.vvp
 
@@ -13,16 +15,24 @@ $(BUILD)/rtl/amebrx_seq_cosim.vvp: rtl/amebrx_seq.sv benches/amebrx_seq_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
+layout: $(BUILD)/layout/amebrx_tia.gds
+
+$(BUILD)/layout/amebrx_tia.gds: layout/amebrx_tia.py
+	$(PYTHON_EXE) layout/amebrx_tia.py
+
+layout-png: $(BUILD)/layout/amebrx_tia.gds
+	$(KLAYOUT) -zz -r doc/amebrx_tia_png.py -rd gds=$< -rd png=doc/amebrx_tia.png
+
 stimulus:
 	$(PYTHON) benches/stimulus.py --write benches
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-burst: rtl
+burst: rtl layout
 	signoff sim $(CONFIG) burst --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # records outside CI
@@ -30,10 +40,10 @@ RUN_BITS ?= 8,16,32,48,64,96,128
 CROSSING_BENCHES ?= tia_ac tia_noise chain_ac dac_dc slicer_tran bias_start loop_step
 JOBS ?= 4
 
-run-length: rtl
+run-length: rtl layout
 	signoff sim $(CONFIG) run_length --corner tt --samples 0 --at run_bits=$(RUN_BITS) -j $(JOBS)
 
-crossings: rtl
+crossings: rtl layout
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/amebrx_crossings.toml $$bench -j $(JOBS) || exit 1; \
 	done
