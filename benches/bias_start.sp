@@ -1,29 +1,67 @@
-bias reference start-up
+amebrx bias start-up into the blocks it feeds
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-vdd vdd 0 {vdd}
-vm_dd vdd vdda 0
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+vvssa vssa 0 0
+vvssd vssd 0 0
+
+* en, and the sequencer's pdn from a kit gate
 ven en 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
-xinv pdn en vdd 0 sg13g2_inv_1
-xbuf pdn_b en vdd 0 sg13g2_buf_1
+xen pdn_in en vddd vssd sg13g2_inv_1
 
-xdut vdda 0 pdn pdn_b ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
+* control buffers as in amebrx_core, detectors in reset and the first search code 10000
+xpdn_buf pdn pdn_in vddd vssd sg13g2_buf_2
+xpdn_inv pdn_b pdn_in vddd vssd sg13g2_inv_2
+vrst pk_rst_in 0 {vdd}
+xrst_buf pk_rst pk_rst_in vddd vssd sg13g2_buf_1
+xrst_inv pk_rst_b pk_rst_in vddd vssd sg13g2_inv_1
+vc4 c4_in 0 {vdd}
+vc3 c3_in 0 0
+vc2 c2_in 0 0
+vc1 c1_in 0 0
+vc0 c0_in 0 0
+xc4_buf c4 c4_in vddd vssd sg13g2_buf_1
+xc4_inv c4b c4_in vddd vssd sg13g2_inv_1
+xc3_buf c3 c3_in vddd vssd sg13g2_buf_1
+xc3_inv c3b c3_in vddd vssd sg13g2_inv_1
+xc2_buf c2 c2_in vddd vssd sg13g2_buf_1
+xc2_inv c2b c2_in vddd vssd sg13g2_inv_1
+xc1_buf c1 c1_in vddd vssd sg13g2_buf_1
+xc1_inv c1b c1_in vddd vssd sg13g2_inv_1
+xc0_buf c0 c0_in vddd vssd sg13g2_buf_1
+xc0_inv c0b c0_in vddd vssd sg13g2_inv_1
 
-* receiving diodes
-vm_tia ib_tia d_tia 0
-vm_lim ib_lim d_lim 0
-vm_dcl ib_dcl d_dcl 0
-vm_slc ib_slc d_slc 0
-vm_dac ib_dac d_dac 0
-xd_tia d_tia d_tia 0 0 sg13_lv_nmos w=4u l=1u
-xd_lim d_lim d_lim 0 0 sg13_lv_nmos w=4u l=1u
-xd_dcl d_dcl d_dcl 0 0 sg13_lv_nmos w=4u l=1u
-xd_slc d_slc d_slc 0 0 sg13_lv_nmos w=4u l=1u
-xd_dac d_dac d_dac 0 0 sg13_lv_nmos w=2u l=2u
+* photodiode, dark
+cpd pd 0 3.5p
+idark 0 pd 10n
+
+* channel as joined in amebrx_core, with an ammeter in every bias line and dac output
+xbias vdda vssa pdn pdn_b b_tia b_lim b_dcl b_slc b_dac amebrx_bias
+vm_tia b_tia ib_tia 0
+vm_lim b_lim ib_lim 0
+vm_dcl b_dcl ib_dcl 0
+vm_slc b_slc ib_slc 0
+vm_dac b_dac ib_dac 0
+xdac vdda vssa pdn pdn_b ib_dac dac_sig dac_dum c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b amebrx_dac
+vm_sig pd dac_sig 0
+vm_dum sum_dum dac_dum 0
+xtia vdda vssa pdn pdn_b ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
+xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
+xlim vdda vssa pdn pdn_b ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
+xslicer vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
+cdout dout 0 50f
+
+* estimated wire loads, as in amebrx_core
+cw_tia_out tia_out vssa 15f
+cw_tia_ref tia_ref vssa 15f
+cw_outp lim_outp vssa 20f
+cw_outn lim_outn vssa 20f
+cw_dout dout vssa 10f
 
 .control
 set num_threads=1
-save en pdn i(vm_dd) i(vm_tia) i(vm_lim) i(vm_dcl) i(vm_slc) i(vm_dac)
+save en i(vm_tia) i(vm_lim) i(vm_dcl) i(vm_slc) i(vm_dac) i(vm_sig) i(vm_dum)
 tran 0.1n 1u
 
 * a failed measure keeps its old value, so every result starts invalid
@@ -31,53 +69,33 @@ let ok = 1
 let t_en = -1
 let half = vecmax(v(en))/2
 meas tran t_en when v(en)=$&half rise=1
-if t_en < 0
+if t_en lt 0
   let ok = 0
 end
-let ipd = -1e3
-meas tran ipd avg i(vm_dd) from=30n to=45n
-let idd = -1e3
-meas tran idd avg i(vm_dd) from=900n to=1u
-if ipd < -1 | idd < -1
-  let ok = 0
-end
-let iout = 0
+
+* settling is the last time a current lies outside 5% of its final value
 let start = 0
-foreach out tia lim dcl slc dac
+foreach out tia lim dcl slc dac sig dum
   let i_$out = -1
   meas tran i_$out avg i(vm_$out) from=900n to=1u
-  let target = 0.95*i_$out
-  let t_$out = -1
-  meas tran t_$out when i(vm_$out)=$&target rise=1
-  if t_$out < 0
+  if i_$out le 0
     let ok = 0
   end
-  if i_$out <= 0
-    let ok = 0
-  end
-  let iout = iout + i_$out
-  let delay = t_$out - t_en
-  if delay > start
-    let start = delay
+  let outside = abs(i(vm_$out) - i_$out) gt 0.05*i_$out
+  let t_$out = vecmax(outside*time) - t_en
+  if t_$out gt start
+    let start = t_$out
   end
 end
 
-if ok > 0
+if ok gt 0
+  foreach out tia lim dcl slc dac sig dum
+    let value = i_$out*1e6
+    let settle = t_$out*1e9
+    echo "i_{$out}_ua = $&value"
+    echo "t_{$out}_ns = $&settle"
+  end
   let start_ns = start*1e9
-  let idd_own_ua = (idd - iout)*1e6
-  let ipd_ua = ipd*1e6
-  let i_tia_ua = i_tia*1e6
-  let i_lim_ua = i_lim*1e6
-  let i_dcl_ua = i_dcl*1e6
-  let i_slc_ua = i_slc*1e6
-  let i_dac_ua = i_dac*1e6
-  echo "i_tia_ua = $&i_tia_ua"
-  echo "i_lim_ua = $&i_lim_ua"
-  echo "i_dcl_ua = $&i_dcl_ua"
-  echo "i_slc_ua = $&i_slc_ua"
-  echo "i_dac_ua = $&i_dac_ua"
-  echo "idd_own_ua = $&idd_own_ua"
-  echo "ipd_ua = $&ipd_ua"
   echo "start_ns = $&start_ns"
 end
 .endc
