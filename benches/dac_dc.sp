@@ -8,8 +8,12 @@ vss vssa 0 0
 vpdn pdn 0 0
 vpdn_b pdn_b 0 {vdd}
 
-* reference, ideal for the block on its own
-iref vdda ib 7u
+* reference from the bias block, the other outputs held at their loads' gate level
+xbias vdda vssa pdn pdn_b ib_tia ib_lim ib_dcl ib_slc ib amebrx_bias
+vtia ib_tia 0 0.5
+vlim ib_lim 0 0.5
+vdcl ib_dcl 0 0.5
+vslc ib_slc 0 0.5
 
 * summing nodes held near the tia input level
 vsig sum_sig 0 {vhold}

@@ -1,11 +1,9 @@
 .subckt amebrx_bias vdda vssa pdn pdn_b ib_tia ib_lim ib_dcl ib_slc ib_dac
 
 * beta multiplier core
-* The core current is the gate-source difference of n1 and n2 (110 mV at tt, close to
-* PTAT) across a 1 um wide rsil drawn like R_F. Every output, ib_dac included, scales with
-* 1/R_F over process and moves by about 2% over temperature at one process corner. The
-* trim range in volts at the TIA output follows the difference, which is 86 mV at
-* ss_cold and 141 mV at ff_hot.
+* The core current is the gate-source difference of n1 and n2 (103 mV at tt, close to
+* PTAT) across a 1 um wide rsil drawn like R_F. Every output scales with 1/R_F over
+* process and moves by about 2% over temperature at one process corner.
 xmp1 pg pg vdda vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA diode, 1 uA a finger like the outputs
 xmp2 ng pg vdda vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA, copy of the diode
 xmn1 ng ng s1 vssa sg13_lv_nmos w=20u l=2u ng=4  ; moderate inversion at 20 uA
@@ -29,6 +27,21 @@ xo1 ib_tia pg vdda vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA, saturated down t
 xo2 ib_lim pg vdda vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA
 xo3 ib_dcl pg vdda vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA
 xo4 ib_slc pg vdda vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA
-xo5 ib_dac pg vdda vdda sg13_lv_pmos w=7u l=1u ng=7  ; 7 uA, the rsil current times 7/20
+
+* dac reference
+* The core's difference falls from 133 mV at ff_hot to 80 mV at ss_cold, while the test
+* offset that the trim must cancel does not. The reference adds vgs(n1)/rc to a copy of
+* the core, and vgs(n1) rises at the slow and cold corner, so the sum over rsil like R_F
+* keeps the trim range at the limiter input within 7% over the corners (trim_search).
+xo5 ib_dac pg vdda vdda sg13_lv_pmos w=12u l=1u ng=12  ; 12 uA, the ptat part
+xoa ya pg vdda vdda sg13_lv_pmos w=5u l=1u ng=5  ; 5 uA
+xma ya x vssa vssa sg13_lv_nmos w=5u l=2u ng=1  ; one finger of n1 at its current density, same vgs
+xmb z ya x vssa sg13_lv_nmos w=20u l=1u ng=4  ; follower, 55 mV above vdsat at ss_cold
+xrc x rcs vssa rsil w=1u l=1760u  ; 11.8 kohm, same width as R_F and r1, 25 uA at tt
+xsc rcs pdn_b vssa vssa sg13_lv_nmos w=10u l=0.13u ng=2  ; 2 mV drop, cuts mb's leakage in power-down
+xpz z z vdda vdda sg13_lv_pmos w=24u l=1u ng=24  ; 25 uA diode, low vsg for mb's drain
+xoz ib_dac z vdda vdda sg13_lv_pmos w=24u l=1u ng=24  ; 1:1 into the dac reference
+xpd3 ya pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; follower off in power-down
+xpd4 z pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; mirror gates to vdda
 
 .ends
