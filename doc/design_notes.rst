@@ -18,10 +18,54 @@ TIA and trim DAC
   PMOS off switch at vdda.
 - At ff_hot the summing nodes sit at 0.44 V. The DAC's largest sink keeps
   about 40 mV above its saturation voltage there, and its full scale moves
-  1.6% between 0.6 V and 0.45 V at the summing node.
-- The DAC's noise is 25.6 nA at tt against 25 nA. Lower noise needs more
-  overdrive on the sinks, which the 0.44 V summing node at ff_hot does not
-  leave.
+  2.3% between 0.6 V and 0.45 V at the summing node (``dac_dc``, fed from the
+  bias block).
+- The DAC's noise at code 16 is 27.2 nA at tt and 28.5 nA at ff_hot, against
+  25 nA. Lower noise needs more overdrive on the sinks, which the 0.44 V
+  summing node at ff_hot does not leave.
+- The DAC unit followed the bias core, whose gate-source difference across
+  rsil is close to PTAT (80 mV at ss_cold, 103 mV at tt, 133 mV at ff_hot).
+  The trim range at the limiter input fell from 32.5 mV at ff_hot to 19.0 mV
+  at ss_cold, while the 20 mV test offset and the channel's random offset do
+  not scale, and the search ended at code 28 at tt and 31 at ss_cold. The
+  reference now adds vgs(n1)/rc to a copy of 0.6 of the core current. A
+  replica of n1 sets the gate-source voltage and a follower holds it across a
+  second rsil drawn like R_F. vgs(n1) rises where the difference falls, so the
+  range is 32.4 to 34.6 mV over the corners and the search ends at code 25 at
+  every corner, in ``trim_search`` and in ``burst``.
+- The range must take the test offset plus three sigma of the random offset.
+  Over 100 mismatch samples at tt (``signoff sim signoff/amebrx.toml
+  trim_search --corner tt --samples 100``, outside CI), the offset that the
+  search cancels is 19.3 mV mean and 3.5 mV sigma at the limiter input, and
+  ten samples at ss_cold and ff_hot spread like the same ten at tt within
+  10%. At every corner the search can take at least 11.5 mV (ff_hot) beyond
+  the test offset before its code passes 30, which is 3.3 sigma. The step at
+  the limiter input is 2.1 to 2.2 mV (4.6 uA at the input at tt), against 1.2
+  to 2.1 mV before.
+- ``bias_start`` loaded each bias output with a 4 um2 diode, so it showed the
+  mirrors and not the blocks. With the real blocks on the outputs and an
+  ammeter on each DAC output, the first cut's DAC outputs reached 5% of their
+  final value 166 ns (tt) to 221 ns (ss_hot) after en, because 7 uA charged
+  the 1.2 pF of gate behind four reference units. The reference now has
+  sixteen units at 37 uA, and every current settles 70 to 99 ns after en. The
+  first search decision samples dout 16 clock cycles (256 ns) after the clock
+  edge that releases pdn, which is 304 to 320 ns after en.
+- The reference's noise reaches the summing nodes multiplied by the trim
+  current, 2c - 31 units at code c, so the front end is noisier at the end of
+  the search than at code 16, where ``tia_noise`` holds it. ``trim_search``
+  runs ``.noise`` at its final code. At ff_hot it gives 192.5 nA at code 25
+  and 196.7 nA with the chain balanced at code 30, against 189.2 nA at code 16.
+  Most of the rise comes from the bias core and the reference mirrors inside
+  the 11 MHz bandwidth of the DAC gate node, which a slower node would narrow
+  at the cost of the start-up.
+- The first vgs/rc follower leaked 0.3 uA at ff_hot in power-down. Its gate was
+  at vssa, but it had 1.3 V across it and rc to vssa below it. A switch under
+  rc cuts the path, and ``power_down`` gives 0.93 uA at ff_hot.
+- With the larger unit at ss_cold, the 0.25 um switch of bit 0 dropped 0.19 V
+  and left its unit 30 mV above its saturation voltage. Bits 0 and 1 now have
+  twice the switch width per unit of the others, which leaves every unit at
+  least 45 mV above it. Twice the width on every bit cost 1.3 MHz of TIA
+  bandwidth at ss_hot, so bits 2 to 4 keep 0.25 um a unit.
 
 Bias and slicer
 ---------------
@@ -88,6 +132,10 @@ Channel
   takes as the largest step, and a run at tt took 5 min 50 s. A 100 ps step
   (the integrator still shortens it on every edge) took the run at ss_cold to
   2 min 38 s with the same figures.
+- The first ``trim_search`` ended at code 31 at every corner. In ngspice's
+  control language a ``>`` inside ``let`` redirects the output to a file, so
+  the comparison was never made. The testbench compares with ``gt`` and
+  ``lt``.
 - The first ``dcd`` testbench kept the 20 mV test offset of ``burst``. The
   trim_force arm at code 16 then leaves 20 mV against a 1.15 mV signal, dout
   stops toggling and the measurement fails. The specification's DCD case has
@@ -103,10 +151,6 @@ Channel
 Corners and mismatch, not yet acted on
 --------------------------------------
 
-- At ss_cold the burst's search ends at code 31, the end of the range. The DAC
-  unit follows the bias, whose full scale at the input falls to 43 uA at
-  ss_cold against about 39 uA for the test offset there, and the search also
-  carries the limiter's and TIA's own offsets. The row trim_in_range lists it.
 - ``tia_noise`` gives 185 nA at tt and 169 to 189 nA at the other corners in
   the CI run of commit 44b264e, above the 145 nA budget. In a split by device
   at tt (``signoff sim``, outside CI) the largest terms are the two R_F (54 and 56 nA), the
