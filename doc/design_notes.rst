@@ -36,9 +36,9 @@ TIA and trim DAC
 - The range must take the test offset plus three sigma of the random offset.
   Over 100 mismatch samples at tt (``signoff sim signoff/amebrx.toml
   trim_search --corner tt --samples 100``, outside CI), the offset that the
-  search cancels is 19.3 mV mean and 3.5 mV sigma at the limiter input, and
-  ten samples at ss_cold and ff_hot spread like the same ten at tt within
-  10%. At every corner the search can take at least 11.5 mV (ff_hot) beyond
+  search cancels is 19.7 mV mean and 3.5 mV sigma at the limiter input, the
+  codes stay between 21 and 29, and ten samples at ss_cold and ff_hot spread
+  like the same ten at tt within 10%. At every corner the search can take at least 11.5 mV (ff_hot) beyond
   the test offset before its code passes 30, which is 3.3 sigma. The step at
   the limiter input is 2.1 to 2.2 mV (4.6 uA at the input at tt), against 1.2
   to 2.1 mV before.
