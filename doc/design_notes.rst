@@ -38,10 +38,10 @@ TIA and trim DAC
   trim_search --corner tt --samples 100``, outside CI), the offset that the
   search cancels is 19.7 mV mean and 3.5 mV sigma at the limiter input, the
   codes stay between 21 and 29, and ten samples at ss_cold and ff_hot spread
-  like the same ten at tt within 10%. At every corner the search can take at least 11.5 mV (ff_hot) beyond
-  the test offset before its code passes 30, which is 3.3 sigma. The step at
-  the limiter input is 2.1 to 2.2 mV (4.6 uA at the input at tt), against 1.2
-  to 2.1 mV before.
+  like the same ten at tt within 10%. At every corner the search can take at
+  least 11.5 mV (ff_hot) beyond the test offset before its code passes 30,
+  which is 3.3 sigma. The step at the limiter input is 2.1 to 2.2 mV (4.6 uA
+  at the input at tt), against 1.2 to 2.1 mV before.
 - ``bias_start`` loaded each bias output with a 4 um2 diode, so it showed the
   mirrors and not the blocks. With the real blocks on the outputs and an
   ammeter on each DAC output, the first cut's DAC outputs reached 5% of their
