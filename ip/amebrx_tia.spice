@@ -1,8 +1,8 @@
 .subckt amebrx_tia_cell sum out fb pbias vdda vssa
 
 * input device and load
-xm1 out sum vssa vssa sg13_lv_nmos w=150u l=0.16u ng=30  ; 1.9 mA, gm 23 mS, wider adds more input capacitance than gain
-xm2 out pbias vdda vdda sg13_lv_pmos w=300u l=0.8u ng=60  ; 1.5 mA source, l=0.8u for the open-loop gain, vdsat 0.27 V
+xm1 out sum vssa vssa sg13_lv_nmos w=150u l=0.16u ng=10  ; 1.9 mA, gm 23 mS, wider adds more input capacitance than gain
+xm2 out pbias vdda vdda sg13_lv_pmos w=300u l=0.8u ng=20  ; 1.5 mA source, l=0.8u for the open-loop gain, vdsat 0.27 V
 
 * feedback resistor
 xrf fb sum vssa rsil w=1u l=144.4u  ; 1.000 kohm at tt with its heads
