@@ -130,9 +130,26 @@ class Mos:
     def strap_y(self):
         return self.finger + 340
 
-    def source(self, k, bus_y):
+    def source(self, k, bus_y, half=80):
         x = self.strip(k)
-        self.frame.box("m1", x - 80, bus_y, x + 80, 0)
+        self.frame.box("m1", x - half, bus_y, x + half, 0)
+
+    def widen(self, k, half):
+        x = self.strip(k)
+        self.frame.box("m1", x - half, 0, x + half, self.finger)
+
+    def rail(self, k, bottom, first_via=300):
+        # Metal2 over the whole strip, tied to its Metal1 every micron, and
+        # wider up to the first via, where it carries the whole strip
+        x = self.strip(k)
+        top = self.finger - 460
+        self.widen(k, 130)
+        self.frame.box("m2", x - 100, bottom, x + 100, top)
+        self.frame.box("m2", x - 150, bottom, x + 150, 600)
+        y = first_via
+        while y + 240 <= top:
+            self.frame.box("via1", x - 95, y, x + 95, y + 190)
+            y += 1000
 
     def up(self, k):
         # strip into the gate strap
@@ -141,8 +158,8 @@ class Mos:
         self.frame.box("m1", min(x - 80, self.strap[0]), self.finger + 220, max(x + 80, self.strap[1]), self.finger + 460)
 
     def drain(self, k, bus_y):
-        # Metal2 lands only at the foot of the strip, which carries under
-        # 0.1 mA, to keep Metal2 off the fingers and off the output node
+        # Metal2 lands only at the foot of the strip, to keep it off the
+        # fingers and off the output node
         x = self.strip(k)
         self.frame.box("m1", x - 105, 0, x + 105, 900)
         for y in (200, 610):
@@ -172,45 +189,52 @@ def ring(kind, x1, y1, x2, y2, width=1000):
 
 
 # floorplan: the NMOS input row on the left in its own guard ring, the PMOS
-# loads as a cross-coupled quad on the right in the n-well, the bias devices
+# loads as a cross-coupled quad right of it in the n-well, the bias devices
 # below the NMOS row, and the four rsil resistors along the top with their
 # summing-node ends on the left and their feedback ends on the right
 
 GAP = 1000
-NMOS_W, NMOS_L = 150000, 160
-PMOS_W, PMOS_L = 300000, 800
+FINGER = 15000
+NMOS_L, PMOS_L = 160, 800
 
-# input row D A B B A D, A the signal cell, B the dummy cell, D dummies at
-# vssa. Each input device is two 15-finger halves (75 um each), so the row is
-# common-centroid along x and a linear gradient in threshold or mobility gives
-# both cells the same mean. The halves right of centre are mirrored, which
-# makes the row symmetric finger by finger. The row is 5 um tall, so a
-# gradient across it moves both cells alike.
+# input row D A B B A D, A the signal cell, B the dummy cell, D one-finger
+# dummies at vssa. Each input device is two 5-finger halves (75 um each), so
+# the row is common-centroid along x and a linear gradient in threshold or
+# mobility gives both cells the same mean. The halves right of centre are
+# mirrored, which makes the row symmetric finger by finger. Every finger spans
+# the full 15 um height of the row, so a gradient along y moves both cells
+# alike.
 
-N_SOURCE = (-1700, -500)
-N_DUM_BUS = (-2500, -2000)
-N_SIG_BUS = (-3800, -3300)
+N_SOURCE = (-3000, -500)
+N_DUM_BUS = (-4600, -3300)
+N_SIG_BUS = (-6200, -4900)
 
 nrow = world.sub(0, 0)
 n_units = []
 x = 0
 for role, mirror in [("dummy", False), ("sig", False), ("dum", False), ("dum", True), ("sig", True), ("dummy", True)]:
     if role == "dummy":
-        unit = mos_unit(nrow, x, "nmos", 10000, NMOS_L, 2, mirror)
+        unit = mos_unit(nrow, x, "nmos", FINGER, NMOS_L, 1, mirror)
     else:
-        unit = mos_unit(nrow, x, "nmos", NMOS_W // 2, NMOS_L, 15, mirror)
+        unit = mos_unit(nrow, x, "nmos", 5 * FINGER, NMOS_L, 5, mirror)
     unit.role = role
     n_units.append(unit)
     x += unit.width + GAP
 nrow_width = x - GAP
 
+# An inner strip of an input device carries two fingers, 0.49 mA at ff_hot,
+# and the kit allows Metal1 1 mA/um, so each of these strips has Metal2 over
+# its whole length.
 for unit in n_units:
     unit.gate_strap()
     for k in range(unit.ng + 1):
-        if unit.role == "dummy" or k % 2 == 0:
+        if unit.role == "dummy":
             unit.source(k, N_SOURCE[1])
+        elif k % 2 == 0:
+            unit.source(k, N_SOURCE[1], half=220)
+            unit.rail(k, -450, first_via=-400)
         else:
-            unit.drain(k, N_DUM_BUS[0] if unit.role == "dum" else N_SIG_BUS[0])
+            unit.rail(k, N_DUM_BUS[0] if unit.role == "dum" else N_SIG_BUS[0])
     if unit.role == "dummy":
         unit.up(0)
         unit.up(unit.ng)
@@ -234,22 +258,23 @@ N_STRAP_Y = sig_n[0].strap_y()
 
 sig_x = drain_span(sig_n)
 dum_x = drain_span(dum_n)
-box("m2", dum_x[0] - 100, N_DUM_BUS[0], dum_x[1] + 100, N_DUM_BUS[1])
+box("m2", dum_x[0] - 150, N_DUM_BUS[0], dum_x[1] + 150, N_DUM_BUS[1])
 
 # dummy-cell gate straps joined in Metal1
 box("m1", strap_span(dum_n[0])[1] - 100, N_STRAP_Y - 120, strap_span(dum_n[1])[0] + 100, N_STRAP_Y + 120)
 
-# NMOS guard ring
-NRING = (-2200, -5300, nrow_width + 2200, 8200)
+# NMOS guard ring. At 0.1 um taller the PCell's contacts at the corners come
+# 0.17 um apart (Cnt.b).
+NRING = (-2200, N_SIG_BUS[0] - 1300, nrow_width + 2200, FINGER + 3200)
 ring("ptap1", *NRING)
 
-# PMOS loads: two rows of D A B D and D B A D, 30 fingers (150 um) a unit,
+# PMOS loads: two rows of D A B D and D B A D, 10 fingers (150 um) a unit,
 # so each load sits on one diagonal of a cross-coupled quad. The rows face
 # each other across a channel that holds their drain buses and both outputs.
-XP = 48000
-YP1, YP2 = 1100, -6600
+XP = NRING[2] + 4440
+YP1, YP2 = 1100, -7300
 P_SOURCE = (-1700, -500)
-P_DRAIN = (-2500, -2000)
+P_DRAIN = (-3300, -2000)
 
 prow1 = world.sub(XP, YP1)
 prow2 = world.sub(XP, YP2, mirror_y=True)
@@ -260,17 +285,22 @@ def pmos_row(row, roles):
     x = 0
     for role in roles:
         if role == "dummy":
-            unit = mos_unit(row, x, "pmos", 10000, PMOS_L, 2)
+            unit = mos_unit(row, x, "pmos", FINGER, PMOS_L, 1)
         else:
-            unit = mos_unit(row, x, "pmos", PMOS_W // 2, PMOS_L, 30)
+            unit = mos_unit(row, x, "pmos", 10 * FINGER, PMOS_L, 10)
         unit.role = role
         units.append(unit)
         x += unit.width + GAP
     for unit in units:
         unit.gate_strap()
         for k in range(unit.ng + 1):
-            if unit.role == "dummy" or k % 2 == 0:
+            if unit.role == "dummy":
                 unit.source(k, P_SOURCE[1])
+                continue
+            # 0.3 um of Metal1 for the strip's 0.18 mA at ff_hot
+            unit.widen(k, 150)
+            if k % 2 == 0:
+                unit.source(k, P_SOURCE[1], half=150)
             else:
                 unit.drain(k, P_DRAIN[0])
         if unit.role == "dummy":
@@ -300,7 +330,7 @@ X_PBIAS = XP + XB + mb3.width + 1200
 prow2.box("m2", XB + mo1.strip(1) - 100, P_DRAIN[0], X_PBIAS + 200 - XP, P_DRAIN[1])
 
 # n-well and its tap ring, with the source buses run into it
-PRING = (XP - 2200, YP2 - 7300, XP + XB + mb3.width + 3500, YP1 + 7300)
+PRING = (XP - 2200, YP2 - FINGER - 2300, XP + XB + mb3.width + 3500, YP1 + FINGER + 2300)
 for row in (prow1, prow2):
     row.box("m1", PRING[0] - XP, P_SOURCE[0], PRING[2] - XP, P_SOURCE[1])
 box("nwell", PRING[0] - 500, PRING[1] - 500, PRING[2] + 500, PRING[3] + 500)
@@ -309,41 +339,43 @@ ring("ntap1", *PRING)
 # outputs: each load's drain bus runs along its half of the channel between
 # the PMOS rows. tia_out joins its two halves in Metal2 at the centre, and
 # tia_ref crosses it there once in Metal3. From the NMOS row, tia_out enters
-# the upper bus and tia_ref the lower one.
+# the upper bus and tia_ref the lower one. The wiring that takes the whole
+# drain current of an input device, up to 2.4 mA at ff_hot, is 1.3 um wide.
 P1_BUS = (YP1 + P_DRAIN[0], YP1 + P_DRAIN[1])
 P2_BUS = (YP2 - P_DRAIN[1], YP2 - P_DRAIN[0])
-X_SIG_IN, X_DUM_IN = XP - 1800, XP - 800
+X_SIG_IN, X_DUM_IN = XP - 3200, XP - 1400
 x_centre = XP + p_top[0].width + GAP + p_top[1].width + GAP / 2
 right_x = drain_span([p_top[2]])
 left_x = drain_span([p_top[1]])
 
-box("m2", X_SIG_IN - 200, P1_BUS[0], x_centre + 200, P1_BUS[1])      # tia_out, upper left
-box("m2", x_centre - 200, P2_BUS[0], right_x[1] + 100, P2_BUS[1])    # tia_out, lower right
-box("m2", x_centre - 200, P2_BUS[0], x_centre + 200, P1_BUS[1])
-box("m2", right_x[0] - 100, P1_BUS[0], right_x[1] + 100, P1_BUS[1])  # tia_ref, upper right
-box("m2", X_DUM_IN - 200, P2_BUS[0], left_x[1] + 100, P2_BUS[1])     # tia_ref, lower left
+box("m2", X_SIG_IN - 650, P1_BUS[0], x_centre + 400, P1_BUS[1])      # tia_out, upper left
+box("m2", x_centre - 400, P2_BUS[0], right_x[1] + 150, P2_BUS[1])    # tia_out, lower right
+box("m2", x_centre - 400, P2_BUS[0], x_centre + 400, P1_BUS[1])
+box("m2", right_x[0] - 400, P1_BUS[0], right_x[1] + 150, P1_BUS[1])  # tia_ref, upper right
+box("m2", X_DUM_IN - 650, P2_BUS[0], left_x[1] + 150, P2_BUS[1])     # tia_ref, lower left
 Y_JUMP = (P1_BUS[0] + P2_BUS[1]) / 2
-x_jump = (right_x[0] + 200, left_x[1] - 200)
-via(2, x_jump[0], mid(P1_BUS))
-via(2, x_jump[1], mid(P2_BUS))
-box("m3", x_jump[0] - 200, Y_JUMP - 200, x_jump[0] + 200, mid(P1_BUS))
-box("m3", x_jump[1] - 200, Y_JUMP - 200, x_jump[0] + 200, Y_JUMP + 200)
-box("m3", x_jump[1] - 200, mid(P2_BUS), x_jump[1] + 200, Y_JUMP + 200)
+x_jump = (right_x[0] + 300, left_x[1] - 300)
+via(2, x_jump[0], mid(P1_BUS), nx=2, ny=2)
+via(2, x_jump[1], mid(P2_BUS), nx=2, ny=2)
+box("m3", x_jump[0] - 500, Y_JUMP - 500, x_jump[0] + 500, mid(P1_BUS))
+box("m3", x_jump[1] - 500, Y_JUMP - 500, x_jump[0] + 500, Y_JUMP + 500)
+box("m3", x_jump[1] - 500, mid(P2_BUS), x_jump[1] + 500, Y_JUMP + 500)
 
-box("m2", sig_x[0] - 100, N_SIG_BUS[0], X_SIG_IN + 200, N_SIG_BUS[1])
-box("m2", X_SIG_IN - 200, N_SIG_BUS[0], X_SIG_IN + 200, P1_BUS[1])
-via(2, dum_x[1] - 100, mid(N_DUM_BUS))
-box("m3", dum_x[1] - 300, N_DUM_BUS[0], X_DUM_IN + 200, N_DUM_BUS[1])
-via(2, X_DUM_IN, mid(N_DUM_BUS))
-box("m2", X_DUM_IN - 200, P2_BUS[0], X_DUM_IN + 200, mid(N_DUM_BUS))
+box("m2", sig_x[0] - 150, N_SIG_BUS[0], X_SIG_IN + 650, N_SIG_BUS[1])
+box("m2", X_SIG_IN - 650, N_SIG_BUS[0], X_SIG_IN + 650, P1_BUS[1])
+x_dum_via = dum_x[1] - 460
+via(2, x_dum_via, mid(N_DUM_BUS), nx=3, ny=3)
+box("m3", x_dum_via - 610, N_DUM_BUS[0], X_DUM_IN + 610, N_DUM_BUS[1])
+via(2, X_DUM_IN, mid(N_DUM_BUS), nx=3, ny=3)
+box("m2", X_DUM_IN - 650, P2_BUS[0], X_DUM_IN + 650, mid(N_DUM_BUS) + 610)
 
 # summing nodes: sum_sig in Metal2 to both A straps, sum_dum in Metal3 to the
 # joined B straps, each from its resistor's left end
 XR = -1500
-YR = {"dummy_low": 11000, "sig": 13000, "dum": 15000, "dummy_high": 17000}
+YR = {"dummy_low": 21000, "sig": 23000, "dum": 25000, "dummy_high": 27000}
 X_SUM_SIG, X_SUM_DUM = -3000, -4000
-Y_SUM_SIG = (6000, 6400)
-Y_SUM_DUM = (8800, 9300)
+Y_SUM_SIG = (FINGER + 1000, FINGER + 1400)
+Y_SUM_DUM = (FINGER + 3800, FINGER + 4300)
 
 a_centres = [mid(strap_span(u)) for u in sig_n]
 for xa in a_centres:
@@ -363,7 +395,7 @@ box("m3", X_SUM_DUM - 200, YR["dum"] - 700, -2050, YR["dum"] - 300)
 
 # feedback resistors, one rsil PCell each (w 1 um, l 144.4 um as in the
 # schematic), side by side between two dummies whose ends are tied to vssa
-OUTER = (-7000, -18000, 146000, 19500)
+OUTER = (-7000, PRING[1] - 4100, 146000, YR["dummy_high"] + 2500)
 for name, y in YR.items():
     pcell(Frame(pya.Trans(3, False, XR, y)), "rsil", {"w": "1u", "l": "144.4u"})
     left = (XR - 330, y - 980, XR - 70, y - 20)
@@ -381,10 +413,10 @@ via(2, -2050, YR["dum"] - 500, ny=2)
 # outer substrate ring, tied to the NMOS guard ring
 ring("ptap1", *OUTER)
 box("m1", OUTER[0] + 500, NRING[1] + 30, NRING[0] + 500, NRING[1] + 970)
-box("m1", 20000, OUTER[1] + 500, 21000, NRING[1] + 500)
+box("m1", 15000, OUTER[1] + 500, 16000, NRING[1] + 500)
 
 # load bias: mo2, mb1 and mb2 below the NMOS row, sources into the outer ring
-YB = -15800
+YB = OUTER[1] + 2200
 brow = world.sub(0, YB)
 mo2 = mos_unit(brow, 0, "nmos", 500, 130, 1)
 mb1 = mos_unit(brow, 2000, "nmos", 4000, 4000, 1)
@@ -396,9 +428,9 @@ mb1.up(1)
 mb2.drain(1, 150)
 
 # pbias: mb2 to the lower load strap, on to the vertical at the right, up to
-# the upper load strap and mb3
-Y_PBIAS_LOW = YP2 - mb3.strap_y()
-Y_PBIAS_HIGH = YP1 + mb3.strap_y()
+# mb3 and the upper load strap
+Y_PBIAS_LOW = YP2 - p_bot[1].strap_y()
+Y_PBIAS_HIGH = YP1 + p_top[1].strap_y()
 x_mb2 = 8000 + mb2.strip(1)
 box("m2", x_mb2 - 100, YB + 150, x_mb2 + 100, Y_PBIAS_LOW)
 box("m2", x_mb2 - 100, Y_PBIAS_LOW - 200, X_PBIAS + 200, Y_PBIAS_LOW + 200)
@@ -409,7 +441,10 @@ box("m2", X_PBIAS - 200, Y_PBIAS_LOW - 200, X_PBIAS + 200, Y_PBIAS_HIGH + 200)
 x_b_top = p_top[2].frame.point(p_top[2].strap[1], 0).x
 box("m2", x_b_top - 1000, Y_PBIAS_HIGH - 200, X_PBIAS + 200, Y_PBIAS_HIGH + 200)
 strap_via(x_b_top - 600, Y_PBIAS_HIGH)
-strap_via(mb3.frame.point(mid(mb3.strap), 0).x, Y_PBIAS_HIGH)
+x_mb3 = mb3.frame.point(mid(mb3.strap), 0).x
+y_mb3 = YP1 + mb3.strap_y()
+strap_via(x_mb3, y_mb3)
+box("m2", x_mb3 - 145, y_mb3 - 145, X_PBIAS + 200, y_mb3 + 145)
 
 # ib: mo2 drain, mb1 (diode) and the mb2 gate
 x_mo2 = mo2.strip(1)
@@ -437,9 +472,9 @@ box("m2", x_pdn_b - 145, y_pdn_b - 1500, x_pdn_b + 145, y_pdn_b + 145)
 # the outputs and the feedback ends meet at the right edge, where the level
 # above joins each pair with a short strap
 X_PIN = {"fb_dum": 141000, "tia_ref": 140200, "fb_sig": 143500, "tia_out": 142900}
-via(2, right_x[1] - 100, mid(P1_BUS))
+via(2, right_x[1] - 100, mid(P1_BUS), ny=2)
 box("m3", right_x[1] - 300, mid(P1_BUS) - 200, X_PIN["tia_ref"], mid(P1_BUS) + 200)
-via(2, right_x[1] - 100, mid(P2_BUS))
+via(2, right_x[1] - 100, mid(P2_BUS), ny=2)
 box("m3", right_x[1] - 300, mid(P2_BUS) - 200, X_PIN["tia_out"], mid(P2_BUS) + 200)
 for name, end in (("fb_sig", mid(P2_BUS)), ("fb_dum", mid(P1_BUS))):
     y = YR[name[3:]] - 500
@@ -451,8 +486,8 @@ for name, end in (("fb_sig", mid(P2_BUS)), ("fb_dum", mid(P1_BUS))):
 # ports
 label("m1", "vssa", OUTER[0] + 500, 0)
 label("m1", "vdda", PRING[0] + 500, -3000)
-label("m2", "sum_sig", X_SUM_SIG, 9000)
-label("m3", "sum_dum", X_SUM_DUM, 12000)
+label("m2", "sum_sig", X_SUM_SIG, YR["dummy_low"])
+label("m3", "sum_dum", X_SUM_DUM, YR["sig"])
 label("m3", "tia_out", X_PIN["tia_out"] - 200, mid(P2_BUS))
 label("m3", "tia_ref", X_PIN["tia_ref"] - 200, mid(P1_BUS))
 label("m3", "fb_sig", X_PIN["fb_sig"], mid(P2_BUS))
