@@ -151,31 +151,124 @@ Channel
 TIA layout
 ----------
 
+``layout/amebrx_tia.py`` draws the TIA pair from the kit's PCells, and
+``signoff run signoff/amebrx_tia.toml`` signs it off on its own. The input
+devices and the loads have 15 um fingers, as in the schematic. The input
+devices of both cells share one row, D A B B A D, in which A and B are the
+5-finger halves of the signal and dummy devices and D is a one-finger dummy at
+vssa. The row is common-centroid along x, and every finger spans its full
+height. The PMOS loads form a cross-coupled quad of 10-finger units, D A B D
+above D B A D, with both drain buses and both outputs in the channel between
+the rows. The two R_F lie side by side between two dummy rsil along the top,
+their summing-node ends on the left and their feedback ends at the right edge
+beside the output ports. The block is 153.1 um by 58.3 um (8917 um2), against
+153.1 um by 37.6 um (5749 um2) with 5 um fingers. R_F sets the width and the
+quad's two rows of 15 um fingers set the height, so the area right of the quad,
+under the resistors, is empty.
+
+The wiring capacitance of each net comes from ``signoff extract
+signoff/amebrx_tia.toml amebrx_tia`` (Magic, capacitance only). A net's figure
+includes its coupling to other signal nets, which is listed separately for the
+pairs that matter. The 5 um column is the same extraction of the layout script
+at commit 34db887, which drew 5 um fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Net
+     - 15 um fingers (fF)
+     - 5 um fingers (fF)
+   * - sum_sig
+     - 9.6
+     - 13.7
+   * - sum_dum
+     - 9.3
+     - 12.7
+   * - tia_out
+     - 84.0
+     - 61.2
+   * - tia_ref
+     - 80.0
+     - 58.8
+   * - fb_sig
+     - 2.3
+     - 1.6
+   * - fb_dum
+     - 2.3
+     - 1.7
+   * - pbias
+     - 101.6
+     - 128.3
+   * - ib
+     - 9.1
+     - 9.2
+   * - tia_out to tia_ref
+     - 4.7
+     - 3.4
+   * - sum_sig to tia_out
+     - 1.7
+     - 1.9
+   * - sum_dum to tia_ref
+     - 1.8
+     - 1.9
+   * - All wiring (amebrx_tia.wiring_fF)
+     - 366.3
+     - 353.8
+
 - The ptap1 and ntap1 PCells keep their Metal1 inside the bar, 0.16 um from
   its ends along w and 0.03 um along l, so four bars abutted as a guard ring
   left a Metal1 gap at every corner, which failed M1.b. The layout script draws
   its own Metal1 over the whole ring.
+- The ptap1 PCell centres its contacts along the bar, so whether the end
+  contacts of a side bar clear those of the top and bottom bars depends on the
+  side bar's length. At 25.8 um the NMOS guard ring had contacts 0.17 um apart
+  at all four corners (Cnt.b). At 25.7 um they are 0.29 um apart.
 - The first output routing ran tia_out and tia_ref side by side along the
   channel between the PMOS rows, 0.5 um apart over 46 um. The extraction gave
   12.2 fF between the two outputs and 75 fF on tia_out. The outputs now run on
   the loads' own drain buses, one half of the channel each, and cross once at
-  the centre and once where they enter from the NMOS row, and the drain
-  Metal2 lands only at the foot of each strip. This leaves 3.4 fF between the
-  outputs and 61 fF on tia_out.
+  the centre and once where they enter from the NMOS row, and the loads' drain
+  Metal2 lands only at the foot of each strip. With 5 um fingers this left
+  3.4 fF between the outputs and 61 fF on tia_out.
 - Moving the drain vias to the foot of each strip shortened the Metal2 of mb2's
   drain, which then no longer reached the pbias line, and LVS reported pbias in
   two pieces. That Metal2 now runs up to the line.
-- The 20 fF estimated at each TIA output was low. The extraction gives 61 fF on
-  tia_out, against 14 fF on sum_sig, whose estimate was 30 fF. At ss_hot the
-  amplifier pole falls from 1.16 GHz with the estimates to 1.02 GHz, but the
-  bandwidth only from 218.9 MHz to 217.5 MHz, because the input pole sets it
-  (``signoff sim signoff/amebrx_tia.toml tia_ac --corner ss_hot``).
-- Magic extracts every finger as a device, so the drawn TIA pair is 198
-  PSP instances in place of the schematic's 9, and the channel's transient
-  runs slow down. A ``burst`` run at tt took 3 min 55 s from the extraction
-  against 2 min 2 s from the schematic (``signoff sim signoff/amebrx.toml burst
-  --corner tt``, with and without ``--schematic``, on a shared machine), and
-  one at ss_cold took 3 min 56 s, within the 5-minute aim.
+- With 15 um fingers an inner source or drain strip of an input device carries
+  two fingers' current, 0.37 mA at tt and 0.49 mA at ff_hot (operating point of
+  ``tia_ac``), three times as much as with 5 um fingers. The kit's technology
+  LEF allows 1 mA/um in Metal1, 2 mA/um in Metal2 and Metal3 and 0.4 mA a
+  Via1 or Via2 cut, so the PCell's 0.16 um strip is too narrow. Every strip of
+  the input devices has 0.26 um of Metal1 and 0.2 um of Metal2 over its whole
+  length, joined every micron, and every load strip (0.18 mA at ff_hot) has
+  0.3 um of Metal1. The Metal2 on the drain strips adds about 22 fF to each
+  output, and added 30 fF when it was 0.3 um wide. The output wiring that
+  carries an input device's whole drain current, 2.43 mA at ff_hot of which the
+  level shifter supplies 0.65 mA through the output port, is 1.3 um wide, and
+  every via on the outputs has enough cuts for its current. The vssa and vdda
+  rings are still 1 um of Metal1 and carry about 4.9 mA and 3.7 mA at ff_hot,
+  so the level above must strap them in wider metal.
+- The schematic once carried estimated wire loads of 20 fF at each output and
+  30 fF at each summing node, which the extraction replaced. At ss_hot the
+  amplifier pole falls from 1.20 GHz on the schematic to 0.94 GHz on the
+  extraction, but the bandwidth moves only from 223.6 MHz to 225.1 MHz,
+  because the input pole sets it (``signoff sim signoff/amebrx.toml tia_ac
+  --corner ss_hot``, with and without ``--schematic``).
+- Magic extracts every finger as a device of its own, and each becomes one PSP
+  instance. With 5 um fingers the drawn pair was 198 instances in place of the
+  schematic's 9, and ``signoff sim signoff/amebrx.toml loop_step --corner tt
+  --samples 0`` took 6 min 8 s from the extraction against 2 min 38 s from the
+  schematic. Merging the extracted fingers into one device each was rejected,
+  because the kit's model cards depend on ng and pre_layout, so a merged device
+  does not simulate like the drawn fingers. The schematic now has 15 um fingers
+  (ng=10 for each input device and ng=20 for each load), and the extraction has
+  72 MOS instances: 20 input fingers, 40 load fingers, 6 in the bias devices
+  and 6 dummies. The channel then has 294 MOS instances against 231 on the
+  schematic. The same ``loop_step`` run took 3 min 17 s from the extraction and
+  2 min 32 s with ``--schematic``, one after the other on a shared 8-core
+  machine (load average about 4). An earlier pair on the same devices took
+  3 min 16 s and 2 min 17 s, so the extraction costs 1.3 to 1.4 times the
+  schematic's run time.
 
 Corners and mismatch, not yet acted on
 --------------------------------------
