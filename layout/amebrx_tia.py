@@ -80,6 +80,22 @@ def via(level, x, y, frame=world, nx=1, ny=1):
         frame.box(metal, x - span_x / 2 - 105, y - span_y / 2 - 105, x + span_x / 2 + 105, y + span_y / 2 + 105)
 
 
+def cuts(name, x1, y1, x2, y2, frame=world):
+    # as many cuts as fit in the box, centred; an array of more than three
+    # rows and three columns needs 0.29 um between cuts (V1.b1, V2.b1)
+    def count(span, pitch):
+        return max(1, int((span - 190) // pitch) + 1)
+    pitch = 410
+    if count(x2 - x1, pitch) > 3 and count(y2 - y1, pitch) > 3:
+        pitch = 480
+    nx, ny = count(x2 - x1, pitch), count(y2 - y1, pitch)
+    for i in range(nx):
+        for j in range(ny):
+            cx = (x1 + x2) / 2 + (i - (nx - 1) / 2) * pitch
+            cy = (y1 + y2) / 2 + (j - (ny - 1) / 2) * pitch
+            frame.box(name, cx - 95, cy - 95, cx + 95, cy + 95)
+
+
 def strap_via(x, y, frame=world):
     # Via1 on a gate strap, Metal2 drawn by the caller
     frame.box("via1", x - 95, y - 95, x + 95, y + 95)
@@ -224,7 +240,9 @@ nrow_width = x - GAP
 
 # An inner strip of an input device carries two fingers, 0.49 mA at ff_hot,
 # and the kit allows Metal1 1 mA/um, so each of these strips has Metal2 over
-# its whole length.
+# its whole length. Metal1 and Metal2 share the current about equally, so a
+# source strip also has Metal3 over its lowest 5 um, where the current is
+# highest, tied down into the vssa strap.
 for unit in n_units:
     unit.gate_strap()
     for k in range(unit.ng + 1):
@@ -233,6 +251,9 @@ for unit in n_units:
         elif k % 2 == 0:
             unit.source(k, N_SOURCE[1], half=220)
             unit.rail(k, -450, first_via=-400)
+            x = unit.strip(k)
+            unit.frame.box("m3", x - 150, -450, x + 150, 4500)
+            cuts("via2", x - 95, -400, x + 95, 4450, unit.frame)
         else:
             unit.rail(k, N_DUM_BUS[0] if unit.role == "dum" else N_SIG_BUS[0])
     if unit.role == "dummy":
@@ -336,6 +357,29 @@ for row in (prow1, prow2):
 box("nwell", PRING[0] - 500, PRING[1] - 500, PRING[2] + 500, PRING[3] + 500)
 ring("ntap1", *PRING)
 
+# vdda strap: each source bus carries its row's half of both loads, 1.8 mA at
+# ff_hot, to a Metal2 bar over the right side of the tap ring, which joins the
+# rows and carries the port. Metal1 alone is enough for the left unit, so the
+# Metal3 over the bus starts within it, 0.7 um off the drain bus, and is tied
+# to the bus at each source strip from there on.
+Y_STRAP = (P_SOURCE[0] + 500, 0)
+X_VDDA = (PRING[2] - 900, PRING[2] + 600)
+Y_VDDA = (YP2 - Y_STRAP[1], YP1 + Y_STRAP[1])
+x_vdda_start = p_top[1].strip(8) - 300
+for row, units in ((prow1, p_top), (prow2, p_bot)):
+    row.box("m3", x_vdda_start, Y_STRAP[0], X_VDDA[1] - XP, Y_STRAP[1])
+    cuts("via2", X_VDDA[0] + 100 - XP, Y_STRAP[0] + 50, X_VDDA[1] - 100 - XP, Y_STRAP[1] - 50, row)
+    for unit in units[1:3]:
+        for k in range(0, unit.ng + 1, 2):
+            x = unit.strip(k)
+            if unit.frame.point(x, 0).x - XP < x_vdda_start:
+                continue
+            unit.frame.box("m2", x - 200, Y_STRAP[0], x + 200, P_SOURCE[1])
+            for cut in ("via1", "via2"):
+                cuts(cut, x - 150, Y_STRAP[0] + 50, x + 150, P_SOURCE[1] - 50, unit.frame)
+box("m2", X_VDDA[0], Y_VDDA[0], X_VDDA[1], Y_VDDA[1])
+cuts("via1", PRING[2] - 900, Y_VDDA[0] + 50, PRING[2] - 100, Y_VDDA[1] - 50)
+
 # outputs: each load's drain bus runs along its half of the channel between
 # the PMOS rows. tia_out joins its two halves in Metal2 at the centre, and
 # tia_ref crosses it there once in Metal3. From the NMOS row, tia_out enters
@@ -348,18 +392,19 @@ x_centre = XP + p_top[0].width + GAP + p_top[1].width + GAP / 2
 right_x = drain_span([p_top[2]])
 left_x = drain_span([p_top[1]])
 
-box("m2", X_SIG_IN - 650, P1_BUS[0], x_centre + 400, P1_BUS[1])      # tia_out, upper left
-box("m2", x_centre - 400, P2_BUS[0], right_x[1] + 150, P2_BUS[1])    # tia_out, lower right
-box("m2", x_centre - 400, P2_BUS[0], x_centre + 400, P1_BUS[1])
+box("m2", X_SIG_IN - 650, P1_BUS[0], x_centre + 550, P1_BUS[1])      # tia_out, upper left
+box("m2", x_centre - 550, P2_BUS[0], right_x[1] + 150, P2_BUS[1])    # tia_out, lower right
+box("m2", x_centre - 550, P2_BUS[0], x_centre + 550, P1_BUS[1])
 box("m2", right_x[0] - 400, P1_BUS[0], right_x[1] + 150, P1_BUS[1])  # tia_ref, upper right
 box("m2", X_DUM_IN - 650, P2_BUS[0], left_x[1] + 150, P2_BUS[1])     # tia_ref, lower left
 Y_JUMP = (P1_BUS[0] + P2_BUS[1]) / 2
 x_jump = (right_x[0] + 300, left_x[1] - 300)
-via(2, x_jump[0], mid(P1_BUS), nx=2, ny=2)
-via(2, x_jump[1], mid(P2_BUS), nx=2, ny=2)
-box("m3", x_jump[0] - 500, Y_JUMP - 500, x_jump[0] + 500, mid(P1_BUS))
-box("m3", x_jump[1] - 500, Y_JUMP - 500, x_jump[0] + 500, Y_JUMP + 500)
-box("m3", x_jump[1] - 500, mid(P2_BUS), x_jump[1] + 500, Y_JUMP + 500)
+# a jump carries half a load and the level shifter's current, 1.5 mA at ff_hot
+via(2, x_jump[0], mid(P1_BUS), nx=3, ny=2)
+via(2, x_jump[1], mid(P2_BUS), nx=3, ny=2)
+box("m3", x_jump[0] - 600, Y_JUMP - 600, x_jump[0] + 600, mid(P1_BUS))
+box("m3", x_jump[1] - 600, Y_JUMP - 600, x_jump[0] + 600, Y_JUMP + 600)
+box("m3", x_jump[1] - 600, mid(P2_BUS), x_jump[1] + 600, Y_JUMP + 600)
 
 box("m2", sig_x[0] - 150, N_SIG_BUS[0], X_SIG_IN + 650, N_SIG_BUS[1])
 box("m2", X_SIG_IN - 650, N_SIG_BUS[0], X_SIG_IN + 650, P1_BUS[1])
@@ -412,8 +457,18 @@ via(2, -2050, YR["dum"] - 500, ny=2)
 
 # outer substrate ring, tied to the NMOS guard ring
 ring("ptap1", *OUTER)
-box("m1", OUTER[0] + 500, NRING[1] + 30, NRING[0] + 500, NRING[1] + 970)
 box("m1", 15000, OUTER[1] + 500, 16000, NRING[1] + 500)
+
+# vssa strap: Metal3 over the NMOS source bus and out over both rings to the
+# port at the left edge, where Metal1 to Metal3 are stacked. It reaches up
+# over the foot of the row for width and keeps 0.6 um off the drain bus below.
+VSSA = (N_SOURCE[0] + 300, 1000)
+x_vssa_end = n_units[4].frame.point(n_units[4].strip(0), 0).x + 300
+box("m3", OUTER[0], VSSA[0], x_vssa_end, VSSA[1])
+box("m2", OUTER[0] + 30, VSSA[0], -100, VSSA[1])
+box("m1", OUTER[0] + 30, N_SOURCE[0], -2170, N_SOURCE[1])
+cuts("via1", OUTER[0] + 2000, VSSA[0] + 50, -200, N_SOURCE[1] - 50)
+cuts("via2", OUTER[0] + 2000, VSSA[0] + 50, -200, VSSA[1] - 50)
 
 # load bias: mo2, mb1 and mb2 below the NMOS row, sources into the outer ring
 YB = OUTER[1] + 2200
@@ -472,10 +527,10 @@ box("m2", x_pdn_b - 145, y_pdn_b - 1500, x_pdn_b + 145, y_pdn_b + 145)
 # the outputs and the feedback ends meet at the right edge, where the level
 # above joins each pair with a short strap
 X_PIN = {"fb_dum": 141000, "tia_ref": 140200, "fb_sig": 143500, "tia_out": 142900}
-via(2, right_x[1] - 100, mid(P1_BUS), ny=2)
-box("m3", right_x[1] - 300, mid(P1_BUS) - 200, X_PIN["tia_ref"], mid(P1_BUS) + 200)
-via(2, right_x[1] - 100, mid(P2_BUS), ny=2)
-box("m3", right_x[1] - 300, mid(P2_BUS) - 200, X_PIN["tia_out"], mid(P2_BUS) + 200)
+via(2, right_x[1] - 100, mid(P1_BUS), ny=3)
+box("m3", right_x[1] - 300, mid(P1_BUS) - 250, X_PIN["tia_ref"], mid(P1_BUS) + 250)
+via(2, right_x[1] - 100, mid(P2_BUS), ny=3)
+box("m3", right_x[1] - 300, mid(P2_BUS) - 250, X_PIN["tia_out"], mid(P2_BUS) + 250)
 for name, end in (("fb_sig", mid(P2_BUS)), ("fb_dum", mid(P1_BUS))):
     y = YR[name[3:]] - 500
     x_head = XR + 144470 + 550
@@ -484,14 +539,14 @@ for name, end in (("fb_sig", mid(P2_BUS)), ("fb_dum", mid(P1_BUS))):
     box("m3", X_PIN[name] - 200, end - 200, X_PIN[name] + 200, y + 200)
 
 # ports
-label("m1", "vssa", OUTER[0] + 500, 0)
-label("m1", "vdda", PRING[0] + 500, -3000)
-label("m2", "sum_sig", X_SUM_SIG, YR["dummy_low"])
+label("m3", "vssa", OUTER[0] + 700, mid(VSSA))
+label("m2", "vdda", mid(X_VDDA), mid(Y_VDDA))
+label("m2", "sum_sig", X_SUM_SIG, FINGER + 2000)
 label("m3", "sum_dum", X_SUM_DUM, YR["sig"])
-label("m3", "tia_out", X_PIN["tia_out"] - 200, mid(P2_BUS))
-label("m3", "tia_ref", X_PIN["tia_ref"] - 200, mid(P1_BUS))
-label("m3", "fb_sig", X_PIN["fb_sig"], mid(P2_BUS))
-label("m3", "fb_dum", X_PIN["fb_dum"], mid(P1_BUS))
+label("m3", "tia_out", X_PIN["tia_ref"] - 8000, mid(P2_BUS))
+label("m3", "tia_ref", X_PIN["tia_ref"] - 8000, mid(P1_BUS))
+label("m3", "fb_sig", X_PIN["fb_sig"], mid(P2_BUS) + 11000)
+label("m3", "fb_dum", X_PIN["fb_dum"], mid(P1_BUS) + 5000)
 label("m2", "ib", X_IB, YB + 3000)
 label("m2", "pdn", -2500, y_pdn)
 label("m2", "pdn_b", x_pdn_b, y_pdn_b - 1200)
