@@ -154,14 +154,14 @@ class Mos:
         x = self.strip(k)
         self.frame.box("m1", x - half, 0, x + half, self.finger)
 
-    def rail(self, k, bottom, first_via=300):
+    def rail(self, k, bottom, first_via=300, foot=600):
         # Metal2 over the whole strip, tied to its Metal1 every micron, and
-        # wider up to the first via, where it carries the whole strip
+        # wider over the foot, where it carries most of the strip's current
         x = self.strip(k)
         top = self.finger - 460
         self.widen(k, 130)
         self.frame.box("m2", x - 100, bottom, x + 100, top)
-        self.frame.box("m2", x - 150, bottom, x + 150, 600)
+        self.frame.box("m2", x - 150, bottom, x + 150, foot)
         y = first_via
         while y + 240 <= top:
             self.frame.box("via1", x - 95, y, x + 95, y + 190)
@@ -222,8 +222,8 @@ NMOS_L, PMOS_L = 160, 800
 # alike.
 
 N_SOURCE = (-3000, -500)
-N_DUM_BUS = (-4600, -3300)
-N_SIG_BUS = (-6200, -4900)
+N_DUM_BUS = (-5000, -3300)
+N_SIG_BUS = (-7000, -5300)
 
 nrow = world.sub(0, 0)
 n_units = []
@@ -240,9 +240,9 @@ nrow_width = x - GAP
 
 # An inner strip of an input device carries two fingers, 0.49 mA at ff_hot,
 # and the kit allows Metal1 1 mA/um, so each of these strips has Metal2 over
-# its whole length. Metal1 and Metal2 share the current about equally, so a
-# source strip also has Metal3 over its lowest 5 um, where the current is
-# highest, tied down into the vssa strap.
+# its whole length. Metal1 and Metal2 share the current about equally, so
+# over the lowest few microns, where the current is highest, a drain strip has
+# wider Metal2 and a source strip has Metal3, tied down into the vssa strap.
 for unit in n_units:
     unit.gate_strap()
     for k in range(unit.ng + 1):
@@ -255,7 +255,7 @@ for unit in n_units:
             unit.frame.box("m3", x - 150, -450, x + 150, 4500)
             cuts("via2", x - 95, -400, x + 95, 4450, unit.frame)
         else:
-            unit.rail(k, N_DUM_BUS[0] if unit.role == "dum" else N_SIG_BUS[0])
+            unit.rail(k, N_DUM_BUS[0] if unit.role == "dum" else N_SIG_BUS[0], foot=3500)
     if unit.role == "dummy":
         unit.up(0)
         unit.up(unit.ng)
@@ -284,8 +284,9 @@ box("m2", dum_x[0] - 150, N_DUM_BUS[0], dum_x[1] + 150, N_DUM_BUS[1])
 # dummy-cell gate straps joined in Metal1
 box("m1", strap_span(dum_n[0])[1] - 100, N_STRAP_Y - 120, strap_span(dum_n[1])[0] + 100, N_STRAP_Y + 120)
 
-# NMOS guard ring. At 0.1 um taller the PCell's contacts at the corners come
-# 0.17 um apart (Cnt.b).
+# NMOS guard ring. The PCell centres its contacts along each bar, so the
+# height of the ring decides whether the contacts at its corners keep 0.18 um
+# apart (Cnt.b). A height of 25.8 um failed, and 26.5 um passes.
 NRING = (-2200, N_SIG_BUS[0] - 1300, nrow_width + 2200, FINGER + 3200)
 ring("ptap1", *NRING)
 
@@ -384,19 +385,24 @@ cuts("via1", PRING[2] - 900, Y_VDDA[0] + 50, PRING[2] - 100, Y_VDDA[1] - 50)
 # the PMOS rows. tia_out joins its two halves in Metal2 at the centre, and
 # tia_ref crosses it there once in Metal3. From the NMOS row, tia_out enters
 # the upper bus and tia_ref the lower one. The wiring that takes the whole
-# drain current of an input device, up to 2.4 mA at ff_hot, is 1.3 um wide.
+# drain current of an input device, up to 2.45 mA at ff_hot, is 1.7 um wide,
+# and a drain bus widens to 1.7 um over the part of its load next to the
+# entry, where it carries more than 1.8 mA.
 P1_BUS = (YP1 + P_DRAIN[0], YP1 + P_DRAIN[1])
 P2_BUS = (YP2 - P_DRAIN[1], YP2 - P_DRAIN[0])
-X_SIG_IN, X_DUM_IN = XP - 3200, XP - 1400
+X_SIG_IN, X_DUM_IN = XP - 3200, XP - 1200
 x_centre = XP + p_top[0].width + GAP + p_top[1].width + GAP / 2
+x_wide = XP + p_top[0].width + GAP + p_top[1].strip(7) + 150
 right_x = drain_span([p_top[2]])
 left_x = drain_span([p_top[1]])
 
-box("m2", X_SIG_IN - 650, P1_BUS[0], x_centre + 550, P1_BUS[1])      # tia_out, upper left
+box("m2", X_SIG_IN - 850, P1_BUS[0], x_centre + 550, P1_BUS[1])     # tia_out, upper left
+box("m2", X_SIG_IN - 850, P1_BUS[0] - 400, x_wide, P1_BUS[1])
 box("m2", x_centre - 550, P2_BUS[0], right_x[1] + 150, P2_BUS[1])    # tia_out, lower right
 box("m2", x_centre - 550, P2_BUS[0], x_centre + 550, P1_BUS[1])
 box("m2", right_x[0] - 400, P1_BUS[0], right_x[1] + 150, P1_BUS[1])  # tia_ref, upper right
-box("m2", X_DUM_IN - 650, P2_BUS[0], left_x[1] + 150, P2_BUS[1])     # tia_ref, lower left
+box("m2", X_DUM_IN - 850, P2_BUS[0], left_x[1] + 150, P2_BUS[1])    # tia_ref, lower left
+box("m2", X_DUM_IN - 850, P2_BUS[0], x_wide, P2_BUS[1] + 400)
 Y_JUMP = (P1_BUS[0] + P2_BUS[1]) / 2
 x_jump = (right_x[0] + 300, left_x[1] - 300)
 # a jump carries half a load and the level shifter's current, 1.5 mA at ff_hot
@@ -406,13 +412,13 @@ box("m3", x_jump[0] - 600, Y_JUMP - 600, x_jump[0] + 600, mid(P1_BUS))
 box("m3", x_jump[1] - 600, Y_JUMP - 600, x_jump[0] + 600, Y_JUMP + 600)
 box("m3", x_jump[1] - 600, mid(P2_BUS), x_jump[1] + 600, Y_JUMP + 600)
 
-box("m2", sig_x[0] - 150, N_SIG_BUS[0], X_SIG_IN + 650, N_SIG_BUS[1])
-box("m2", X_SIG_IN - 650, N_SIG_BUS[0], X_SIG_IN + 650, P1_BUS[1])
+box("m2", sig_x[0] - 150, N_SIG_BUS[0], X_SIG_IN + 850, N_SIG_BUS[1])
+box("m2", X_SIG_IN - 850, N_SIG_BUS[0], X_SIG_IN + 850, P1_BUS[1])
 x_dum_via = dum_x[1] - 460
 via(2, x_dum_via, mid(N_DUM_BUS), nx=3, ny=3)
 box("m3", x_dum_via - 610, N_DUM_BUS[0], X_DUM_IN + 610, N_DUM_BUS[1])
 via(2, X_DUM_IN, mid(N_DUM_BUS), nx=3, ny=3)
-box("m2", X_DUM_IN - 650, P2_BUS[0], X_DUM_IN + 650, mid(N_DUM_BUS) + 610)
+box("m2", X_DUM_IN - 850, P2_BUS[0], X_DUM_IN + 850, mid(N_DUM_BUS) + 610)
 
 # summing nodes: sum_sig in Metal2 to both A straps, sum_dum in Metal3 to the
 # joined B straps, each from its resistor's left end
