@@ -243,6 +243,8 @@ nrow_width = x - GAP
 # its whole length. Metal1 and Metal2 share the current about equally, so
 # over the lowest few microns, where the current is highest, a drain strip has
 # wider Metal2 and a source strip has Metal3, tied down into the vssa strap.
+# Below the strip a drain rail carries the whole 0.49 mA alone, so it is as
+# wide as the 0.21 um space to the source rails allows.
 for unit in n_units:
     unit.gate_strap()
     for k in range(unit.ng + 1):
@@ -255,7 +257,9 @@ for unit in n_units:
             unit.frame.box("m3", x - 150, -450, x + 150, 4500)
             cuts("via2", x - 95, -400, x + 95, 4450, unit.frame)
         else:
-            unit.rail(k, N_DUM_BUS[0] if unit.role == "dum" else N_SIG_BUS[0], foot=3500)
+            bus = N_DUM_BUS if unit.role == "dum" else N_SIG_BUS
+            unit.rail(k, bus[0], foot=3500)
+            unit.frame.box("m2", unit.strip(k) - 180, bus[1], unit.strip(k) + 180, 0)
     if unit.role == "dummy":
         unit.up(0)
         unit.up(unit.ng)
@@ -366,7 +370,7 @@ ring("ntap1", *PRING)
 Y_STRAP = (P_SOURCE[0] + 500, 0)
 X_VDDA = (PRING[2] - 900, PRING[2] + 600)
 Y_VDDA = (YP2 - Y_STRAP[1], YP1 + Y_STRAP[1])
-x_vdda_start = p_top[1].strip(8) - 300
+x_vdda_start = p_top[0].width + GAP + p_top[1].strip(6) - 300
 for row, units in ((prow1, p_top), (prow2, p_bot)):
     row.box("m3", x_vdda_start, Y_STRAP[0], X_VDDA[1] - XP, Y_STRAP[1])
     cuts("via2", X_VDDA[0] + 100 - XP, Y_STRAP[0] + 50, X_VDDA[1] - 100 - XP, Y_STRAP[1] - 50, row)
