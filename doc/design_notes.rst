@@ -164,57 +164,171 @@ their summing-node ends on the left and their feedback ends at the right edge
 beside the output ports. The block is 153.1 um by 58.3 um (8917 um2), against
 153.1 um by 37.6 um (5749 um2) with 5 um fingers. R_F sets the width and the
 quad's two rows of 15 um fingers set the height, so the area right of the quad,
-under the resistors, is empty.
+under the resistors, is empty. The vssa port is on a Metal3 strap at the left
+edge and the vdda port on a Metal2 bar over the right side of the n-well tap
+ring, which is where the level above connects them.
 
 The wiring capacitance of each net comes from ``signoff extract
 signoff/amebrx_tia.toml amebrx_tia`` (Magic, capacitance only). A net's figure
 includes its coupling to other signal nets, which is listed separately for the
-pairs that matter. The 5 um column is the same extraction of the layout script
-at commit 34db887, which drew 5 um fingers.
+pairs that matter. The first column is the layout script at commit 16d0362,
+the second the same layout before the supply straps and the wider output
+wiring (commit e14ee75), and the third commit 34db887, which drew 5 um fingers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20
+   :widths: 30 20 20 20
 
    * - Net
-     - 15 um fingers (fF)
+     - Strapped (fF)
+     - Before the straps (fF)
      - 5 um fingers (fF)
    * - sum_sig
+     - 9.8
      - 9.6
      - 13.7
    * - sum_dum
+     - 9.5
      - 9.3
      - 12.7
    * - tia_out
+     - 90.0
      - 84.0
      - 61.2
    * - tia_ref
+     - 85.7
      - 80.0
      - 58.8
    * - fb_sig
      - 2.3
+     - 2.3
      - 1.6
    * - fb_dum
      - 2.3
+     - 2.3
      - 1.7
    * - pbias
+     - 102.7
      - 101.6
      - 128.3
    * - ib
      - 9.1
+     - 9.1
      - 9.2
    * - tia_out to tia_ref
+     - 5.5
      - 4.7
      - 3.4
    * - sum_sig to tia_out
      - 1.7
+     - 1.7
      - 1.9
    * - sum_dum to tia_ref
-     - 1.8
+     - 1.7
+     - 1.7
      - 1.9
    * - All wiring (amebrx_tia.wiring_fF)
+     - 378.7
      - 366.3
      - 353.8
+
+The supply and output currents below are the ff_hot operating point of the
+``tia_ac`` deck that ``signoff run signoff/amebrx_tia.toml`` writes, run in
+ngspice with 0 V sources added in series with the TIA's supply and output
+pins. The pair draws 3.71 mA from vdda and returns 4.96 mA to vssa (2.92 mA
+and 3.80 mA at tt). Each input device carries 2.45 mA and each load 1.83 mA,
+and the level shifter drives 0.61 mA into each output. The kit's technology
+LEF allows 1 mA/um in Metal1, 2 mA/um in Metal2 and Metal3 and 0.4 mA a Via1
+or Via2 cut. Where two metals of one net run together and are tied by vias,
+the current divides by their sheet conductance (0.135 ohm/sq for Metal1 and
+0.103 ohm/sq for Metal2 and Metal3, from the same LEF), and the table gives
+the layer nearest its limit. Every path stays below 75% of its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 14 10
+
+   * - Path
+     - Current (mA)
+     - Metal and cuts
+     - Density
+     - Of limit
+   * - Input source strip, two fingers
+     - 0.49
+     - Metal1 0.26 um, Metal2 0.2 um, Metal3 0.3 um over the lowest 4.5 um
+     - Metal1 0.66 mA/um
+     - 66%
+   * - NMOS source bus at the row's left end
+     - 4.89
+     - Metal1 2.5 um, Metal3 3.7 um
+     - Metal1 0.67 mA/um
+     - 67%
+   * - Metal3 to the vssa port
+     - 4.89
+     - 3.7 um, 40 Via1 and 80 Via2 cuts on the way
+     - 1.32 mA/um
+     - 66%
+   * - NMOS guard ring beside the strap
+     - about 0.35
+     - Metal1 1 um
+     - 0.35 mA/um
+     - 35%
+   * - Load source strip, two fingers
+     - 0.18
+     - Metal1 0.3 um
+     - 0.61 mA/um
+     - 61%
+   * - PMOS source bus at the tap ring, each row
+     - 1.83
+     - Metal1 1.2 um, Metal3 1.2 um
+     - Metal1 0.66 mA/um
+     - 66%
+   * - PMOS source bus left of its Metal3
+     - 0.52 at most
+     - Metal1 1.2 um
+     - 0.44 mA/um
+     - 44%
+   * - Bar to the vdda port, each half
+     - 1.83
+     - Metal2 1.5 um over the tap ring's Metal1 1 um, 9 Via2 cuts from each
+       strap
+     - Metal1 0.62 mA/um
+     - 62%
+   * - Input drain strip, two fingers
+     - 0.49
+     - Metal1 0.26 um, Metal2 0.3 um over the lowest 3.5 um
+     - Metal1 0.73 mA/um
+     - 73%
+   * - Input drain rail below the strip
+     - 0.49
+     - Metal2 0.36 um
+     - 1.36 mA/um
+     - 68%
+   * - Input device to its load (drain buses, drops, tia_ref Metal3)
+     - 2.45
+     - 1.7 um, 9 Via2 cuts at each tia_ref via
+     - 1.44 mA/um
+     - 72%
+   * - Drain bus along the rest of the load
+     - 1.81 at most
+     - Metal2 1.3 um
+     - 1.39 mA/um
+     - 70%
+   * - tia_out link at the centre
+     - 1.53
+     - Metal2 1.1 um
+     - 1.39 mA/um
+     - 70%
+   * - tia_ref jump at the centre
+     - 1.53
+     - Metal3 1.2 um, 6 Via2 cuts a side
+     - 0.26 mA a cut
+     - 64%
+   * - Level shifter to each output
+     - 0.61
+     - Metal3 0.5 um, 3 Via2 cuts
+     - 1.23 mA/um
+     - 62%
 
 - The ptap1 and ntap1 PCells keep their Metal1 inside the bar, 0.16 um from
   its ends along w and 0.03 um along l, so four bars abutted as a guard ring
@@ -223,7 +337,9 @@ at commit 34db887, which drew 5 um fingers.
 - The ptap1 PCell centres its contacts along the bar, so whether the end
   contacts of a side bar clear those of the top and bottom bars depends on the
   side bar's length. At 25.8 um the NMOS guard ring had contacts 0.17 um apart
-  at all four corners (Cnt.b). At 25.7 um they are 0.29 um apart.
+  at all four corners (Cnt.b), and at 25.7 um 0.29 um. With the wider drain
+  buses below the row the ring is 26.5 um tall, which passes, as 26.4 um and
+  26.6 um do.
 - The first output routing ran tia_out and tia_ref side by side along the
   channel between the PMOS rows, 0.5 um apart over 46 um. The extraction gave
   12.2 fF between the two outputs and 75 fF on tia_out. The outputs now run on
@@ -236,18 +352,72 @@ at commit 34db887, which drew 5 um fingers.
   two pieces. That Metal2 now runs up to the line.
 - With 15 um fingers an inner source or drain strip of an input device carries
   two fingers' current, 0.37 mA at tt and 0.49 mA at ff_hot (operating point of
-  ``tia_ac``), three times as much as with 5 um fingers. The kit's technology
-  LEF allows 1 mA/um in Metal1, 2 mA/um in Metal2 and Metal3 and 0.4 mA a
-  Via1 or Via2 cut, so the PCell's 0.16 um strip is too narrow. Every strip of
-  the input devices has 0.26 um of Metal1 and 0.2 um of Metal2 over its whole
-  length, joined every micron, and every load strip (0.18 mA at ff_hot) has
-  0.3 um of Metal1. The Metal2 on the drain strips adds about 22 fF to each
-  output, and added 30 fF when it was 0.3 um wide. The output wiring that
-  carries an input device's whole drain current, 2.43 mA at ff_hot of which the
-  level shifter supplies 0.65 mA through the output port, is 1.3 um wide, and
-  every via on the outputs has enough cuts for its current. The vssa and vdda
-  rings are still 1 um of Metal1 and carry about 4.9 mA and 3.7 mA at ff_hot,
-  so the level above must strap them in wider metal.
+  ``tia_ac``), three times as much as with 5 um fingers, so the PCell's
+  0.16 um strip is too narrow for the Metal1 limit. Every strip of the input
+  devices has 0.26 um of Metal1 and 0.2 um of Metal2 over its whole length,
+  joined every micron, and every load strip (0.18 mA at ff_hot) has 0.3 um of
+  Metal1. The Metal2 on the drain strips adds about 22 fF to each
+  output, and added 30 fF when it was 0.3 um wide.
+- The supply currents ran in 1 um of Metal1. The NMOS source bus, 2.5 um of
+  Metal1, carried both input devices to the guard ring, and the guard ring, the
+  bridges to the outer ring and the left side of the outer ring carried up to
+  4.9 mA at ff_hot in 1 um to the vssa port, nearly five times the limit. Each
+  PMOS source bus, 1.2 um, took its row's 1.8 mA into the tap ring, whose left
+  side carried it in 1 um to the vdda port. The vssa current now leaves on a
+  Metal3 strap, 3.7 um wide, over the source bus and out over both rings to a
+  vssa port on Metal3 at the left edge, and every source strip of the input
+  devices is tied into it by a Metal3 rail. Each PMOS source bus has 1.2 um of
+  Metal3 over it, tied to it at every source strip, from the middle of the
+  left unit, where its own Metal1 stops being enough, to a Metal2 bar over the
+  right side of the tap ring, which joins the rows and carries the vdda port.
+  The rings now carry little current. The straps added 3.8 fF to tia_out,
+  mostly where they cross the drain feet and run beside the drain buses, so
+  they keep 0.6 to 0.7 um off the drain buses and the vdda strap covers only
+  the part of the row that needs it.
+- The tia_ref jump at the centre had 4 Via2 cuts a side for 1.53 mA, 0.38 mA
+  a cut against 0.4 mA, and 1 um of Metal3. The Metal2 and Metal3 that carry
+  an input device's whole 2.45 mA were 1.3 um wide (94% of the limit), the
+  Metal2 under each drain strip 0.3 um (82%), and Metal1 took about half of a
+  drain strip's current in 0.26 um (90%). The jump now has 6 cuts a side and
+  1.2 um of Metal3, the wiring from each input device to its load is 1.7 um
+  wide, and the drain strips have wider Metal2 over their lowest 3.5 um and
+  under them. This added 2.2 fF to tia_out. With the straps, tia_out went from
+  84.0 fF to 90.0 fF and the amplifier pole at ss_hot from 940 MHz to 926 MHz,
+  while the bandwidth there rose from 225.1 MHz to 225.6 MHz and the noise did
+  not move (``signoff sim signoff/amebrx.toml tia_ac tia_noise --samples 0
+  -j 2`` on commits e14ee75 and 16d0362). The figures of the strapped layout
+  are:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 36 16 16 16 16
+
+     * - Corner
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_hot
+     * - Transimpedance (dBohm), at least 57
+       - 58.8
+       - 58.5
+       - 61.3
+       - 58.9
+     * - Bandwidth (MHz), at least 200
+       - 326.0
+       - 348.6
+       - 225.6
+       - 302.9
+     * - Phase margin, smaller loop (deg), at least 45
+       - 81.8
+       - 79.9
+       - 83.3
+       - 83.9
+     * - Input-referred noise (nA rms), at most 200
+       - 184.4
+       - 185.8
+       - 168.4
+       - 188.8
+
 - The schematic once carried estimated wire loads of 20 fF at each output and
   30 fF at each summing node, which the extraction replaced. At ss_hot the
   amplifier pole falls from 1.20 GHz on the schematic to 0.94 GHz on the
