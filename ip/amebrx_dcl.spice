@@ -1,99 +1,140 @@
 .subckt amebrx_dcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib tia_out tia_ref ls_p ls_n lim_outp lim_outn
 
 * bias reference
-* one 4 um finger at l=0.5u per 20 uA, as in the limiter, so the replica tracks its tails
-xref ib ib sref vssa sg13_lv_nmos w=4u l=0.5u ng=1
-* 1 um of switch per 20 uA
-xrefsw sref pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-* holds the mirror gates at vssa in power-down
-xoff ib pdn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xref ib ib sref vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; 20 uA finger, as in the limiter's tails
+xrefsw sref pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1  ; 1 um of switch per 20 uA
+xoff ib pdn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1  ; holds the mirror gates at vssa in power-down
 
 * level shifter
-* 51 ohm on, counted in the 770 ohm upper leg
-xtopp ltp pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8
-xtopn ltn pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8
-* 719 ohm rather than 900 ohm, because the transconductor sinks 120 uA a side at ls
-xr1p ltp ls_p vssa rppd w=2u l=5.3u
-xr1n ltn ls_n vssa rppd w=2u l=5.3u
-* 500 ohm, 300 ohm at ls and 0.61 from tia_out
-xr2p ls_p tia_out vssa rppd w=2u l=3.6u
-xr2n ls_n tia_ref vssa rppd w=2u l=3.6u
+* A_f sinks its current at a tap near the top of the upper leg, so its drains sit
+* 0.25 to 0.35 V above the level-shifter output and it stays saturated with the
+* held peaks at the limited level.
+xtopp ltp pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; 51 ohm on
+xtopn ltn pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; matched to topp
+xr1ap ltp tap_p vssa rppd w=2u l=0.9u  ; 150 ohm, with the switch 0.26 of the upper leg
+xr1an ltn tap_n vssa rppd w=2u l=0.9u  ; matched to r1ap
+xr1bp tap_p ls_p vssa rppd w=2u l=4.15u  ; 575 ohm, the upper leg stays at 775 ohm
+xr1bn tap_n ls_n vssa rppd w=2u l=4.15u  ; matched to r1bp
+xr2p ls_p tia_out vssa rppd w=2u l=3.6u  ; 500 ohm, 300 ohm at ls and 0.61 from tia_out
+xr2n ls_n tia_ref vssa rppd w=2u l=3.6u  ; matched to r2p
 
 * feedback transconductor
 * crossed drains, a higher vpk_p raises ls_p against ls_n
-* gm/id 23 near weak inversion for gm and noise, l=0.25u for a low vgs at ss_cold
-xafp ls_n vpk_p afsp vssa sg13_lv_nmos w=120u l=0.25u ng=12
-xafn ls_p vpk_n afsn vssa sg13_lv_nmos w=120u l=0.25u ng=12
-* 60 ohm, 0.93 from vpk to ls with the 400 ohm tia output
-xrsp afsp aft vssa rppd w=4u l=0.66u
-xrsn afsn aft vssa rppd w=4u l=0.66u
-* 240 uA, covers the 20 mV offset plus the middle of a 50 uA burst
-xaft aft ib afu vssa sg13_lv_nmos w=48u l=0.5u ng=12
-xafsw afu pdn_b vssa vssa sg13_lv_nmos w=12u l=0.13u ng=2
+xafp tap_n vpk_p aft vssa sg13_lv_nmos w=400u l=0.5u ng=40  ; 0.3 mV sigma, l=0.5u keeps the length mismatch small
+xafn tap_p vpk_n aft vssa sg13_lv_nmos w=400u l=0.5u ng=40  ; matched to afp
+xaft aft ib afu vssa sg13_lv_nmos w=160u l=0.5u ng=40  ; 800 uA, 0.7 from vpk to ls at the tap
+xafsw afu pdn_b vssa vssa sg13_lv_nmos w=40u l=0.13u ng=8  ; switch
 
 * peak detectors
-* 35 um2 for 1.3 mV pair offset
-xfp vdda lim_outp fsp vssa sg13_lv_nmos w=35u l=1u ng=4
-xfn vdda lim_outn fsn vssa sg13_lv_nmos w=35u l=1u ng=4
-* 55 kohm with 2.0 pF is 110 ns. p_post is 2 pi 334 MHz (stages at 1.08, 1.23 and 1.08 GHz,
-* ls node at 2.97 GHz) and A = 38.7 x 0.87 x 0.93 = 31.5. With A up 30% and R_pk C_pk down 20%,
-* (p_post - p_pk)^2 >= 4 A p_post p_pk asks for at least 79 ns, so 99 ns nominal.
-xrpkp fsp vpk_p vssa rppd w=0.5u l=107u
-xrpkn fsn vpk_n vssa rppd w=0.5u l=107u
-xcpkp vpk_p vssa cap_cmim w=36.5u l=36.5u
-xcpkn vpk_n vssa cap_cmim w=36.5u l=36.5u
-* 0.1 uA, droops 1.4 mV in a 7-bit run
-xdisp vpk_p bsm disp vssa sg13_lv_nmos w=1u l=2u
-xdisn vpk_n bsm disn vssa sg13_lv_nmos w=1u l=2u
-xdispsw disp pdn_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xdisnsw disn pdn_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-* transmission gates, as the reset level moves from 0.58 to 0.96 V over the corners. They are
-* wide because an offset can drive one follower hard during reset.
+xfp vdda lim_outp fsp vssa sg13_lv_nmos w=10u l=3u ng=2  ; 0.7 mV sigma, 50 fF on lim_outp, vgs 0.12 V at ff_hot
+xfn vdda lim_outn fsn vssa sg13_lv_nmos w=10u l=3u ng=2  ; matched to fp
+xrpkp fsp vpk_p vssa rppd w=0.5u l=107u  ; 55 kohm
+xrpkn fsn vpk_n vssa rppd w=0.5u l=107u  ; matched to rpkp
+* 1.26 pF and 0.9 pF of A_f gate give 119 ns with R_pk. p_post is 2 pi 334 MHz and
+* A is about 31; with A up 30% and R_pk C_pk down 20%,
+* (p_post - p_pk)^2 >= 4 A p_post p_pk asks for at least 79 ns.
+xcpkp vpk_p vssa cap_cmim w=29u l=29u
+xcpkn vpk_n vssa cap_cmim w=29u l=29u
+xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.1 uA, 0.2 mV sigma at vpk
+xdisn vpk_n dsm vssa pdn_b amebrx_dcl_sink  ; matched to disp
+* transmission gates, as the reset level moves from 0.58 to 0.82 V over the corners
 xrstp vpk_p pk_rst rbus vssa sg13_lv_nmos w=8u l=0.13u
 xrstn vpk_n pk_rst rbus vssa sg13_lv_nmos w=8u l=0.13u
 xrstpp vpk_p pk_rst_b rbus vdda sg13_lv_pmos w=16u l=0.13u
 xrstnp vpk_n pk_rst_b rbus vdda sg13_lv_pmos w=16u l=0.13u
 
-* discharge current
-* 5 uA, a narrow finger of the reference
-xsm1 smp ib sm1u vssa sg13_lv_nmos w=1u l=0.5u ng=1
-xsm1sw sm1u pdn_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-* 10:1 down to 0.5 uA
-xsmp1 smp smp vdda vdda sg13_lv_pmos w=10u l=1u ng=2
-xsmp2 bsm smp vdda vdda sg13_lv_pmos w=1u l=1u
-* 5:1 down to 0.1 uA in each discharge device
-xsm2 bsm bsm sm2u vssa sg13_lv_nmos w=5u l=2u ng=1
-xsm2sw sm2u pdn_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xsmoff bsm pdn vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* discharge and margin currents
+* Every current below is a count of equal fingers: 1 uA pmos fingers of 2u/2u, and
+* nmos fingers of 1u/10u that carry 0.8 uA in the diode and 0.1 uA in a stack of eight.
+xdc dcp ib dcu vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; 20 uA, same finger as ref
+xdcsw dcu pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
+xdpd dcp dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 fingers
+xdpoff dcp pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; holds the pmos gates at vdda in power-down
+xdps dsm dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 uA into the discharge diode, which settles within 50 ns
+xdpm cm dcp vdda vdda sg13_lv_pmos w=2u l=2u ng=1  ; 1 uA margin current
+xdsd dsm dsm dsu vssa sg13_lv_nmos w=30u l=10u ng=30  ; 30 fingers, 0.1 uA in each stack at tt
+xdsdsw dsu pdn_b vssa vssa sg13_lv_nmos w=2u l=0.13u  ; switch
+xdsoff dsm pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the sinks off in power-down
 
-* reset level replica
-* The detectors are reset to the level that a limiter output 20 mV above its dark value
-* would leave on C_pk. A resistor and one tail finger copy the output stage, and a copy of
-* the detector follows it at the same discharge current.
-xreptop rtp pdn vdda vdda sg13_lv_pmos w=2u l=0.13u
-* 13.2 kohm, puts vrep 19 mV above the limiter's dark output at tt
-xrrep rtp vrep vssa rppd w=1u l=50.96u
-* 25 kohm, brings the finger to the tails' 0.4 V drain voltage
-xrrepx vrep repx vssa rppd w=1u l=96.8u
-xrepi repx ib repu vssa sg13_lv_nmos w=4u l=0.5u ng=1
-xrepsw repu pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u
-* same follower, resistor and discharge device as a detector
-xfr vdda vrep fsr vssa sg13_lv_nmos w=35u l=1u ng=4
-xrpkr fsr vrst vssa rppd w=0.5u l=107u
-xdisr vrst bsm disr vssa sg13_lv_nmos w=1u l=2u
-xdisrsw disr pdn_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* reset level
+* The limiter output's common mode is its dark level whatever its differential state,
+* because its loads are equal and carry the whole tail. The margin current lifts the
+* averaging node by half the averaging resistance, which is made of the limiter's load
+* resistors, so the margin follows the output swing over the corners.
+xcmp lim_outp cm vssa amebrx_dcl_average  ; 18 kohm, 3% off stage 3's gain
+xcmn lim_outn cm vssa amebrx_dcl_average  ; matched to cmp
+* Sixteen detectors in one. Its 1.2 to 2.3 uA bring the reset level down from where
+* the limiter's unbiased outputs leave it within 250 ns of power-up.
+xfr vdda cm fr vssa sg13_lv_nmos w=160u l=3u ng=32  ; 16 followers
+xrpkr fr vrst vssa rppd w=8u l=107u  ; 16 R_pk in parallel
+xdisr vrst dsm disr vssa sg13_lv_nmos w=2u l=10u ng=2  ; 2 diode fingers, 16 stacks
+xdisrsw disr pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
 
 * reset buffer
 * runs only while pk_rst is asserted
-* 30 um2 for 1 mV offset, l=1u for headroom at a 0.58 V input
-xbin1 bd1 vrst bt vssa sg13_lv_nmos w=30u l=1u ng=6
-xbin2 rbus rbus bt vssa sg13_lv_nmos w=30u l=1u ng=6
-* low vsg keeps the input pair saturated at a 0.96 V reset level
-xbp1 bd1 bd1 vdda vdda sg13_lv_pmos w=48u l=0.5u ng=6
-xbp2 rbus bd1 vdda vdda sg13_lv_pmos w=48u l=0.5u ng=6
-* 60 uA, so a follower driven hard by an offset moves rbus by only 4 mV
-xbt bt ib btu vssa sg13_lv_nmos w=12u l=0.5u ng=3
-xbten btu pk_rst btv vssa sg13_lv_nmos w=6u l=0.13u ng=1
-xbtsw btv pdn_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1
+* The cascodes hold both input devices at the same drain voltage, and the long pmos
+* mirror keeps the offset from bd1 against rbus within 0.7 mV over the corners.
+xbin1 bc1 vrst bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; 30 um2 for 1 mV offset, l=1u for headroom at a 0.58 V input
+xbin2 bc2 rbus bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; matched to bin1
+xbc1 bd1 cm bc1 vssa sg13_lv_nmos w=30u l=0.5u ng=6  ; cascode, its gate on the averaging node
+xbc2 rbus cm bc2 vssa sg13_lv_nmos w=30u l=0.5u ng=6  ; matched to bc1
+xbp1 bd1 bd1 vdda vdda sg13_lv_pmos w=64u l=2u ng=8  ; vsg near vdda minus the reset level
+xbp2 rbus bd1 vdda vdda sg13_lv_pmos w=64u l=2u ng=8  ; matched to bp1
+xbt bt ib btu vssa sg13_lv_nmos w=12u l=0.5u ng=3  ; 60 uA, so a follower driven hard by an offset moves rbus by only 4 mV
+xbten btu pk_rst btv vssa sg13_lv_nmos w=6u l=0.13u ng=1  ; enable
+xbtsw btv pdn_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1  ; switch
+* Holds both C_pk at vssa in power-down. Left floating, they are lifted above vdda
+* through A_f's gate capacitance when its tail node follows the level shifter up at
+* power-up.
+xrbusoff rbus pdn vssa vssa sg13_lv_nmos w=1u l=0.13u
 
+.ends
+
+* discharge sink, a stack of eight diode fingers
+.subckt amebrx_dcl_sink d g vssa en
+xs1 d g s1 vssa sg13_lv_nmos w=1u l=10u
+xs2 s1 g s2 vssa sg13_lv_nmos w=1u l=10u
+xs3 s2 g s3 vssa sg13_lv_nmos w=1u l=10u
+xs4 s3 g s4 vssa sg13_lv_nmos w=1u l=10u
+xs5 s4 g s5 vssa sg13_lv_nmos w=1u l=10u
+xs6 s5 g s6 vssa sg13_lv_nmos w=1u l=10u
+xs7 s6 g s7 vssa sg13_lv_nmos w=1u l=10u
+xs8 s7 g s8 vssa sg13_lv_nmos w=1u l=10u
+xsw s8 en vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+.ends
+
+* half of the common-mode average, 32 of the limiter's stage 3 loads in series
+.subckt amebrx_dcl_average a b vssa
+xr1 a n1 vssa rppd w=2u l=4.12u
+xr2 n1 n2 vssa rppd w=2u l=4.12u
+xr3 n2 n3 vssa rppd w=2u l=4.12u
+xr4 n3 n4 vssa rppd w=2u l=4.12u
+xr5 n4 n5 vssa rppd w=2u l=4.12u
+xr6 n5 n6 vssa rppd w=2u l=4.12u
+xr7 n6 n7 vssa rppd w=2u l=4.12u
+xr8 n7 n8 vssa rppd w=2u l=4.12u
+xr9 n8 n9 vssa rppd w=2u l=4.12u
+xr10 n9 n10 vssa rppd w=2u l=4.12u
+xr11 n10 n11 vssa rppd w=2u l=4.12u
+xr12 n11 n12 vssa rppd w=2u l=4.12u
+xr13 n12 n13 vssa rppd w=2u l=4.12u
+xr14 n13 n14 vssa rppd w=2u l=4.12u
+xr15 n14 n15 vssa rppd w=2u l=4.12u
+xr16 n15 n16 vssa rppd w=2u l=4.12u
+xr17 n16 n17 vssa rppd w=2u l=4.12u
+xr18 n17 n18 vssa rppd w=2u l=4.12u
+xr19 n18 n19 vssa rppd w=2u l=4.12u
+xr20 n19 n20 vssa rppd w=2u l=4.12u
+xr21 n20 n21 vssa rppd w=2u l=4.12u
+xr22 n21 n22 vssa rppd w=2u l=4.12u
+xr23 n22 n23 vssa rppd w=2u l=4.12u
+xr24 n23 n24 vssa rppd w=2u l=4.12u
+xr25 n24 n25 vssa rppd w=2u l=4.12u
+xr26 n25 n26 vssa rppd w=2u l=4.12u
+xr27 n26 n27 vssa rppd w=2u l=4.12u
+xr28 n27 n28 vssa rppd w=2u l=4.12u
+xr29 n28 n29 vssa rppd w=2u l=4.12u
+xr30 n29 n30 vssa rppd w=2u l=4.12u
+xr31 n30 n31 vssa rppd w=2u l=4.12u
+xr32 n31 b vssa rppd w=2u l=4.12u
 .ends
