@@ -26,8 +26,10 @@ xaft aft ib afu vssa sg13_lv_nmos w=160u l=0.5u ng=40  ; 800 uA, 0.7 from vpk to
 xafsw afu pdn_b vssa vssa sg13_lv_nmos w=40u l=0.13u ng=8  ; switch
 
 * peak detectors
-xfp vdda lim_outp fsp vssa sg13_lv_nmos w=10u l=3u ng=2  ; 0.7 mV sigma, 50 fF on lim_outp, vgs 0.12 V at ff_hot
-xfn vdda lim_outn fsn vssa sg13_lv_nmos w=10u l=3u ng=2  ; matched to fp
+xfp fdp lim_outp fsp vssa sg13_lv_nmos w=10u l=3u ng=2  ; 0.7 mV sigma, 50 fF on lim_outp, vgs 0.12 V at ff_hot
+xfn fdn lim_outn fsn vssa sg13_lv_nmos w=10u l=3u ng=2  ; matched to fp
+xfpsw fdp pdn vdda vdda sg13_lv_pmos w=1u l=0.13u  ; off in power-down, when the limiter outputs sit at vdda and rbus at vssa
+xfnsw fdn pdn vdda vdda sg13_lv_pmos w=1u l=0.13u  ; matched to fpsw
 xrpkp fsp vpk_p vssa rppd w=0.5u l=107u  ; 55 kohm
 xrpkn fsn vpk_n vssa rppd w=0.5u l=107u  ; matched to rpkp
 * 1.26 pF and 0.9 pF of A_f gate give 119 ns with R_pk. p_post is 2 pi 334 MHz and
@@ -83,6 +85,7 @@ xbp2 rbus bd1 vdda vdda sg13_lv_pmos w=64u l=2u ng=8  ; matched to bp1
 xbt bt ib btu vssa sg13_lv_nmos w=12u l=0.5u ng=3  ; 60 uA, so a follower driven hard by an offset moves rbus by only 4 mV
 xbten btu pk_rst btv vssa sg13_lv_nmos w=6u l=0.13u ng=1  ; enable
 xbtsw btv pdn_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=1  ; switch
+xbpoff bd1 pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; holds the mirror off in power-down
 * Holds both C_pk at vssa in power-down. Left floating, they are lifted above vdda
 * through A_f's gate capacitance when its tail node follows the level shifter up at
 * power-up.
