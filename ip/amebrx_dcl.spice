@@ -7,7 +7,7 @@ xoff ib pdn vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1  ; holds the mirror gates a
 
 * level shifter
 * A_f sinks its current at a tap near the top of the upper leg, so its drains sit
-* 0.25 to 0.35 V above the level-shifter output and it stays saturated with the
+* 0.19 to 0.33 V above the level-shifter outputs and it stays saturated with the
 * held peaks at the limited level.
 xtopp ltp pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; 51 ohm on
 xtopn ltn pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; matched to topp
@@ -20,7 +20,7 @@ xr2n ls_n tia_ref vssa rppd w=2u l=3.6u  ; matched to r2p
 
 * feedback transconductor
 * crossed drains, a higher vpk_p raises ls_p against ls_n
-xafp tap_n vpk_p aft vssa sg13_lv_nmos w=400u l=0.5u ng=40  ; 0.3 mV sigma, l=0.5u keeps the length mismatch small
+xafp tap_n vpk_p aft vssa sg13_lv_nmos w=400u l=0.5u ng=40  ; 0.3 mV a device, l=0.5u keeps the length mismatch small
 xafn tap_p vpk_n aft vssa sg13_lv_nmos w=400u l=0.5u ng=40  ; matched to afp
 xaft aft ib afu vssa sg13_lv_nmos w=160u l=0.5u ng=40  ; 800 uA, 0.7 from vpk to ls at the tap
 xafsw afu pdn_b vssa vssa sg13_lv_nmos w=40u l=0.13u ng=8  ; switch
@@ -32,12 +32,12 @@ xfpsw fdp pdn vdda vdda sg13_lv_pmos w=1u l=0.13u  ; off in power-down, when the
 xfnsw fdn pdn vdda vdda sg13_lv_pmos w=1u l=0.13u  ; matched to fpsw
 xrpkp fsp vpk_p vssa rppd w=0.5u l=107u  ; 55 kohm
 xrpkn fsn vpk_n vssa rppd w=0.5u l=107u  ; matched to rpkp
-* 1.26 pF and 0.9 pF of A_f gate give 119 ns with R_pk. p_post is 2 pi 334 MHz and
-* A is about 31; with A up 30% and R_pk C_pk down 20%,
-* (p_post - p_pk)^2 >= 4 A p_post p_pk asks for at least 79 ns.
+* 1.26 pF and 0.9 pF of A_f gate give 119 ns with R_pk. p_post is about 2 pi 300 MHz
+* with the tap node and A is about 26; with A up 30% and R_pk C_pk down 20%,
+* (p_post - p_pk)^2 >= 4 A p_post p_pk asks for at least 74 ns, 92 ns nominal.
 xcpkp vpk_p vssa cap_cmim w=29u l=29u
 xcpkn vpk_n vssa cap_cmim w=29u l=29u
-xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.1 uA, 0.2 mV sigma at vpk
+xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.1 uA at tt, 0.15 mV sigma at vpk
 xdisn vpk_n dsm vssa pdn_b amebrx_dcl_sink  ; matched to disp
 * transmission gates, as the reset level moves from 0.58 to 0.82 V over the corners
 xrstp vpk_p pk_rst rbus vssa sg13_lv_nmos w=8u l=0.13u
@@ -47,12 +47,12 @@ xrstnp vpk_n pk_rst_b rbus vdda sg13_lv_pmos w=16u l=0.13u
 
 * discharge and margin currents
 * Every current below is a count of equal fingers: 1 uA pmos fingers of 2u/2u, and
-* nmos fingers of 1u/10u that carry 0.8 uA in the diode and 0.1 uA in a stack of eight.
-xdc dcp ib dcu vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; 20 uA, same finger as ref
+* nmos fingers of 1u/10u that carry 0.75 uA in the diode and 0.1 uA in a stack of eight.
+xdc dcp ib dcu vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; same finger as ref, 23 uA at tt with its higher drain
 xdcsw dcu pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
 xdpd dcp dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 fingers
 xdpoff dcp pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; holds the pmos gates at vdda in power-down
-xdps dsm dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 uA into the discharge diode, which settles within 50 ns
+xdps dsm dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 uA charges the diode's 2.4 pF of fingers within 50 ns at power-up
 xdpm cm dcp vdda vdda sg13_lv_pmos w=2u l=2u ng=1  ; 1 uA margin current
 xdsd dsm dsm dsu vssa sg13_lv_nmos w=30u l=10u ng=30  ; 30 fingers, 0.1 uA in each stack at tt
 xdsdsw dsu pdn_b vssa vssa sg13_lv_nmos w=2u l=0.13u  ; switch
