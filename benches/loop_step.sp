@@ -25,7 +25,7 @@ vc1 c1 0 0
 vc0 c0 0 0
 
 * the specification's test offset, stepped once the loop has settled
-voffset lim_inn ls_n pwl(0 0 700n 0 700.2n 20m)
+voffset lim_inn ls_n pwl(0 0 800n 0 800.2n 20m)
 
 .save v(ls_p) v(ls_n)
 
@@ -33,7 +33,7 @@ voffset lim_inn ls_n pwl(0 0 700n 0 700.2n 20m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100p 1100n
+tran 100p 1600n
 wrdata loop_step.txt v(ls_p) v(ls_n)
 .endc
 .end
