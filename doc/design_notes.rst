@@ -142,7 +142,7 @@ Limiter and offset loop
   18 mV above the common mode, so neither detector charged. The reset level now
   comes from the limiter outputs themselves. Their loads are equal and carry the
   whole tail, so their common mode is the dark level whatever the differential
-  state. Two strings of 32 stage-3 load resistors average the outputs, and a
+  state. Two rppd resistors as wide as stage 3's loads and as long as 32 of them average the outputs, and a
   1 uA finger into the middle lifts the average by a margin that follows the
   output swing. A copy of the detector at sixteen times the discharge current
   takes the follower's V_GS and R_pk drop off it. The reset level lies 5.6 to

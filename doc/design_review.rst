@@ -122,3 +122,103 @@ corner stays in ``signoff/pending``.
 One case is known to miss and stays outside CI. At ff with bcs passives and
 -20 C, R_F is 734 ohm, so Zt can't reach 57 dBohm at any gain. It is run with
 the crossings and listed in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first channel was reviewed from its netlists and the waveforms of a CI run,
+with a few operating points worked by hand. Each fault below was fixed at its
+cause, and the last column names the testbench or row that shows the fix at
+every corner, on the channel with the extracted TIA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 13
+     - The detectors' discharge sinks (1 um x 2 um at 0.1 uA, weak inversion)
+       move each held peak by their threshold difference, about 3.9 mV sigma
+       at lim_out. DCD after trim reached 13.9% on one of ten samples.
+     - serious
+     - Each sink is a stack of eight 1u/10u fingers at about 0.3 V
+       overdrive (0.15 mV sigma), the followers are 30 um2 and A_f is
+       400u/0.5u. Every offset outside the loop is budgeted in mV at lim_out
+       in the design notes.
+     - ``dcd`` over ten samples (row dcd); ``offset_budget`` by hand
+   * - 14
+     - A_f left saturation at ff_hot (V_DS 50 mV against V_DSAT 153 mV at a
+       held peak of 1.05 V), so its gain fell from 0.93 to 0.43 and the loop
+       gain left the spread that the damping was sized for.
+     - serious
+     - A_f sinks its current at a tap near the top of the level shifter's
+       upper leg, so its drains sit 0.25 to 0.35 V above the limiter input.
+     - ``detector_op`` (row af_headroom, at least 50 mV); ``loop_step``
+   * - 15
+     - The reset level came from a replica that sat 1 mV below the dark
+       output at ss_cold and 42 mV above it at ff_hot, above a small signal's
+       peaks, and the discharge current was half its design value.
+     - serious
+     - The reset level is taken from the limiter outputs' common mode through
+       strings of stage 3's own load resistors, lifted by a margin current in
+       them, and every discharge and margin current is a count of equal
+       fingers.
+     - ``detector_op`` (row reset_margin, 4 to 12 mV)
+   * - 16
+     - At the corners the search ends at code 16, whose residual lies near
+       the mean of the 4 uA p-p input, so ``dcd`` never exercised the loop,
+       and one sample was still settling at ready.
+     - serious
+     - ``dcd_forced`` runs two trim_force wakes at codes 15 and 17, about one
+       DAC step either side of the eye. ``dcd`` and ``dcd_forced`` print the
+       DCD of the first period after ready and its change over the last four
+       periods of the window.
+     - ``dcd_forced`` (rows dcd_forced_below, dcd_forced_above); ``dcd``
+   * - 17
+     - ``bias_start`` loaded the mirrors with small diodes, not the blocks.
+       The DAC reference charged about 1.2 pF at 7 uA and settled after the
+       first search decisions.
+     - moderate
+     - The testbench feeds the real blocks through ammeters, the DAC outputs
+       included. The DAC reference has sixteen units at 37 uA, so every
+       current settles about 200 ns before the first decision, 304 to 320 ns
+       after en.
+     - ``bias_start`` (row bias_start)
+   * - 18
+     - The DAC unit followed the bias core's PTAT difference, so the trim
+       range in volts fell at cold and the search ended at code 31 at
+       ss_cold.
+     - serious
+     - The DAC reference adds vgs/R across a second rsil drawn like R_F to a
+       copy of the core current, and the range is 32 to 35 mV at the limiter
+       input at every corner, against the 20 mV test offset and 3.5 mV sigma.
+       The noise at the searched code is simulated as well.
+     - ``burst`` (row trim_in_range); ``trim_search`` at every corner and
+       over ten samples (rows trim_search_range, trim_search_mismatch,
+       trim_spare, noise_trimmed)
+   * - 19
+     - The reset buffer drives both C_pk through transmission gates as a
+       unity-gain amplifier, and its stability was not shown.
+     - moderate
+     - Cascodes and a long PMOS mirror. The loop gain is read from the
+       buffer's follower response.
+     - ``reset_buffer`` (row reset_buffer_pm, at least 45 degrees)
+   * - 20
+     - ``tia_noise`` gave 189 nA at ff_hot on the schematic, and the drawn TIA
+       adds capacitance at its input.
+     - moderate
+     - The channel's rows are judged with the extracted TIA. ``tia_noise``
+       holds the detectors in reset, which stands for a detector that
+       recharges C_pk at every peak, and A_f is biased as in a burst.
+     - ``tia_noise`` (row noise)
+   * - 21
+     - The loop follows runs of equal bits, and the longest run that the
+       channel takes was not known.
+     - moderate
+     - ``make run-length`` steps the run length of a burst at tt outside CI.
+       The result is recorded in the design notes.
+     - the recorded sweep

@@ -61,10 +61,10 @@ xdsoff dsm pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the sinks off in p
 * reset level
 * The limiter output's common mode is its dark level whatever its differential state,
 * because its loads are equal and carry the whole tail. The margin current lifts the
-* averaging node by half the averaging resistance, which is made of the limiter's load
-* resistors, so the margin follows the output swing over the corners.
-xcmp lim_outp cm vssa amebrx_dcl_average  ; 18 kohm, 3% off stage 3's gain
-xcmn lim_outn cm vssa amebrx_dcl_average  ; matched to cmp
+* averaging node by half the averaging resistance, rppd of the loads' width, so the
+* margin follows the output swing over the corners.
+xcmp lim_outp cm vssa rppd w=2u l=140.24u  ; 18.2 kohm, 32 of stage 3's loads, 3% off its gain
+xcmn lim_outn cm vssa rppd w=2u l=140.24u  ; matched to cmp
 * Sixteen detectors in one. Its 1.2 to 2.3 uA bring the reset level down from where
 * the limiter's unbiased outputs leave it within 250 ns of power-up.
 xfr vdda cm fr vssa sg13_lv_nmos w=160u l=3u ng=32  ; 16 followers
@@ -104,40 +104,4 @@ xs6 s5 g s6 vssa sg13_lv_nmos w=1u l=10u
 xs7 s6 g s7 vssa sg13_lv_nmos w=1u l=10u
 xs8 s7 g s8 vssa sg13_lv_nmos w=1u l=10u
 xsw s8 en vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-.ends
-
-* half of the common-mode average, 32 of the limiter's stage 3 loads in series
-.subckt amebrx_dcl_average a b vssa
-xr1 a n1 vssa rppd w=2u l=4.12u
-xr2 n1 n2 vssa rppd w=2u l=4.12u
-xr3 n2 n3 vssa rppd w=2u l=4.12u
-xr4 n3 n4 vssa rppd w=2u l=4.12u
-xr5 n4 n5 vssa rppd w=2u l=4.12u
-xr6 n5 n6 vssa rppd w=2u l=4.12u
-xr7 n6 n7 vssa rppd w=2u l=4.12u
-xr8 n7 n8 vssa rppd w=2u l=4.12u
-xr9 n8 n9 vssa rppd w=2u l=4.12u
-xr10 n9 n10 vssa rppd w=2u l=4.12u
-xr11 n10 n11 vssa rppd w=2u l=4.12u
-xr12 n11 n12 vssa rppd w=2u l=4.12u
-xr13 n12 n13 vssa rppd w=2u l=4.12u
-xr14 n13 n14 vssa rppd w=2u l=4.12u
-xr15 n14 n15 vssa rppd w=2u l=4.12u
-xr16 n15 n16 vssa rppd w=2u l=4.12u
-xr17 n16 n17 vssa rppd w=2u l=4.12u
-xr18 n17 n18 vssa rppd w=2u l=4.12u
-xr19 n18 n19 vssa rppd w=2u l=4.12u
-xr20 n19 n20 vssa rppd w=2u l=4.12u
-xr21 n20 n21 vssa rppd w=2u l=4.12u
-xr22 n21 n22 vssa rppd w=2u l=4.12u
-xr23 n22 n23 vssa rppd w=2u l=4.12u
-xr24 n23 n24 vssa rppd w=2u l=4.12u
-xr25 n24 n25 vssa rppd w=2u l=4.12u
-xr26 n25 n26 vssa rppd w=2u l=4.12u
-xr27 n26 n27 vssa rppd w=2u l=4.12u
-xr28 n27 n28 vssa rppd w=2u l=4.12u
-xr29 n28 n29 vssa rppd w=2u l=4.12u
-xr30 n29 n30 vssa rppd w=2u l=4.12u
-xr31 n30 n31 vssa rppd w=2u l=4.12u
-xr32 n31 b vssa rppd w=2u l=4.12u
 .ends
