@@ -37,7 +37,7 @@ signoff: rtl layout
 
 # records outside CI
 RUN_BITS ?= 8,16,32,48,64,96,128
-CROSSING_BENCHES ?= tia_ac tia_noise chain_ac dac_dc slicer_tran bias_start loop_step
+CROSSING_BENCHES ?= tia_ac tia_noise chain_ac dac_dc trim_search slicer_tran bias_start detector_op reset_buffer loop_step
 JOBS ?= 4
 
 run-length: rtl layout

@@ -11,9 +11,10 @@ vvssd vssd 0 0
 cpd pd 0 3.5p
 iin 0 pd dc 0 ac 1
 
-* The detectors are held at their reset level, which biases A_f as in a burst.
-* The reset switches then leave kT/C on each C_pk, as a detector holding its peak
-* does. The followers' own noise in a burst is not counted here.
+* The detectors are held at their reset level, which biases A_f as in a burst. In a
+* burst each detector recharges C_pk through its follower at every peak and holds it
+* in between, so C_pk keeps a sampled noise of about kT/C, which the reset switches'
+* kT/C stands for here. The followers' own noise during the peaks is not counted.
 xrx vdda vssa vddd vssd pd dout pdn pk_rst c4 c3 c2 c1 c0 ls_p ls_n ls_p ls_n amebrx_core
 cdout dout 0 50f
 vpdn pdn 0 0

@@ -54,7 +54,7 @@ xdpd dcp dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 fingers
 xdpoff dcp pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; holds the pmos gates at vdda in power-down
 xdps dsm dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 uA charges the diode's 2.4 pF of fingers within 50 ns at power-up
 xdpm cm dcp vdda vdda sg13_lv_pmos w=2u l=2u ng=1  ; 1 uA margin current
-xdsd dsm dsm dsu vssa sg13_lv_nmos w=30u l=10u ng=30  ; 30 fingers, 0.1 uA in each stack at tt
+xdsd dsm dsm dsu vssa sg13_lv_nmos w=15u l=10u ng=15  ; 15 fingers, 0.2 uA in each stack at tt
 xdsdsw dsu pdn_b vssa vssa sg13_lv_nmos w=2u l=0.13u  ; switch
 xdsoff dsm pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the sinks off in power-down
 
