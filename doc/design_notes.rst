@@ -134,20 +134,38 @@ Limiter and offset loop
 - The discharge chain stepped 20 uA down through unlike devices (a 1 um finger
   off the 4 um reference, then 10:1 and 5:1 in devices of other widths), and the
   current was 46 nA at ss_cold against 0.1 uA. Every step is now a count of
-  equal fingers. The current is 0.10 uA at tt and follows the bias current, to
-  74 nA at ss_cold and 141 nA at ff_hot (``detector_op``).
+  equal fingers, and the current follows the bias current.
+- At 0.1 uA of discharge the offset loop acquired a residual of one DAC step
+  too slowly at ss_hot. ``dcd_forced`` gave 10.7% (code 15) and 9.0%
+  (code 17) there, still falling by 0.6% over the last four periods, against
+  3.4% to 4.9% and settled at the other corners. A detector follows its peak
+  through a follower in weak inversion, whose small-signal time constant is
+  about C_pk n V_T / I_discharge (near 1 us at 0.1 uA), and at ss_hot the
+  limiter's stages give 2.9 instead of 3.4, so the loop gain that speeds it
+  is lower. The discharge diode now has 15 fingers instead of 30, which gives
+  0.20 uA at tt, 145 nA at ss_cold and 273 nA at ff_hot (``detector_op``), and
+  ``dcd_forced`` gives 7.9% and 7.0% at ss_hot with the change over the last
+  four periods under 0.08%. The droop in a run of equal bits doubles with it,
+  and ``make run-length`` measures what the channel takes.
 - The reset-level replica (a 1 um rppd against the 2 um loads, with a tail
   finger and a discharge chain of its own) sat 1 mV below the dark output at
   ss_cold and 42 mV above it at ff_hot, where a 4 uA p-p input peaks only
   18 mV above the common mode, so neither detector charged. The reset level now
   comes from the limiter outputs themselves. Their loads are equal and carry the
   whole tail, so their common mode is the dark level whatever the differential
-  state. Two rppd resistors as wide as stage 3's loads and as long as 32 of them average the outputs, and a
-  1 uA finger into the middle lifts the average by a margin that follows the
-  output swing. A copy of the detector at sixteen times the discharge current
-  takes the follower's V_GS and R_pk drop off it. The reset level lies 5.6 to
-  10.6 mV above the released detectors' dark level over the corners, with
-  1.4 mV sigma over mismatch at tt (``detector_op``, 30 samples).
+  state. Two rppd resistors as wide as stage 3's loads and as long as 32 of
+  them average the outputs, and a 1 uA finger into the middle lifts the
+  average by a margin that follows the output swing. A copy of the detector at
+  sixteen times the discharge current takes the follower's V_GS and R_pk drop
+  off it. The reset level lies 6.4 to 11.3 mV above the released detectors'
+  dark level over the corners (``detector_op``), with 1.4 mV sigma over
+  mismatch at tt (30 samples, at 0.1 uA of discharge).
+- The averaging resistors were first drawn as two strings of 32 stage-3 loads
+  in series. With the extracted TIA, the operating point of ``detector_op`` at
+  ss_cold stopped on a singular matrix inside the strings, whose 64 resistors
+  each bring internal nodes of their own. One rppd a side of the same width and
+  resistance (140.24 um, 18.2 kohm at tt) converges at every corner and moves
+  the reset margin by under 0.1 mV.
 - A first version of that replica, four detector copies on a discharge diode
   fed with 4 uA, settled more than 500 ns after power-up. The limiter outputs
   sit at vdda until its tails are biased, which lifts the reset level to about
@@ -174,7 +192,7 @@ Limiter and offset loop
   the limited level, because A_f's own current keeps the tap about 0.13 V below
   vdda. The followers are now 10u/3u, whose V_GS is 70 mV higher at ff_hot and
   whose gate loads lim_out with 50 fF instead of 66 fF. ``detector_op`` gives
-  101 mV above V_DSAT at ff_hot. A_f's noise at the limiter input fell with its
+  122 mV above V_DSAT at ff_hot. A_f's noise at the limiter input fell with its
   transfer, and ``tia_noise`` gives 160 to 173 nA over the corners (169 to
   189 nA before). Its current raises the burst's power to 9.30 mW at tt and
   13.5 mW at ff_hot.
@@ -199,7 +217,8 @@ kit's 3.9 mV um threshold mismatch a device. The simulated rows come from
 ``offset_budget``, which holds both detectors on the limiter's shorted outputs
 and reads the difference of the A_f currents, and sweeps the slicer's input for
 its threshold (``signoff sim signoff/amebrx.toml offset_budget --corner tt
---samples 30``).
+--samples 30`` on commit 5ad3ab7, with 0.2 uA of discharge and the extracted
+TIA).
 
 .. list-table::
    :header-rows: 1
@@ -213,16 +232,16 @@ its threshold (``signoff sim signoff/amebrx.toml offset_budget --corner tt
      - 1.0
    * - Discharge sinks
      - eight 1u/10u fingers in series
-     - 0.15
+     - 0.2
    * - A_f pair
      - 400u/0.5u
      - 0.4
    * - Detectors and A_f, simulated
      -
-     - 0.93
+     - 1.13
    * - Slicer, simulated
      - 35u/1u input pair, unchanged
-     - 1.69
+     - 1.53
    * - Sum
      -
      - 1.9
@@ -234,10 +253,60 @@ The residual is not random. The loop leaves 1/(1 + A) of the shift it makes,
 which is the input's 2 uA mean (1.5 mV at lim_out) plus up to one step of trim
 residual. The plan allotted 1.5 mV to the random terms. The slicer's 35 um2
 input pair is kept although the slicer is the largest term, because ``dcd``
-gives 0.32% to 2.75% after trim over the ten samples at tt (``signoff sim
-signoff/amebrx.toml dcd --corner tt --samples 10``). The limiter output crosses
+gives 0.15% to 2.91% after trim over the ten samples at tt (``signoff sim
+signoff/amebrx.toml dcd --corner tt --samples 10`` on commit 5ad3ab7). The limiter output crosses
 the threshold on edges much steeper than the sine that the plan's
 DCD = (2/pi) asin(offset/amplitude) assumes.
+
+Longest run of equal bits
+-------------------------
+
+``make run-length`` runs a burst at the specification's levels (20 uA off,
+30 uA amplitude, 20 mV added limiter offset) whose light is a 1010 from one
+clock after acquire to ready and then two runs of N ones and two of N zeros,
+and counts errors after ready. On commit 5ad3ab7 at tt (``signoff sim
+signoff/amebrx.toml run_length --corner tt --samples 0 --at run_bits=...``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - 8
+     - 16
+     - 32
+     - 36
+     - 40
+     - 44
+     - 48
+     - 64
+     - 96
+     - 128
+   * - Errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 8
+     - 18
+     - 28
+     - 66
+     - 138
+     - 206
+   * - Bits
+     - 32
+     - 64
+     - 128
+     - 144
+     - 160
+     - 176
+     - 192
+     - 256
+     - 384
+     - 512
+
+The channel takes runs of up to 36 equal bits at tt with no error. Longer
+runs fail as the detector on the idle output droops at 0.2 uA on C_pk and the
+loop moves the threshold toward the run. PRBS7's longest run is seven bits.
 
 Channel
 -------
@@ -254,7 +323,18 @@ Channel
   trim_force arm at code 16 then leaves 20 mV against a 1.15 mV signal, dout
   stops toggling and the measurement fails. The specification's DCD case has
   no added offset, so ``dcd`` has none.
-
+- At the corners the search ends at code 16, one unit above the middle of
+  the range, so its residual sits near the 2 uA mean of the 0 to 4 uA 1010
+  and ``dcd`` hardly moved the offset loop. ``dcd_forced`` makes two
+  trim_force wakes at codes 15 and 17, about one DAC step either side of the
+  eye, and both DCD testbenches print the DCD of the first period after ready
+  (dcd_ready_pct) and its change over the last four of the eight periods
+  (dcd_change_pct), which shows whether the loop has settled.
+- To save CPU time ``loop_step`` was shortened to a step at 700 ns and an end
+  at 1100 ns. At ss_hot the response was then still 8% short of its final
+  value at the end, and the measurement, which takes the final value from the
+  last four periods, read 0.39% of overshoot. The testbench steps at 800 ns
+  and ends at 1600 ns again.
 - The plan's light started at the release of pk_rst, which was no pin. The
   sequencer now has an acquire output, and the testbenches start the light one
   clock period after it, the latest time allowed. A burst whose light started
