@@ -304,9 +304,10 @@ signoff/amebrx.toml run_length --corner tt --samples 0 --at run_bits=...``):
      - 384
      - 512
 
-The channel takes runs of up to 36 equal bits at tt with no error. Longer
-runs fail as the detector on the idle output droops at 0.2 uA on C_pk and the
-loop moves the threshold toward the run. PRBS7's longest run is seven bits.
+The channel takes runs of up to 36 equal bits at tt with no error, against
+seven in PRBS7. In a run, the detector of the output that stays low droops at
+0.2 uA on about 2.2 pF, which is the expected cause of the errors at 40 bits
+and more; those waveforms were not examined.
 
 Channel
 -------
