@@ -635,27 +635,38 @@ the layer nearest its limit. Every path stays below 75% of its limit.
   3 min 16 s and 2 min 17 s, so the extraction costs 1.3 to 1.4 times the
   schematic's run time.
 
-Corners and mismatch, not yet acted on
---------------------------------------
+Open observations
+-----------------
 
-- ``tia_noise`` gave 185 nA at tt and 169 to 189 nA at the other corners in
-  the CI run of commit 44b264e, and gives 160 to 173 nA with A_f at the
-  level-shifter tap, above the 145 nA budget. In a split by device at tt on
-  the first cut (``signoff sim``, outside CI) the largest terms are the two R_F (54 and 56 nA), the
+The figures below come from the CI run of commit f395315 unless another run
+is named.
+
+- ``tia_noise`` gives 158.7 to 170.8 nA over the corners with the extracted
+  TIA, and ``trim_search`` 161.7 to 174.2 nA at the searched code, against the
+  plan's 145 nA. In a split by device at tt on the first cut (``signoff
+  sim``, outside CI) the largest terms were the two R_F (54 and 56 nA), the
   limiter's first pair (57 nA a device), the level shifter's resistors and A_f
   (about 40 nA a device each), and the reset switches (60 nA each), which hold
-  C_pk in this testbench. With the detectors released instead, the loop closed
-  and the followers linearised at their 0.1 uA discharge current, ``.noise``
-  gives 233 nA at tt, most of the increase below 1 MHz. Neither case is the
-  peak-hold state of a burst, so the testbench holds the detectors in reset,
-  whose kT/C on C_pk is that of a held peak.
-- Limiter stage 3 reaches 842 MHz with the slicer, detectors and averaging
-  strings as its load (``chain_ac`` at tt), below the 1 GHz aim, because the
+  C_pk in this testbench. With the detectors released instead, the loop
+  closed and the followers linearised at their discharge current, ``.noise``
+  gave 233 nA at tt on the first cut, most of the increase below 1 MHz. A
+  released, linearised detector is not a state of a burst, in which each
+  detector recharges C_pk at every peak and holds it in between, so the
+  testbench holds the detectors in reset, whose kT/C on C_pk stands for the
+  sampled noise of a held peak.
+- Limiter stage 3 reaches about 840 MHz at tt with the slicer, the detectors
+  and the averaging resistors as its load, below the 1 GHz aim, because the
   slicer's input is 282 fF a side with its Miller capacitance. The stage ratio
-  is 2.63 at tt and 2.18 at ss_cold against 1.96.
-- The offset loop settles more slowly at ss_hot. ``loop_step`` comes within 2%
-  of the step in 464 ns there, against 192 to 208 ns at the other corners
-  (328 ns at ss_hot with the first cut's detectors). Its overshoot is 0.02%.
+  is 2.09 at ss_cold, the lowest of the locked corners.
+- The offset loop is slowest at ss_hot. ``loop_step`` comes within 2% of the
+  step in 328 ns there, against 136 to 160 ns at the other corners, and
+  ``dcd_forced`` gives 7.88% at code 15 there, 0.12% inside its limit.
 - The burst's power at ff_hot is 13.5 mW (row power_corners, printed), up from
-  12.4 mW, because A_f's 800 uA follow the bias current, which is 45% above
-  its typical value there.
+  12.4 mW on the first cut, because A_f's 800 uA follow the bias current,
+  which is 45% above its typical value there.
+- At ss_cold the operating point of ``detector_op`` with the detectors
+  released converges only through ngspice's transient fallback, after gmin
+  and source stepping fail, and signoff notes it. A 1 Tohm shunt at every
+  node, more gmin steps, a DC sweep of pk_rst and the other order of the two
+  operating points were tried and did not help. The reset margin there agrees
+  within 0.01 mV between those runs.

@@ -2,7 +2,7 @@
 
 amebrx is a burst-mode optical receiver lane, a hard macro for IHP SG13G2. It takes the current of a DC-coupled photodiode and gives CMOS bits at 250 Mb/s. It sleeps between bursts, and after a wake-up it is deciding bits within 1 us. One instance serves one fibre lane of a parallel optical-link chip.
 
-A pseudo-differential shunt-feedback TIA, whose reference comes from an identical dummy cell, feeds a level shifter, a three-stage limiting amplifier and a continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit trim DAC at both TIA summing nodes is set by a successive-approximation search with the light off. During the burst, peak detectors on the limiter outputs drive a transconductor A_f that moves the level shifter until both output peaks are equal. A series resistor R_pk sets the detector pole so that this loop never rings. A SystemVerilog sequencer at 62.5 MHz runs the wake-up.
+A pseudo-differential shunt-feedback TIA, whose reference comes from an identical dummy cell, feeds a level shifter, a three-stage limiting amplifier and a continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit trim DAC at both TIA summing nodes is set by a successive-approximation search with the light off. During the burst, peak detectors on the limiter outputs drive a transconductor A_f that moves the level shifter until both output peaks are equal. A series resistor R_pk sets the detector pole so that this loop never rings. The detectors are reset to the limiter outputs' own common mode plus a small margin, and A_f sinks its current at a tap near the top of the level shifter, so it stays saturated at the highest held peak. A SystemVerilog sequencer at 62.5 MHz runs the wake-up.
 
 ```
   photodiode                                                               pk_rst
@@ -44,41 +44,63 @@ From en, the sequencer takes two cycles to synchronise it, releases pdn, and wai
 | Latest light start | 1 cycle after acquire rises |
 | Acquisition wait | 22 cycles from acquire to ready |
 
+## Layout
+
+The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places the kit's PCells one at a time and draws its own wires. The input devices of the signal and dummy cells share one common-centroid row (D A B B A D, each device in two halves of five 15 um fingers), the two R_F lie side by side between dummy resistors, and the PMOS loads form a cross-coupled quad. The block is 153 um by 58 um. `make layout` writes `build/layout/amebrx_tia.gds`, which is not kept in the repository. The picture below is made from it by `make layout-png`.
+
+![TIA pair](doc/amebrx_tia.png)
+
+`signoff/amebrx_tia.toml` signs off the drawn pair on its own (DRC, LVS, capacitance extraction and `tia_ac` with the level shifter and limiter as its load). In `signoff/amebrx.toml` the TIA is simulated from that extraction in every testbench, and the other blocks from their schematics.
+
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 44b264e on 2026-12-21 (`signoff run signoff/amebrx.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic netlists with estimated wire loads; no block is drawn yet.
+The figures come from one run of `bash .ci/run` on a clean clone of commit f395315 on 2026-12-22. `signoff run signoff/amebrx_tia.toml` ended SIGNOFF PASS, and `signoff run signoff/amebrx.toml` ended SIGNOFF OPEN with only the model, sequencer and flow rows open. In every figure below the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.5 | 61.3 | 58.9 | met |
-| TIA bandwidth (MHz) | >= 200 | 316 | 338 | 219 | 297 | met |
-| TIA phase margin, smaller loop (deg) | >= 45 | 81.2 | 78.9 | 82.4 | 83.7 | met |
-| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.59 | 2.14 | 3.54 | 3.11 | met |
-| Input-referred noise, 175 MHz (nA rms) | <= 200 | 185 | 186 | 169 | 189 | met |
+| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met |
+| TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met |
+| TIA phase margin, smaller loop (deg) | >= 45 | 81.8 | 79.9 | 83.4 | 83.9 | met |
+| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.54 | 2.09 | 3.47 | 3.06 | met |
+| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 170.8 | 168.6 | 158.7 | 170.3 | met |
+| Input-referred noise at the searched code (nA rms) | <= 200 | 174.1 | 171.9 | 161.7 | 174.2 | met, 172 to 177 over mismatch |
 | PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met |
-| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.0 | 906.3 | 905.6 | met |
-| Offset loop step overshoot (%) | <= 0.5 | 0.002 | 0.001 | 0.002 | 0.0001 | met |
-| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.10 | 0.47 | 1.22 | 0.37 | met |
-| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.09 to 13.9 | | | | missed (pending) |
-| DCD before trim, ten mismatch samples at tt (%) | printed | 0.09 to 18.5 | | | | printed |
-| Active power during the burst (mW) | <= 12 at tt | 8.55 | 5.77 | 5.93 | 12.4 | met at tt |
-| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.14 | 0.11 | 0.19 | 0.92 | met |
-| Bias start-up to 95% (ns) | <= 200 | 51.5 | 68.2 | 76.4 | 45.2 | met |
-| Final trim code of the burst | 1 to 30 | 28 | 31 | 27 | 25 | missed at ss_cold (pending) |
+| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.1 | 906.3 | 905.7 | met |
+| Offset loop step overshoot (%) | <= 0.5 | 0.000003 | 0.00001 | 0.0015 | 0.00007 | met |
+| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.31 | 0.27 | 0.36 | 0.38 | met |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.15 to 2.91 | | | | met |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 0.66 to 8.73 | | | | printed |
+| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.37 | 3.32 | 7.88 | 3.93 | met |
+| DCD at forced code 17, one step above the eye (%) | <= 8 | 4.01 | 3.79 | 6.98 | 4.71 | met |
+| Active power during the burst (mW) | <= 12 at tt | 9.25 | 6.23 | 6.43 | 13.46 | met at tt |
+| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.08 | 0.02 | 0.11 | 1.50 | met |
+| Bias start-up into the real blocks (ns) | <= 200 | 70.2 | 79.0 | 99.7 | 72.0 | met |
+| Final trim code of the burst | 1 to 30 | 24 | 24 | 25 | 25 | met |
+| Trim code of the search over operating points | 1 to 30 | 24 | 24 | 25 | 25 | met, 23 to 25 over mismatch |
+| Spare trim range beyond the test offset (mV) | >= 10.5 | 14.0 | 11.3 | 13.8 | 13.6 | met |
+| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met |
+| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met |
+| Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met |
 | Model settling against transistors, sensitivity, sequencer bench, reset test, flow | | | | | | not built (pending) |
 
-A burst run at ss_cold took 3 min 11 s on one thread (`signoff sim signoff/amebrx.toml burst --corner ss_cold`, machine otherwise idle), against an aim of 5 minutes. The whole CI run took 19 min 15 s on 8 cores (133 min of CPU), against an aim of 30 minutes. Every open item and its reason is in `signoff/pending`, which CI prints.
+The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. Both planted faults were caught in the same run: `fault_circuit` (the limiter's first tail at a tenth of its width, caught by the noise row) and `fault_layout` (tia_ref's drop drawn onto tia_out, caught by LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
+
+The whole CI run took 14 min 37 s on 8 cores and 102 min of CPU. The longest single runs were the ten-sample and corner `dcd` runs at about 4 min each, and one burst at ss_cold took 2 min 44 s, both with eight runs side by side. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at seven crossings of the specification's ranges) and in the design notes (the longest run of equal bits, 36 at tt). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (`requirements.txt`), and `signoff`, the sign-off tool of these machines, which runs every testbench at every corner and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with a Python that has its klayout module (`$PYTHON_EXE`), Python 3 with pytest (`requirements.txt`), and `signoff`, the sign-off tool of these machines, which runs every testbench at every corner, signs off the drawn block and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make burst` | Builds the sequencer for co-simulation and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
+| `make layout` | Writes the TIA pair's GDS to `build/layout/amebrx_tia.gds` |
+| `make layout-png` | Redraws `doc/amebrx_tia.png` from that GDS |
+| `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
 | `make test` | Runs the tests of the measurement code and the stimulus generator (`python3 -m pytest -q tests`) |
 | `make signoff` | `signoff run signoff/amebrx.toml`, every testbench at every corner |
+| `make run-length` | Steps the run length of equal bits in a burst at tt, outside CI (`RUN_BITS=8,16,...`) |
+| `make crossings` | Runs each block's shortest testbench at the crossings in `crossings/amebrx_crossings.toml`, outside CI |
 | `bash .ci/run` | Continuous integration from a clean clone |
 
 ## Layout of the repository
@@ -87,7 +109,9 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 |---|---|
 | ip/ | One SPICE subcircuit a block, and ip/amebrx.spice, which joins them |
 | rtl/ | The sequencer |
+| layout/ | The TIA pair's layout script |
 | benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, and the waveform measurements |
-| signoff/ | The sign-off configuration, the specification's locked limits, and the pending list |
-| doc/ | Design review and design notes |
-| tests/ | pytest tests of the measurement code |
+| signoff/ | The sign-off configurations, the specification's locked limits, and the pending list |
+| crossings/ | The configuration of the crossings run outside CI |
+| doc/ | Design review, design notes, crossings, and the layout picture with its script |
+| tests/ | pytest tests of the measurement code, and the planted faults (tests/faults) |
