@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the channel was built, with its cause and
-the fix. Figures name the testbench that made them. Observations at the
-corners that have not been acted on yet are listed at the end.
+the fix. Figures name the testbench that made them. Observations that have
+not been acted on are listed at the end.
 
 TIA and trim DAC
 ----------------

@@ -145,9 +145,10 @@ every corner, on the channel with the extracted TIA.
        move each held peak by their threshold difference, about 3.9 mV sigma
        at lim_out. DCD after trim reached 13.9% on one of ten samples.
      - serious
-     - Each sink is a stack of eight 1u/10u fingers at about 0.3 V
-       overdrive (0.15 mV sigma), the followers are 30 um2 and A_f is
-       400u/0.5u. Every offset outside the loop is budgeted in mV at lim_out
+     - Each sink is a stack of eight 1u/10u fingers (about 0.2 mV sigma),
+       the followers are 30 um2 and A_f is 400u/0.5u. The discharge current
+       is 0.2 uA, so the loop acquires a residual of one DAC step within the
+       acquisition wait at ss_hot. Every offset outside the loop is budgeted in mV at lim_out
        in the design notes.
      - ``dcd`` over ten samples (row dcd); ``offset_budget`` by hand
    * - 14
