@@ -56,33 +56,33 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 The figures come from one run of `bash .ci/run` on a clean clone of commit f395315 on 2026-12-22. `signoff run signoff/amebrx_tia.toml` ended SIGNOFF PASS, and `signoff run signoff/amebrx.toml` ended SIGNOFF OPEN with only the model, sequencer and flow rows open. In every figure below the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met |
-| TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met |
-| TIA phase margin, smaller loop (deg) | >= 45 | 81.8 | 79.9 | 83.4 | 83.9 | met |
-| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.54 | 2.09 | 3.47 | 3.06 | met |
-| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 170.8 | 168.6 | 158.7 | 170.3 | met |
-| Input-referred noise at the searched code (nA rms) | <= 200 | 174.1 | 171.9 | 161.7 | 174.2 | met, 172 to 177 over mismatch |
-| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met |
-| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met |
-| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.1 | 906.3 | 905.7 | met |
-| Offset loop step overshoot (%) | <= 0.5 | 0.000003 | 0.00001 | 0.0015 | 0.00007 | met |
-| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.31 | 0.27 | 0.36 | 0.38 | met |
-| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.15 to 2.91 | | | | met |
-| DCD before trim, ten mismatch samples at tt (%) | printed | 0.66 to 8.73 | | | | printed |
-| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.37 | 3.32 | 7.88 | 3.93 | met |
-| DCD at forced code 17, one step above the eye (%) | <= 8 | 4.01 | 3.79 | 6.98 | 4.71 | met |
-| Active power during the burst (mW) | <= 12 at tt | 9.25 | 6.23 | 6.43 | 13.46 | met at tt |
-| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.08 | 0.02 | 0.11 | 1.50 | met |
-| Bias start-up into the real blocks (ns) | <= 200 | 70.2 | 79.0 | 99.7 | 72.0 | met |
-| Final trim code of the burst | 1 to 30 | 24 | 24 | 25 | 25 | met |
-| Trim code of the search over operating points | 1 to 30 | 24 | 24 | 25 | 25 | met, 23 to 25 over mismatch |
-| Spare trim range beyond the test offset (mV) | >= 10.5 | 14.0 | 11.3 | 13.8 | 13.6 | met |
-| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met |
-| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met |
-| Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met |
-| Model settling against transistors, sensitivity, sequencer bench, reset test, flow | | | | | | not built (pending) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status  Netlist |
+|---|---|---|---|---|---|---|---|
+| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met | extracted TIA, other blocks schematic |
+| TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met | extracted TIA, other blocks schematic |
+| TIA phase margin, smaller loop (deg) | >= 45 | 81.8 | 79.9 | 83.4 | 83.9 | met | extracted TIA, other blocks schematic |
+| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.54 | 2.09 | 3.47 | 3.06 | met | extracted TIA, other blocks schematic |
+| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 170.8 | 168.6 | 158.7 | 170.3 | met | extracted TIA, other blocks schematic |
+| Input-referred noise at the searched code (nA rms) | <= 200 | 174.1 | 171.9 | 161.7 | 174.2 | met, 172 to 177 over mismatch | extracted TIA, other blocks schematic |
+| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met | extracted TIA, other blocks schematic |
+| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met | extracted TIA, other blocks schematic |
+| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.1 | 906.3 | 905.7 | met | extracted TIA, other blocks schematic |
+| Offset loop step overshoot (%) | <= 0.5 | 0.000003 | 0.00001 | 0.0015 | 0.00007 | met | extracted TIA, other blocks schematic |
+| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.31 | 0.27 | 0.36 | 0.38 | met | extracted TIA, other blocks schematic |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.15 to 2.91 | | | | met | extracted TIA, other blocks schematic |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 0.66 to 8.73 | | | | printed | extracted TIA, other blocks schematic |
+| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.37 | 3.32 | 7.88 | 3.93 | met | extracted TIA, other blocks schematic |
+| DCD at forced code 17, one step above the eye (%) | <= 8 | 4.01 | 3.79 | 6.98 | 4.71 | met | extracted TIA, other blocks schematic |
+| Active power during the burst (mW) | <= 12 at tt | 9.25 | 6.23 | 6.43 | 13.46 | met at tt | extracted TIA, other blocks schematic |
+| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.08 | 0.02 | 0.11 | 1.50 | met | extracted TIA, other blocks schematic |
+| Bias start-up into the real blocks (ns) | <= 200 | 70.2 | 79.0 | 99.7 | 72.0 | met | extracted TIA, other blocks schematic |
+| Final trim code of the burst | 1 to 30 | 24 | 24 | 25 | 25 | met | extracted TIA, other blocks schematic |
+| Trim code of the search over operating points | 1 to 30 | 24 | 24 | 25 | 25 | met, 23 to 25 over mismatch | extracted TIA, other blocks schematic |
+| Spare trim range beyond the test offset (mV) | >= 10.5 | 14.0 | 11.3 | 13.8 | 13.6 | met | extracted TIA, other blocks schematic |
+| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met | extracted TIA, other blocks schematic |
+| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met | extracted TIA, other blocks schematic |
+| Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met | extracted TIA, other blocks schematic |
+| Model settling against transistors, sensitivity, sequencer bench, reset test, flow | | | | | | not built (pending) | |
 
 The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. Both planted faults were caught in the same run: `fault_circuit` (the limiter's first tail at a tenth of its width, caught by the noise row) and `fault_layout` (tia_ref's drop drawn onto tia_out, caught by LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
