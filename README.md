@@ -56,7 +56,7 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 The figures come from one run of `bash .ci/run` on a clean clone of commit f395315 on 2026-12-22. `signoff run signoff/amebrx_tia.toml` ended SIGNOFF PASS, and `signoff run signoff/amebrx.toml` ended SIGNOFF OPEN with only the model, sequencer and flow rows open. In every figure below the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status  Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met | extracted TIA, other blocks schematic |
 | TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met | extracted TIA, other blocks schematic |
