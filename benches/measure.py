@@ -205,6 +205,49 @@ def step_response(time, value, step_time, period, before=4, after=None, band=0.0
     }
 
 
+def moving_average(time, value, period, at):
+    """Mean of value over (t - period, t] for each t in at, from the running integral."""
+    integral = [0.0]
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        integral.append(integral[-1] + step * (value[index] + value[index - 1]) / 2)
+    averages = []
+    for when in at:
+        if when - period < time[0] or when > time[-1]:
+            raise MeasureError(f"window ending at {when} lies outside the record")
+        averages.append((value_at(time, integral, when) - value_at(time, integral, when - period)) / period)
+    return averages
+
+
+def release_settling(time, value, release, period, band=0.02, resolution=1e-9):
+    """Time from release until the one-period moving average of value stays within
+    band of its largest excursion from the final value (the mean of the last four
+    periods), interpolated between points resolution apart."""
+    if time[-1] - release < 12 * period:
+        raise MeasureError("fewer than twelve periods after the release")
+    count = int((time[-1] - release - period) / resolution)
+    at = [release + period + index * resolution for index in range(count + 1)]
+    averages = moving_average(time, value, period, at)
+    final = sum(moving_average(time, value, period, [time[-1] - k * period for k in range(4)])) / 4
+    excursion = max(abs(average - final) for average in averages)
+    if excursion == 0:
+        raise MeasureError("the level shift does not move after the release")
+    limit = band * excursion
+    last = None
+    for index, average in enumerate(averages):
+        if abs(average - final) > limit:
+            last = index
+    if last is None:
+        return {"settle_ns": (at[0] - release) * 1e9, "excursion": excursion, "final": final}
+    if last == len(averages) - 1:
+        raise MeasureError("the level shift has not settled by the end of the record")
+    outside = abs(averages[last] - final) - limit
+    inside = abs(averages[last + 1] - final) - limit
+    share = outside / (outside - inside)
+    settled = at[last] + share * resolution
+    return {"settle_ns": (settled - release) * 1e9, "excursion": excursion, "final": final}
+
+
 def average_power(time, supplies, begin, end):
     """Mean power, in W, of (volts, current waveform) pairs over begin..end."""
     total = 0.0

@@ -1,0 +1,270 @@
+`timescale 1ns/1ps
+
+module amebrx #(
+    // fixed time step, ns
+    parameter real STEP_NS         = 0.01,
+
+    // front end
+    parameter real ZT_OHM          = 900.0,     // tia_out - tia_ref per ampere into pd
+    parameter real TIA_BW_HZ       = 300.0e6,
+    parameter real TIA_OFFSET_V    = 0.0,       // tia_out - tia_ref, dark, at the middle of the trim range
+    parameter real DAC_UNIT_A      = 2.27e-6,
+    parameter real LS_GAIN         = 0.6,
+    parameter real LS_OFFSET_V     = 0.0,       // ls_p - ls_n with the detectors in reset and a balanced front end
+
+    // limiter, three inverting stages
+    parameter real STAGE1_GAIN     = 3.5,
+    parameter real STAGE2_GAIN     = 3.5,
+    parameter real STAGE3_GAIN     = 3.5,
+    parameter real STAGE1_LIMIT_V  = 0.3,       // half the limited differential swing
+    parameter real STAGE2_LIMIT_V  = 0.3,
+    parameter real STAGE3_LIMIT_V  = 0.3,
+    parameter real STAGE1_BW_HZ    = 1.0e9,
+    parameter real STAGE2_BW_HZ    = 1.0e9,
+    parameter real STAGE3_BW_HZ    = 1.0e9,
+    parameter real LIM_CM_V        = 0.9,       // dark common mode of lim_outp and lim_outn
+
+    // peak detectors, follower and R_pk as v = R i + VT + 2 n Ut ln(exp(sqrt(i/IS)) - 1)
+    parameter real FOLLOWER_R_OHM  = 55.0e3,
+    parameter real FOLLOWER_VT_V   = 0.2,
+    parameter real FOLLOWER_NUT_V  = 0.035,     // n Ut
+    parameter real FOLLOWER_IS_A   = 1.0e-6,
+    parameter real PEAK_C_F        = 2.1e-12,
+    parameter real DISCHARGE_A     = 0.2e-6,
+    parameter real RESET_V         = 0.7,
+
+    // A_f, ls shift against vpk_p - vpk_n
+    parameter real AF_GAIN         = 0.7,
+    parameter real AF_LIMIT_V      = 0.1,
+    parameter real AF_BW_HZ        = 1.5e9,
+
+    // slicer
+    parameter real SLICER_OFFSET_V = 0.0,       // at lim_outp - lim_outn
+    parameter real SLICER_BAND_V   = 0.004,     // dead band, both trip points apart
+    parameter real SLICER_DELAY_NS = 0.3,
+
+    // supplies and start-up
+    parameter real BIAS_START_NS   = 100.0,
+    parameter real IDD_ACTIVE_A    = 7.5e-3,
+    parameter real IDD_DOWN_A      = 1.0e-6,
+
+    // the specification's test offset, in series with the limiter's negative input
+    parameter real LIM_OFFSET_V    = 0.0
+) (
+    input  real        vdda,
+    input  real        vssa,
+    input  real        vddd,
+    input  real        vssd,
+    input  real        pd,
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       trim_force,
+    input  logic [4:0] trim_in,
+    output logic       dout,
+    output logic       acquire,
+    output logic       ready,
+    output logic [4:0] trim
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam real STEP_S = STEP_NS * 1.0e-9;
+
+    // one pole per block, exact for a held input over one step
+    localparam real TIA_K    = 1.0 - $exp(-2.0 * PI * TIA_BW_HZ * STEP_S);
+    localparam real STAGE1_K = 1.0 - $exp(-2.0 * PI * STAGE1_BW_HZ * STEP_S);
+    localparam real STAGE2_K = 1.0 - $exp(-2.0 * PI * STAGE2_BW_HZ * STEP_S);
+    localparam real STAGE3_K = 1.0 - $exp(-2.0 * PI * STAGE3_BW_HZ * STEP_S);
+    localparam real AF_K     = 1.0 - $exp(-2.0 * PI * AF_BW_HZ * STEP_S);
+    localparam int  SLICER_DELAY_STEPS = int'(SLICER_DELAY_NS / STEP_NS);
+    localparam int  DELAY_STEPS_MAX = 1024;
+
+    // sequencer, as it is built
+    logic       pdn, pk_rst;
+    logic [4:0] code;
+
+    amebrx_seq sequencer (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .en         (en),
+        .dout       (dout),
+        .trim_force (trim_force),
+        .trim_in    (trim_in),
+        .pdn        (pdn),
+        .pk_rst     (pk_rst),
+        .acquire    (acquire),
+        .ready      (ready),
+        .code       (code),
+        .trim       (trim)
+    );
+
+    // channel state, in volts
+    real tia_diff;       // tia_out - tia_ref
+    real shift;          // A_f's part of ls_p - ls_n
+    real ls_diff;        // ls_p - ls_n
+    real lim_in;         // at the limiter pair, offset included
+    real stage1, stage2, lim_diff;
+    real lim_outp, lim_outn;
+    real vpk_p, vpk_n;
+    real idd;            // vdda and vddd current, A
+    real time_on;        // ns since pdn was released
+    logic powered;
+
+    // slicer state
+    logic decision;
+    logic [DELAY_STEPS_MAX - 1:0] delay_line;
+
+    // follower and R_pk: the current for a given gate-to-vpk voltage
+    function automatic real follower_volts(input real current);
+        real root;
+        root = $sqrt(current / FOLLOWER_IS_A);
+        if (root > 30.0)
+            follower_volts = FOLLOWER_R_OHM * current + FOLLOWER_VT_V + 2.0 * FOLLOWER_NUT_V * root;
+        else
+            follower_volts = FOLLOWER_R_OHM * current + FOLLOWER_VT_V
+                             + 2.0 * FOLLOWER_NUT_V * $ln($exp(root) - 1.0 + 1.0e-300);
+    endfunction
+
+    function automatic real follower_current(input real volts);
+        real low, high, middle;
+        low  = 1.0e-15;
+        high = 1.0e-3;
+        if (volts <= follower_volts(low)) begin
+            follower_current = 0.0;
+        end else begin
+            for (int step = 0; step < 60; step++) begin
+                middle = $sqrt(low * high);
+                if (follower_volts(middle) > volts)
+                    high = middle;
+                else
+                    low = middle;
+            end
+            follower_current = $sqrt(low * high);
+        end
+    endfunction
+
+    function automatic real limit(input real value, input real gain, input real swing);
+        limit = swing * tanh_of(gain * value / swing);
+    endfunction
+
+    function automatic real tanh_of(input real value);
+        real e;
+        if (value > 20.0)
+            tanh_of = 1.0;
+        else if (value < -20.0)
+            tanh_of = -1.0;
+        else begin
+            e = $exp(2.0 * value);
+            tanh_of = (e - 1.0) / (e + 1.0);
+        end
+    endfunction
+
+    // follower current looked up on a 1 mV grid, built once from its equation
+    localparam int  TABLE_POINTS = 1601;
+    localparam real TABLE_LOW_V  = -0.4;
+    localparam real TABLE_STEP_V = 0.001;
+    real follower_table [TABLE_POINTS];
+
+    function automatic real charge_current(input real volts);
+        real position, share;
+        int  index;
+        position = (volts - TABLE_LOW_V) / TABLE_STEP_V;
+        if (position <= 0.0) begin
+            charge_current = follower_table[0];
+        end else if (position >= real'(TABLE_POINTS - 1)) begin
+            charge_current = follower_table[TABLE_POINTS - 1]
+                             + (volts - TABLE_LOW_V - TABLE_STEP_V * real'(TABLE_POINTS - 1)) / FOLLOWER_R_OHM;
+        end else begin
+            index = int'($floor(position));
+            share = position - real'(index);
+            charge_current = follower_table[index] * (1.0 - share) + follower_table[index + 1] * share;
+        end
+    endfunction
+
+    // rest state, and the dark level that a reset detector holds
+    task automatic rest();
+        tia_diff   = 0.0;
+        shift      = 0.0;
+        ls_diff    = 0.0;
+        lim_in     = 0.0;
+        stage1     = 0.0;
+        stage2     = 0.0;
+        lim_diff   = 0.0;
+        lim_outp   = 0.0;
+        lim_outn   = 0.0;
+        vpk_p      = 0.0;
+        vpk_n      = 0.0;
+        decision   = 1'b0;
+        delay_line = '0;
+        dout       = 1'b0;
+        idd        = powered ? IDD_DOWN_A : 0.0;
+    endtask
+
+    initial begin
+        if (SLICER_DELAY_STEPS >= DELAY_STEPS_MAX)
+            $fatal(1, "amebrx: slicer delay of %0d steps, at most %0d", SLICER_DELAY_STEPS, DELAY_STEPS_MAX - 1);
+        for (int index = 0; index < TABLE_POINTS; index++)
+            follower_table[index] = follower_current(TABLE_LOW_V + TABLE_STEP_V * real'(index));
+        time_on = 0.0;
+        powered = 1'b0;
+        rest();
+    end
+
+    // Channel steps fall half a step off the testbench's grid, so that no step
+    // coincides with a clock edge and both simulators see the same order.
+    real input_current, target;
+    initial begin
+        #(STEP_NS / 2.0);
+        forever begin
+            powered = (vdda - vssa > 0.9) && (vddd - vssd > 0.9);
+            if (!powered || pdn !== 1'b0) begin
+                time_on = 0.0;
+                rest();
+            end else begin
+                time_on = time_on + STEP_NS;
+
+                // tia and trim dac, a code above the middle sinks more from the signal side
+                input_current = pd - DAC_UNIT_A * (2.0 * real'(code) - 31.0);
+                target = TIA_OFFSET_V - ZT_OHM * input_current;
+                tia_diff = tia_diff + TIA_K * (target - tia_diff);
+
+                // level shifter with A_f
+                target = AF_LIMIT_V * tanh_of(AF_GAIN * (vpk_p - vpk_n) / AF_LIMIT_V);
+                shift = shift + AF_K * (target - shift);
+                ls_diff = LS_GAIN * tia_diff + LS_OFFSET_V + shift;
+                lim_in = ls_diff - LIM_OFFSET_V;
+
+                // limiter
+                stage1 = stage1 + STAGE1_K * (-limit(lim_in, STAGE1_GAIN, STAGE1_LIMIT_V) - stage1);
+                stage2 = stage2 + STAGE2_K * (-limit(stage1, STAGE2_GAIN, STAGE2_LIMIT_V) - stage2);
+                lim_diff = lim_diff + STAGE3_K * (-limit(stage2, STAGE3_GAIN, STAGE3_LIMIT_V) - lim_diff);
+                lim_outp = LIM_CM_V + 0.5 * lim_diff;
+                lim_outn = LIM_CM_V - 0.5 * lim_diff;
+
+                // peak detectors
+                if (pk_rst !== 1'b0) begin
+                    vpk_p = RESET_V;
+                    vpk_n = RESET_V;
+                end else begin
+                    vpk_p = vpk_p + STEP_S * (charge_current(lim_outp - vpk_p) - DISCHARGE_A) / PEAK_C_F;
+                    vpk_n = vpk_n + STEP_S * (charge_current(lim_outn - vpk_n) - DISCHARGE_A) / PEAK_C_F;
+                end
+
+                // slicer, symmetric dead band about its offset
+                if (time_on < BIAS_START_NS) begin
+                    decision = 1'b0;
+                end else if (lim_diff - SLICER_OFFSET_V > 0.5 * SLICER_BAND_V) begin
+                    decision = 1'b1;
+                end else if (lim_diff - SLICER_OFFSET_V < -0.5 * SLICER_BAND_V) begin
+                    decision = 1'b0;
+                end
+                delay_line = {delay_line[DELAY_STEPS_MAX - 2:0], decision};
+                dout = (SLICER_DELAY_STEPS > 0) ? delay_line[SLICER_DELAY_STEPS - 1] : decision;
+
+                idd = IDD_ACTIVE_A;
+            end
+            #(STEP_NS);
+        end
+    end
+
+endmodule
