@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl layout layout-png stimulus test burst signoff run-length crossings clean
+.PHONY: all rtl layout layout-png stimulus test burst signoff flow run-length crossings clean
 
 all: rtl layout
 
@@ -34,6 +34,10 @@ burst: rtl layout
 
 signoff: rtl layout
 	signoff run $(CONFIG)
+
+# the sequencer through the ORFS flow, into build/flow
+flow:
+	bash flow/run.sh
 
 # records outside CI
 RUN_BITS ?= 8,16,32,48,64,96,128

@@ -99,6 +99,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
 | `make test` | Runs the tests of the measurement code and the stimulus generator (`python3 -m pytest -q tests`) |
 | `make signoff` | `signoff run signoff/amebrx.toml`, every testbench at every corner |
+| `make flow` | Runs the sequencer through the ORFS flow on sg13g2_stdcell into `build/flow`, and prints its DRC and antenna violations and its setup and hold slack at the slow and fast corners (`flow/run.sh`, the `flow` bench) |
 | `make run-length` | Steps the run length of equal bits in a burst at tt, outside CI (`RUN_BITS=8,16,...`) |
 | `make crossings` | Runs each block's shortest testbench at the crossings in `crossings/amebrx_crossings.toml`, outside CI |
 | `bash .ci/run` | Continuous integration from a clean clone |
@@ -109,6 +110,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 |---|---|
 | ip/ | One SPICE subcircuit a block, and ip/amebrx.spice, which joins them |
 | rtl/ | The sequencer |
+| flow/ | The sequencer's ORFS configuration, constraints and flow script |
 | layout/ | The TIA pair's layout script |
 | benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, and the waveform measurements |
 | signoff/ | The sign-off configurations, the specification's locked limits, and the pending list |
