@@ -233,6 +233,9 @@ def release_settling(time, value, release, period, band=0.02, resolution=1e-9):
     if excursion == 0:
         raise MeasureError("the level shift does not move after the release")
     limit = band * excursion
+    ends = moving_average(time, value, period, [time[-1], time[-1] - 4 * period])
+    if abs(ends[0] - ends[1]) > limit:
+        raise MeasureError("the level shift still moves over the last four periods")
     last = None
     for index, average in enumerate(averages):
         if abs(average - final) > limit:

@@ -107,7 +107,7 @@ class Run:
 
 def front_end(run):
     found = require(run.spice("front"), [
-        "tia_d16_v", "tia_d24_v", "ls_d16_v", "lim_cm_v", "reset_v", "idd_active_a",
+        "tia_d16_v", "tia_d24_v", "ls_d16_v", "ls_d24_v", "lim_cm_v", "reset_v", "idd_active_a",
         "ls_gain", "tia_gain", "tia_bw_hz", "stage1_gain", "stage1_bw_hz",
         "stage2_gain", "stage2_bw_hz", "stage3_gain", "stage3_bw_hz", "in_rms_a"], "front")
     zt = found["tia_gain"]
@@ -116,13 +116,15 @@ def front_end(run):
     if unit <= 0:
         raise BenchError("front: a higher code does not raise tia_out against tia_ref")
     dark = 10e-9
+    # the level shifter's gain at dc, where the loop acts
+    shifter = (found["ls_d24_v"] - found["ls_d16_v"]) / (found["tia_d24_v"] - found["tia_d16_v"])
     return {
         "ZT_OHM": zt,
         "TIA_BW_HZ": found["tia_bw_hz"],
         "DAC_UNIT_A": unit,
         "TIA_OFFSET_V": found["tia_d16_v"] + zt * (dark - unit * (2 * 16 - 31)),
-        "LS_GAIN": found["ls_gain"],
-        "LS_OFFSET_V": found["ls_d16_v"] - found["ls_gain"] * found["tia_d16_v"],
+        "LS_GAIN": shifter,
+        "LS_OFFSET_V": found["ls_d16_v"] - shifter * found["tia_d16_v"],
         "STAGE1_GAIN": found["stage1_gain"],
         "STAGE2_GAIN": found["stage2_gain"],
         "STAGE3_GAIN": found["stage3_gain"],
@@ -135,22 +137,38 @@ def front_end(run):
     }, found["in_rms_a"]
 
 
-def tanh_limit(gain, x, y):
-    """Swing L with L tanh(gain x / L) = y, for gain x > y > 0."""
-    if not 0 < y < gain * x:
-        raise BenchError(f"no tanh limit through ({x}, {y}) with gain {gain}")
-    low, high = y, 1e3 * y
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if middle * math.tanh(gain * x / middle) > y:
-            high = middle
-        else:
-            low = middle
-    return math.sqrt(low * high)
+def limiter_law(value, gain, swing, shape):
+    linear = gain * value
+    return linear / (1 + abs(linear / swing) ** shape) ** (1 / shape)
+
+
+def fit_limiter(inputs, outputs, gain):
+    """Swing L and shape p of y = g x / (1 + |g x / L|^p)^(1/p), least squares in y."""
+    points = list(zip(inputs, outputs))[::5]
+    largest = max(abs(y) for _, y in points)
+    if largest <= 0:
+        raise BenchError("limiter: the output does not move")
+    best = None
+    for shape_step in range(0, 71):
+        shape = 1.0 + 0.1 * shape_step
+        for swing_step in range(0, 61):
+            swing = largest * (1.0 + 0.005 * swing_step)
+            error = sum((limiter_law(x, gain, swing, shape) - y) ** 2 for x, y in points)
+            if best is None or error < best[0]:
+                best = (error, swing, shape)
+    error, swing, shape = best
+    return swing, shape, math.sqrt(error / len(points))
 
 
 def limiter(run, gains):
-    found = require(run.spice("limiter"), ["peak_c_f", "af_bw_hz"], "limiter")
+    found = require(run.spice("limiter"), ["peak_c_meas_f", "peak_follow", "af_bw_hz", "source_c_f",
+                                           "source_gate_share"], "limiter")
+    # each C_pk node to ground, and the coupling between them through A_f
+    follow = found["peak_follow"]
+    if not 0 <= follow < 1:
+        raise BenchError(f"limiter: vpk_n follows vpk_p by {follow}")
+    to_ground = found["peak_c_meas_f"] / (1 + follow)
+    coupling = follow * to_ground / (1 - follow)
     waveforms = run.table("limiter_dc.txt")
     sweep = measure.column(waveforms, "v-sweep")
     stage1 = measure.column(waveforms, "stage1")
@@ -159,13 +177,15 @@ def limiter(run, gains):
     vpk = measure.column(waveforms, "vpk_diff")
     shift = measure.column(waveforms, "ls_diff")
 
-    # limited swing of each stage, through its own input at both ends of the sweep
+    # each stage against its own input, inverting
     stages = (("STAGE1", sweep, stage1), ("STAGE2", stage1, stage2), ("STAGE3", stage2, lim))
-    limits = {}
+    found_laws = {}
+    worst = 0.0
     for name, before, after in stages:
-        gain = gains[f"{name}_GAIN"]
-        swings = [tanh_limit(gain, abs(before[index]), abs(after[index])) for index in (0, -1)]
-        limits[f"{name}_LIMIT_V"] = sum(swings) / 2
+        swing, shape, rms = fit_limiter([-x for x in before], after, gains[f"{name}_GAIN"])
+        found_laws[f"{name}_LIMIT_V"] = swing
+        found_laws[f"{name}_SHAPE"] = shape
+        worst = max(worst, rms)
     if sweep[0] >= 0 or sweep[-1] <= 0:
         raise BenchError("limiter: the sweep does not cross zero")
 
@@ -178,10 +198,14 @@ def limiter(run, gains):
     mean_y = sum(s for _, s in pairs) / len(pairs)
     gain = (sum((v - mean_x) * (s - mean_y) for v, s in pairs)
             / sum((v - mean_x) ** 2 for v, _ in pairs))
-    ends = [(abs(vpk[index] - vpk[middle]), abs(shift[index] - shift[middle])) for index in (0, -1)]
-    swing = sum(tanh_limit(gain, x, y) for x, y in ends) / 2
-    return dict(limits, PEAK_C_F=found["peak_c_f"], AF_GAIN=gain, AF_LIMIT_V=swing,
-                AF_BW_HZ=found["af_bw_hz"])
+    swing, shape, rms = fit_limiter([v - vpk[middle] for v in vpk], [x - shift[middle] for x in shift], gain)
+    worst = max(worst, rms)
+    if worst > 0.02 * found_laws["STAGE3_LIMIT_V"]:
+        raise BenchError(f"limiter: a stage law fits only within {worst * 1e3:.1f} mV rms")
+    return dict(found_laws, PEAK_C_F=to_ground, PEAK_COUPLING_F=coupling,
+                SOURCE_C_F=found["source_c_f"] * (1 - found["source_gate_share"]),
+                SOURCE_GATE_C_F=found["source_c_f"] * found["source_gate_share"], AF_GAIN=gain, AF_LIMIT_V=swing, AF_SHAPE=shape,
+                AF_BW_HZ=found["af_bw_hz"]), worst
 
 
 def follower_volts(current, resistance, threshold, slope, specific):
@@ -191,56 +215,78 @@ def follower_volts(current, resistance, threshold, slope, specific):
     return resistance * current + threshold + 2 * slope * math.log(math.expm1(root))
 
 
+def solve3(matrix, vector):
+    """Gaussian elimination of a 3 x 3 system."""
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise BenchError("detector: the follower fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(3):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][3] / rows[index][index] for index in range(3)]
+
+
 def fit_follower(points):
-    """R, VT, n Ut and IS of v = R i + VT + 2 n Ut ln(exp(sqrt(i/IS)) - 1), least squares in v."""
+    """R, VT, body factor, n Ut and IS of
+    v_g - v_pk = R i + VT + body v_pk + 2 n Ut ln(exp(sqrt(i/IS)) - 1),
+    least squares in volts over (i, v_pk, v_g - v_pk) points."""
     best = None
     for slope_step in range(0, 61):
         slope = 0.02 + 0.001 * slope_step
         for specific_step in range(0, 81):
             specific = 10 ** (-9 + 0.05 * specific_step)
-            rows = [(i, v - 2 * slope * math.log(math.expm1(math.sqrt(i / specific))))
-                    for i, v in points if math.sqrt(i / specific) < 30]
-            if len(rows) < len(points):
+            if any(math.sqrt(i / specific) >= 30 for i, _, _ in points):
                 continue
-            count = len(rows)
-            mean_i = sum(i for i, _ in rows) / count
-            mean_y = sum(y for _, y in rows) / count
-            spread = sum((i - mean_i) ** 2 for i, _ in rows)
-            resistance = sum((i - mean_i) * (y - mean_y) for i, y in rows) / spread
-            threshold = mean_y - resistance * mean_i
-            error = sum((y - resistance * i - threshold) ** 2 for i, y in rows)
+            rows = [(i, pk, v - 2 * slope * math.log(math.expm1(math.sqrt(i / specific))))
+                    for i, pk, v in points]
+            basis = [(i, 1.0, pk) for i, pk, _ in rows]
+            matrix = [[sum(b[j] * b[k] for b in basis) for k in range(3)] for j in range(3)]
+            vector = [sum(b[j] * y for b, (_, _, y) in zip(basis, rows)) for j in range(3)]
+            resistance, threshold, body = solve3(matrix, vector)
+            error = sum((y - resistance * i - threshold - body * pk) ** 2 for i, pk, y in rows)
             if resistance > 0 and (best is None or error < best[0]):
-                best = (error, resistance, threshold, slope, specific)
+                best = (error, resistance, threshold, body, slope, specific)
     if best is None:
         raise BenchError("detector: no follower law fits")
-    error, resistance, threshold, slope, specific = best
-    return resistance, threshold, slope, specific, math.sqrt(error / len(points))
+    error, resistance, threshold, body, slope, specific = best
+    return resistance, threshold, body, slope, specific, math.sqrt(error / len(points))
 
 
 def detector(run):
-    found = run.spice("detector")
-    require(found, ["follower_gate_v"], "detector")
-    waveforms = run.table("detector_dc.txt")
-    volts = measure.column(waveforms, "follower_v")
-    net = measure.column(waveforms, "net_a")
+    require(run.spice("detector"), ["gate_high_v", "gate_mid_v"], "detector")
+    sweeps = [run.table(name) for name in ("detector_high.txt", "detector_mid.txt")]
 
     # with the follower cut off, the source takes the discharge current alone
-    off = [-current for v, current in zip(volts, net) if v < 0.05]
-    if len(off) < 3:
+    off = [-current for waveforms in sweeps
+           for v, current in zip(measure.column(waveforms, "follower_v"), measure.column(waveforms, "net_a"))
+           if v < 0.05]
+    if len(off) < 6:
         raise BenchError("detector: the sweep does not reach the cut-off follower")
     discharge = sum(off) / len(off)
     if discharge <= 0:
         raise BenchError("detector: no discharge current")
-    points = [(current + discharge, v) for v, current in zip(volts, net)
-              if 0.1 * discharge < current + discharge < 20e-6]
-    if len(points) < 8:
+
+    points = []
+    for waveforms in sweeps:
+        for v, current, peak in zip(measure.column(waveforms, "follower_v"),
+                                    measure.column(waveforms, "net_a"),
+                                    measure.column(waveforms, "vpk")):
+            if 0.1 * discharge < current + discharge < 20e-6:
+                points.append((current + discharge, peak, v))
+    if len(points) < 16:
         raise BenchError("detector: too few points on the follower's law")
-    resistance, threshold, slope, specific, rms = fit_follower(points)
+    resistance, threshold, body, slope, specific, rms = fit_follower(points[::2])
     if rms > 2e-3:
         raise BenchError(f"detector: the follower law fits only within {rms * 1e3:.2f} mV rms")
+    # the fit's resistance is R_pk (1 + body), because the body term sees v_pk, not the source
     return {
-        "FOLLOWER_R_OHM": resistance,
+        "PEAK_R_OHM": resistance / (1 + body),
         "FOLLOWER_VT_V": threshold,
+        "FOLLOWER_BODY": body,
         "FOLLOWER_NUT_V": slope,
         "FOLLOWER_IS_A": specific,
         "DISCHARGE_A": discharge,
@@ -338,7 +384,8 @@ def main():
     try:
         run = Run()
         parameters, noise = front_end(run)
-        parameters.update(limiter(run, parameters))
+        stages, stage_rms = limiter(run, parameters)
+        parameters.update(stages)
         follower, follower_rms = detector(run)
         parameters.update(follower)
         parameters.update(slicer(run, parameters["LIM_CM_V"]))
@@ -374,6 +421,7 @@ def main():
         "residual_ua": offset * 1e6,
         "dead_band_ua": band * 1e6,
         "follower_fit_mv": follower_rms * 1e3,
+        "stage_fit_mv": stage_rms * 1e3,
     }
     for name, value in sorted(parameters.items()):
         figures["param_" + name.lower()] = value

@@ -12,30 +12,40 @@ module amebrx #(
     parameter real LS_GAIN         = 0.6,
     parameter real LS_OFFSET_V     = 0.0,       // ls_p - ls_n with the detectors in reset and a balanced front end
 
-    // limiter, three inverting stages
+    // limiter, three inverting stages, each g x / (1 + |g x / L|^p)^(1/p)
     parameter real STAGE1_GAIN     = 3.5,
     parameter real STAGE2_GAIN     = 3.5,
     parameter real STAGE3_GAIN     = 3.5,
-    parameter real STAGE1_LIMIT_V  = 0.3,       // half the limited differential swing
-    parameter real STAGE2_LIMIT_V  = 0.3,
-    parameter real STAGE3_LIMIT_V  = 0.3,
+    parameter real STAGE1_LIMIT_V  = 0.6,       // limited differential output
+    parameter real STAGE2_LIMIT_V  = 0.6,
+    parameter real STAGE3_LIMIT_V  = 0.6,
+    parameter real STAGE1_SHAPE    = 3.5,
+    parameter real STAGE2_SHAPE    = 3.5,
+    parameter real STAGE3_SHAPE    = 3.5,
     parameter real STAGE1_BW_HZ    = 1.0e9,
     parameter real STAGE2_BW_HZ    = 1.0e9,
     parameter real STAGE3_BW_HZ    = 1.0e9,
     parameter real LIM_CM_V        = 0.9,       // dark common mode of lim_outp and lim_outn
 
-    // peak detectors, follower and R_pk as v = R i + VT + 2 n Ut ln(exp(sqrt(i/IS)) - 1)
-    parameter real FOLLOWER_R_OHM  = 55.0e3,
+    // peak detectors: each follower's channel as
+    // i = IS ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut)))^2 into its source node,
+    // then R_pk to C_pk
+    parameter real PEAK_R_OHM      = 55.0e3,
     parameter real FOLLOWER_VT_V   = 0.2,
+    parameter real FOLLOWER_BODY   = 0.1,
     parameter real FOLLOWER_NUT_V  = 0.035,     // n Ut
     parameter real FOLLOWER_IS_A   = 1.0e-6,
-    parameter real PEAK_C_F        = 2.1e-12,
+    parameter real SOURCE_C_F      = 30.0e-15,  // source node to ground
+    parameter real SOURCE_GATE_C_F = 30.0e-15,  // source node to the follower's gate
+    parameter real PEAK_C_F        = 1.6e-12,   // each detector node to ground
+    parameter real PEAK_COUPLING_F = 0.4e-12,   // between the two, through A_f's gates and tail
     parameter real DISCHARGE_A     = 0.2e-6,
     parameter real RESET_V         = 0.7,
 
-    // A_f, ls shift against vpk_p - vpk_n
+    // A_f, ls shift against vpk_p - vpk_n, limited as a stage
     parameter real AF_GAIN         = 0.7,
-    parameter real AF_LIMIT_V      = 0.1,
+    parameter real AF_LIMIT_V      = 0.07,
+    parameter real AF_SHAPE        = 3.0,
     parameter real AF_BW_HZ        = 1.5e9,
 
     // slicer
@@ -106,6 +116,13 @@ module amebrx #(
     real stage1, stage2, lim_diff;
     real lim_outp, lim_outn;
     real vpk_p, vpk_n;
+    real source_p, source_n;     // follower sources, at the far end of R_pk
+    real gate_p, gate_n;         // follower gates one step ago
+
+    // step variables
+    real input_current, target;
+    real charge_p, charge_n, peak_sum, peak_difference;
+    real gate_step_p, gate_step_n, resistor_p, resistor_n;
     real idd;            // vdda and vddd current, A
     real time_on;        // ns since pdn was released
     logic powered;
@@ -114,71 +131,21 @@ module amebrx #(
     logic decision;
     logic [DELAY_STEPS_MAX - 1:0] delay_line;
 
-    // follower and R_pk: the current for a given gate-to-vpk voltage
-    function automatic real follower_volts(input real current);
-        real root;
-        root = $sqrt(current / FOLLOWER_IS_A);
-        if (root > 30.0)
-            follower_volts = FOLLOWER_R_OHM * current + FOLLOWER_VT_V + 2.0 * FOLLOWER_NUT_V * root;
+    function automatic real channel_current(input real gate, input real source);
+        real x;
+        x = (gate - (1.0 + FOLLOWER_BODY) * source - FOLLOWER_VT_V) / (2.0 * FOLLOWER_NUT_V);
+        if (x > 40.0)
+            channel_current = FOLLOWER_IS_A * x * x;
+        else if (x < -40.0)
+            channel_current = 0.0;
         else
-            follower_volts = FOLLOWER_R_OHM * current + FOLLOWER_VT_V
-                             + 2.0 * FOLLOWER_NUT_V * $ln($exp(root) - 1.0 + 1.0e-300);
+            channel_current = FOLLOWER_IS_A * $pow($ln(1.0 + $exp(x)), 2.0);
     endfunction
 
-    function automatic real follower_current(input real volts);
-        real low, high, middle;
-        low  = 1.0e-15;
-        high = 1.0e-3;
-        if (volts <= follower_volts(low)) begin
-            follower_current = 0.0;
-        end else begin
-            for (int step = 0; step < 60; step++) begin
-                middle = $sqrt(low * high);
-                if (follower_volts(middle) > volts)
-                    high = middle;
-                else
-                    low = middle;
-            end
-            follower_current = $sqrt(low * high);
-        end
-    endfunction
-
-    function automatic real limit(input real value, input real gain, input real swing);
-        limit = swing * tanh_of(gain * value / swing);
-    endfunction
-
-    function automatic real tanh_of(input real value);
-        real e;
-        if (value > 20.0)
-            tanh_of = 1.0;
-        else if (value < -20.0)
-            tanh_of = -1.0;
-        else begin
-            e = $exp(2.0 * value);
-            tanh_of = (e - 1.0) / (e + 1.0);
-        end
-    endfunction
-
-    // follower current looked up on a 1 mV grid, built once from its equation
-    localparam int  TABLE_POINTS = 1601;
-    localparam real TABLE_LOW_V  = -0.4;
-    localparam real TABLE_STEP_V = 0.001;
-    real follower_table [TABLE_POINTS];
-
-    function automatic real charge_current(input real volts);
-        real position, share;
-        int  index;
-        position = (volts - TABLE_LOW_V) / TABLE_STEP_V;
-        if (position <= 0.0) begin
-            charge_current = follower_table[0];
-        end else if (position >= real'(TABLE_POINTS - 1)) begin
-            charge_current = follower_table[TABLE_POINTS - 1]
-                             + (volts - TABLE_LOW_V - TABLE_STEP_V * real'(TABLE_POINTS - 1)) / FOLLOWER_R_OHM;
-        end else begin
-            index = int'($floor(position));
-            share = position - real'(index);
-            charge_current = follower_table[index] * (1.0 - share) + follower_table[index + 1] * share;
-        end
+    function automatic real limit(input real value, input real gain, input real swing, input real shape);
+        real linear;
+        linear = gain * value;
+        limit = linear / $pow(1.0 + $pow((linear < 0.0 ? -linear : linear) / swing, shape), 1.0 / shape);
     endfunction
 
     // rest state, and the dark level that a reset detector holds
@@ -192,8 +159,12 @@ module amebrx #(
         lim_diff   = 0.0;
         lim_outp   = 0.0;
         lim_outn   = 0.0;
+        gate_p     = 0.0;
+        gate_n     = 0.0;
         vpk_p      = 0.0;
         vpk_n      = 0.0;
+        source_p   = 0.0;
+        source_n   = 0.0;
         decision   = 1'b0;
         delay_line = '0;
         dout       = 1'b0;
@@ -203,8 +174,6 @@ module amebrx #(
     initial begin
         if (SLICER_DELAY_STEPS >= DELAY_STEPS_MAX)
             $fatal(1, "amebrx: slicer delay of %0d steps, at most %0d", SLICER_DELAY_STEPS, DELAY_STEPS_MAX - 1);
-        for (int index = 0; index < TABLE_POINTS; index++)
-            follower_table[index] = follower_current(TABLE_LOW_V + TABLE_STEP_V * real'(index));
         time_on = 0.0;
         powered = 1'b0;
         rest();
@@ -212,7 +181,6 @@ module amebrx #(
 
     // Channel steps fall half a step off the testbench's grid, so that no step
     // coincides with a clock edge and both simulators see the same order.
-    real input_current, target;
     initial begin
         #(STEP_NS / 2.0);
         forever begin
@@ -229,25 +197,40 @@ module amebrx #(
                 tia_diff = tia_diff + TIA_K * (target - tia_diff);
 
                 // level shifter with A_f
-                target = AF_LIMIT_V * tanh_of(AF_GAIN * (vpk_p - vpk_n) / AF_LIMIT_V);
+                target = limit(vpk_p - vpk_n, AF_GAIN, AF_LIMIT_V, AF_SHAPE);
                 shift = shift + AF_K * (target - shift);
                 ls_diff = LS_GAIN * tia_diff + LS_OFFSET_V + shift;
                 lim_in = ls_diff - LIM_OFFSET_V;
 
                 // limiter
-                stage1 = stage1 + STAGE1_K * (-limit(lim_in, STAGE1_GAIN, STAGE1_LIMIT_V) - stage1);
-                stage2 = stage2 + STAGE2_K * (-limit(stage1, STAGE2_GAIN, STAGE2_LIMIT_V) - stage2);
-                lim_diff = lim_diff + STAGE3_K * (-limit(stage2, STAGE3_GAIN, STAGE3_LIMIT_V) - lim_diff);
+                stage1 = stage1 + STAGE1_K * (-limit(lim_in, STAGE1_GAIN, STAGE1_LIMIT_V, STAGE1_SHAPE) - stage1);
+                stage2 = stage2 + STAGE2_K * (-limit(stage1, STAGE2_GAIN, STAGE2_LIMIT_V, STAGE2_SHAPE) - stage2);
+                lim_diff = lim_diff + STAGE3_K * (-limit(stage2, STAGE3_GAIN, STAGE3_LIMIT_V, STAGE3_SHAPE) - lim_diff);
                 lim_outp = LIM_CM_V + 0.5 * lim_diff;
                 lim_outn = LIM_CM_V - 0.5 * lim_diff;
 
                 // peak detectors
+                gate_step_p = lim_outp - gate_p;
+                gate_step_n = lim_outn - gate_n;
+                gate_p = lim_outp;
+                gate_n = lim_outn;
+                resistor_p = (source_p - vpk_p) / PEAK_R_OHM;
+                resistor_n = (source_n - vpk_n) / PEAK_R_OHM;
+                source_p = source_p + (STEP_S * (channel_current(lim_outp, source_p) - resistor_p)
+                                       + SOURCE_GATE_C_F * gate_step_p) / (SOURCE_C_F + SOURCE_GATE_C_F);
+                source_n = source_n + (STEP_S * (channel_current(lim_outn, source_n) - resistor_n)
+                                       + SOURCE_GATE_C_F * gate_step_n) / (SOURCE_C_F + SOURCE_GATE_C_F);
                 if (pk_rst !== 1'b0) begin
                     vpk_p = RESET_V;
                     vpk_n = RESET_V;
                 end else begin
-                    vpk_p = vpk_p + STEP_S * (charge_current(lim_outp - vpk_p) - DISCHARGE_A) / PEAK_C_F;
-                    vpk_n = vpk_n + STEP_S * (charge_current(lim_outn - vpk_n) - DISCHARGE_A) / PEAK_C_F;
+                    charge_p = resistor_p - DISCHARGE_A;
+                    charge_n = resistor_n - DISCHARGE_A;
+                    peak_sum = vpk_p + vpk_n + STEP_S * (charge_p + charge_n) / PEAK_C_F;
+                    peak_difference = vpk_p - vpk_n
+                                      + STEP_S * (charge_p - charge_n) / (PEAK_C_F + 2.0 * PEAK_COUPLING_F);
+                    vpk_p = 0.5 * (peak_sum + peak_difference);
+                    vpk_n = 0.5 * (peak_sum - peak_difference);
                 end
 
                 // slicer, symmetric dead band about its offset

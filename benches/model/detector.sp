@@ -10,11 +10,12 @@ vvssd vssd 0 0
 cpd pd 0 3.5p
 idark 0 pd 10n
 
-* limiter held at its high output on the p side, loop open
+* limiter held at a high output on the p side, loop open
 xrx vdda vssa vddd vssd pd dout pdn pk_rst c4 c3 c2 c1 c0 ls_p ls_n lim_inp lim_inn amebrx_core
 cdout dout 0 50f
-binp lim_inp 0 v = 0.5*(v(ls_p) + v(ls_n)) - 0.15
-binn lim_inn 0 v = 0.5*(v(ls_p) + v(ls_n)) + 0.15
+vdiff diff 0 dc -0.3
+binp lim_inp 0 v = 0.5*(v(ls_p) + v(ls_n)) + 0.5*v(diff)
+binn lim_inn 0 v = 0.5*(v(ls_p) + v(ls_n)) - 0.5*v(diff)
 vpdn pdn 0 0
 vrst pk_rst 0 0
 vc4 c4 0 {vdd}
@@ -30,14 +31,30 @@ vforce xrx.xdcl.vpk_p 0 dc 0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* the follower at the limited level
 op
 let gate = v(xrx.lim_outp)
-echo "follower_gate_v = $&gate"
+echo "gate_high_v = $&gate"
 let top = gate + 0.05
 let bottom = gate - 0.9
 dc vforce $&bottom $&top 0.002
 let follower_v = v(xrx.lim_outp) - v(xrx.xdcl.vpk_p)
 let net_a = i(vforce)
-wrdata detector_dc.txt follower_v net_a
+let vpk = v(xrx.xdcl.vpk_p)
+wrdata detector_high.txt follower_v net_a vpk
+
+* and at the level of a 1010 burst's peaks
+alter vdiff dc = -0.0045
+op
+let gate = v(xrx.lim_outp)
+echo "gate_mid_v = $&gate"
+let top = gate + 0.05
+let bottom = gate - 0.9
+dc vforce $&bottom $&top 0.002
+let follower_v = v(xrx.lim_outp) - v(xrx.xdcl.vpk_p)
+let net_a = i(vforce)
+let vpk = v(xrx.xdcl.vpk_p)
+wrdata detector_mid.txt follower_v net_a vpk
 .endc
 .end

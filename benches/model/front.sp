@@ -11,8 +11,10 @@ vvssd vssd 0 0
 cpd pd 0 3.5p
 iin 0 pd dc 10n ac 1
 
-* detectors in reset, so the offset loop is open
-xrx vdda vssa vddd vssd pd dout pdn pk_rst c4 c3 c2 c1 c0 ls_p ls_n ls_p ls_n amebrx_core
+* Detectors in reset, so the offset loop is open. At code 24 the test offset balances
+* the limiter, because a limited output drives follower current into the reset switches.
+xrx vdda vssa vddd vssd pd dout pdn pk_rst c4 c3 c2 c1 c0 ls_p ls_n ls_p lim_inn amebrx_core
+voffset lim_inn ls_n dc 0
 cdout dout 0 50f
 vpdn pdn 0 0
 vrst pk_rst 0 {vdd}
@@ -38,10 +40,14 @@ echo "lim_cm_v = $&lim_cm"
 echo "reset_v = $&reset_v"
 echo "idd_active_a = $&idd_active"
 alter vc3 dc = {vdd}
+alter voffset dc = 0.02
 op
 let tia_d24 = v(xrx.tia_out) - v(xrx.tia_ref)
+let ls_d24 = v(ls_p) - v(ls_n)
 echo "tia_d24_v = $&tia_d24"
+echo "ls_d24_v = $&ls_d24"
 alter vc3 dc = 0
+alter voffset dc = 0
 
 * small signal at code 16
 op

@@ -27,8 +27,9 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
-* ac current into one detector
+* ac current into one detector, and into its follower's source
 ipk 0 xrx.xdcl.vpk_p dc 0 ac 0
+ifs 0 xrx.xdcl.fsp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -50,9 +51,14 @@ alter @ipk[acmag] = 1
 ac dec 20 1meg 20g
 let z_pk = abs(v(xrx.xdcl.vpk_p))
 let c_at = -1
-meas ac c_at find z_pk at=50meg
-let peak_c = 1/(2*pi*50e6*c_at)
-echo "peak_c_f = $&peak_c"
+meas ac c_at find z_pk at=5meg
+let peak_c = 1/(2*pi*5e6*c_at)
+echo "peak_c_meas_f = $&peak_c"
+* the other detector follows through A_f's gates and tail
+let follow = abs(v(xrx.xdcl.vpk_n) / v(xrx.xdcl.vpk_p))
+let k_at = -1
+meas ac k_at find follow at=5meg
+echo "peak_follow = $&k_at"
 let af = db((v(ls_p) - v(ls_n)) / v(xrx.xdcl.vpk_p))
 let af_low = -1000
 meas ac af_low find af at=1meg
@@ -62,5 +68,17 @@ meas ac af_bw when af=af_edge fall=1
 if af_bw > 0
   echo "af_bw_hz = $&af_bw"
 end
+alter @ipk[acmag] = 0
+
+* follower source node, where R_pk and the follower cut it off from C_pk and the gate
+alter @ifs[acmag] = 1
+ac lin 1 1g 1g
+let source_c = 1/(2*pi*1e9*abs(v(xrx.xdcl.fsp)))
+echo "source_c_f = $&source_c"
+alter @ifs[acmag] = 0
+alter @vdiff[acmag] = 1
+ac lin 1 1g 1g
+let gate_share = abs(v(xrx.xdcl.fsp)/v(xrx.lim_outp))
+echo "source_gate_share = $&gate_share"
 .endc
 .end

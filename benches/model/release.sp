@@ -25,13 +25,13 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
-.save v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn) v(xrx.xdcl.vpk_p) v(xrx.xdcl.vpk_n) v(dout)
+.save v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn) v(xrx.xdcl.vpk_p) v(xrx.xdcl.vpk_n) v(dout) v(xrx.tia_out) v(xrx.tia_ref)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 100p 1300n
-wrdata release.txt v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn) v(xrx.xdcl.vpk_p) v(xrx.xdcl.vpk_n) v(dout)
+wrdata release.txt v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn) v(xrx.xdcl.vpk_p) v(xrx.xdcl.vpk_n) v(dout) v(xrx.tia_out) v(xrx.tia_ref)
 .endc
 .end
