@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl layout layout-png stimulus test burst signoff run-length crossings clean
+.PHONY: all rtl layout layout-png stimulus test burst signoff run-length off-level crossings plots clean
 
 all: rtl layout
 
@@ -37,11 +37,16 @@ signoff: rtl layout
 
 # records outside CI
 RUN_BITS ?= 8,16,32,48,64,96,128
+OFF_UA ?= 0,20,50,100
+AMP_UA ?= 4,8,16,30
 CROSSING_BENCHES ?= tia_ac tia_noise chain_ac dac_dc trim_search slicer_tran bias_start detector_op reset_buffer loop_step
 JOBS ?= 4
 
 run-length: rtl layout
 	signoff sim $(CONFIG) run_length --corner tt --samples 0 --at run_bits=$(RUN_BITS) -j $(JOBS)
+
+off-level: rtl layout
+	signoff sim $(CONFIG) off_level --corner tt --samples 0 --at off_ua=$(OFF_UA) --at amp_ua=$(AMP_UA) -j $(JOBS)
 
 crossings: rtl layout
 	for bench in $(CROSSING_BENCHES); do \

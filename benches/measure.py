@@ -317,6 +317,40 @@ def measure_run_length(waveforms, vdd, run_bits):
     return {"run_bits": run_bits, "bit_errors": result["errors"], "bits_checked": result["checked"]}
 
 
+def measure_off_level(waveforms, vdd, off_ua, amp_ua):
+    """Bit errors after ready of the burst's PRBS7 at another off level and amplitude."""
+    time = column(waveforms, "time")
+    half = vdd / 2
+    dout = column(waveforms, "v(dout)")
+    check_light_start(time, column(waveforms, "v(acquire)"), half, stimulus.BURST_LIGHT_NS)
+    t_ready = first_crossing(time, column(waveforms, "v(ready)"), half, 1)
+    result = count_bit_errors(
+        time,
+        dout,
+        half,
+        stimulus.burst_bits(),
+        stimulus.BURST_LIGHT_NS * 1e-9,
+        stimulus.UNIT_INTERVAL_NS * 1e-9,
+        t_ready,
+    )
+    return {
+        "off_ua": off_ua,
+        "amp_ua": amp_ua,
+        "bit_errors": result["errors"],
+        "bits_checked": result["checked"],
+        "dout_high_pct": 100.0 * high_share(time, dout, half, t_ready, time[-1]),
+        "trim_code": read_code(waveforms, t_ready, half),
+    }
+
+
+def high_share(time, value, level, begin, end):
+    """Share of begin..end during which value lies at or above level."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"{begin}..{end} lies outside the record")
+    high = [1.0 if v >= level else 0.0 for v in value]
+    return period_averages(time, high, begin, end - begin, 1)[0]
+
+
 def measure_loop_step(waveforms, step_time, period):
     time = column(waveforms, "time")
     shift = [p - n for p, n in zip(column(waveforms, "v(ls_p)"), column(waveforms, "v(ls_n)"))]
@@ -337,8 +371,23 @@ def read_run_bits(folder):
     return int(value)
 
 
+def read_levels(folder):
+    """Off level and amplitude in uA, as the off_level testbench wrote them."""
+    path = pathlib.Path(folder, "levels.txt")
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file")
+    words = path.read_text().split()
+    try:
+        off_ua, amp_ua = (float(word) for word in words)
+    except ValueError:
+        raise MeasureError(f"{path}: expected an off level and an amplitude, found {words}") from None
+    if not (math.isfinite(off_ua) and math.isfinite(amp_ua)) or off_ua < 0 or amp_ua <= 0:
+        raise MeasureError(f"{path}: off level {off_ua} and amplitude {amp_ua} are no light")
+    return off_ua, amp_ua
+
+
 def main(argv):
-    benches = ("burst", "dcd", "dcd_forced", "loop_step", "run_length")
+    benches = ("burst", "dcd", "dcd_forced", "loop_step", "run_length", "off_level")
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: measure.py " + "|".join(benches), file=sys.stderr)
         return 2
@@ -358,6 +407,8 @@ def main(argv):
             figures = measure_dcd_forced(waveforms, float(vdd_text))
         elif bench == "run_length":
             figures = measure_run_length(waveforms, float(vdd_text), read_run_bits(folder))
+        elif bench == "off_level":
+            figures = measure_off_level(waveforms, float(vdd_text), *read_levels(folder))
         else:
             figures = measure_loop_step(waveforms, LOOP_STEP_NS * 1e-9, LOOP_PERIOD_NS * 1e-9)
     except MeasureError as error:

@@ -56,6 +56,9 @@ alter @ipd[acmag] = 1
 ac dec 40 100k 20g
 let zt = v(tia_out) - v(tia_ref)
 let zt_db = vdb(zt)
+set wr_singlescale
+set wr_vecnames
+wrdata tia_ac.txt zt_db
 let zt_lf = -1
 meas ac zt_lf find zt_db at=1meg
 if zt_lf > 0

@@ -420,3 +420,58 @@ def test_run_bits_are_read(tmp_path):
     assert measure.read_run_bits(tmp_path) == 24
     with pytest.raises(measure.MeasureError):
         measure.read_run_bits(tmp_path / "nothing")
+
+
+# the off_level measurement
+
+
+def test_off_level_counts_errors_after_ready_and_keeps_the_levels():
+    first = stimulus.BURST_FIRST_COUNTED
+    figures = measure.measure_off_level(burst_record(flip=(first - 4, first + 2, first + 40, first + 41)), 1.2, 50.0, 8.0)
+    assert figures["bit_errors"] == 3
+    assert figures["bits_checked"] >= 127
+    assert (figures["off_ua"], figures["amp_ua"]) == (50.0, 8.0)
+    assert figures["trim_code"] == 26
+
+
+def test_off_level_of_a_stuck_output_counts_every_zero():
+    waveforms = burst_record()
+    waveforms["v(dout)"] = [1.2] * len(waveforms["time"])
+    figures = measure.measure_off_level(waveforms, 1.2, 100.0, 4.0)
+    assert figures["dout_high_pct"] == pytest.approx(100.0)
+    # 63 zeros among the 131 bits after ready, and a later latency only finds more
+    assert figures["bits_checked"] == 131
+    assert figures["bit_errors"] == 63
+
+
+def test_high_share_of_a_known_duty():
+    time = [k * 0.1 for k in range(101)]
+    value = [1.0 if (k // 10) % 4 == 0 else 0.0 for k in range(101)]
+    # high during the first of every four tenths, edges one step wide
+    assert measure.high_share(time, value, 0.5, 0.0, 8.0) == pytest.approx(0.25, abs=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.high_share(time, value, 0.5, 5.0, 11.0)
+
+
+@pytest.mark.parametrize("text", ["", "20", "20 x", "20 30 40", "-5 30", "20 0", "nan 30"])
+def test_garbled_levels_fail(tmp_path, text):
+    (tmp_path / "levels.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_levels(tmp_path)
+
+
+def test_levels_are_read_in_their_order(tmp_path):
+    (tmp_path / "levels.txt").write_text("100 4\n")
+    assert measure.read_levels(tmp_path) == (100.0, 4.0)
+    (tmp_path / "levels.txt").write_text("4 100\n")
+    assert measure.read_levels(tmp_path) == (4.0, 100.0)
+    with pytest.raises(measure.MeasureError):
+        measure.read_levels(tmp_path / "nothing")
+
+
+def test_main_fails_without_the_off_level_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["measure.py", "off_level"]) == 1
+    (tmp_path / "off_level.txt").write_text(" time v(dout)\n 0 0\n 1e-9 1.2\n 2e-9 1.2\n")
+    assert measure.main(["measure.py", "off_level"]) == 1

@@ -72,3 +72,15 @@ def test_run_length_bits_follow_the_1010_with_runs():
     assert stimulus.BURST_LIGHT_NS + first * stimulus.UNIT_INTERVAL_NS == stimulus.READY_NS
     with pytest.raises(ValueError):
         stimulus.run_length_bits(0)
+
+
+def test_off_level_bits_follow_the_burst_light():
+    card = stimulus.off_level_text().splitlines()
+    assert card[1] == "vbits bits 0 pwl("
+    points = [(float(line.split()[1][:-1]), float(line.split()[2])) for line in card[2:-1]]
+    burst = stimulus.burst_points()
+    assert [t for t, _ in points] == pytest.approx([t for t, _ in burst])
+    # every burst level above the dark start is the off level plus the bit's amplitude
+    span = stimulus.BURST_ON_UA - stimulus.BURST_OFF_UA
+    for (_, bit), (time, light) in zip(points[2:], burst[2:]):
+        assert light == pytest.approx(stimulus.BURST_OFF_UA + span * bit)
