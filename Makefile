@@ -53,5 +53,13 @@ crossings: rtl layout
 	    signoff sim crossings/amebrx_crossings.toml $$bench -j $(JOBS) || exit 1; \
 	done
 
+# datasheet plots from a signoff output folder, e.g. RUN=build/signoff/amebrx COMMIT=f395315
+RUN ?=
+COMMIT ?=
+
+plots:
+	@test -n "$(RUN)" || { echo "make plots needs RUN=<a signoff output folder>" >&2; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN) --config $(CONFIG) --commit "$(COMMIT)" --out doc
+
 clean:
 	rm -rf $(BUILD)

@@ -86,20 +86,22 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit f3953
 
 The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. Both planted faults were caught in the same run: `fault_circuit` (the limiter's first tail at a tenth of its width, caught by the noise row) and `fault_layout` (tia_ref's drop drawn onto tia_out, caught by LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run took 14 min 37 s on 8 cores and 102 min of CPU. The longest single runs were the ten-sample and corner `dcd` runs at about 4 min each, and one burst at ss_cold took 2 min 44 s, both with eight runs side by side. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at seven crossings of the specification's ranges) and in the design notes (the longest run of equal bits, 36 at tt). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run took 14 min 37 s on 8 cores and 102 min of CPU. The longest single runs were the ten-sample and corner `dcd` runs at about 4 min each, and one burst at ss_cold took 2 min 44 s, both with eight runs side by side. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at seven crossings of the specification's ranges) and in the design notes (the longest run of equal bits, 36 at tt, and the smallest amplitude at each off level). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with a Python that has its klayout module (`$PYTHON_EXE`), Python 3 with pytest (`requirements.txt`), and `signoff`, the sign-off tool of these machines, which runs every testbench at every corner, signs off the drawn block and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with a Python that has its klayout module (`$PYTHON_EXE`), Python 3 with pytest and matplotlib (`requirements.txt`), and `signoff`, the sign-off tool of these machines, which runs every testbench at every corner, signs off the drawn block and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | Writes the TIA pair's GDS to `build/layout/amebrx_tia.gds` |
 | `make layout-png` | Redraws `doc/amebrx_tia.png` from that GDS |
 | `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
-| `make test` | Runs the tests of the measurement code and the stimulus generator (`python3 -m pytest -q tests`) |
+| `make test` | Runs the tests of the measurement code, the stimulus generator and the plot script (`python3 -m pytest -q tests`) |
 | `make signoff` | `signoff run signoff/amebrx.toml`, every testbench at every corner |
 | `make run-length` | Steps the run length of equal bits in a burst at tt, outside CI (`RUN_BITS=8,16,...`) |
+| `make off-level` | Runs the PRBS7 burst at tt over off levels and amplitudes, outside CI (`OFF_UA=0,20,... AMP_UA=4,8,...`) |
+| `make plots RUN=build/signoff/amebrx COMMIT=...` | Draws the datasheet plots into doc/ from the output folder of a signoff run (`doc/plots.py`) |
 | `make crossings` | Runs each block's shortest testbench at the crossings in `crossings/amebrx_crossings.toml`, outside CI |
 | `bash .ci/run` | Continuous integration from a clean clone |
 
@@ -113,5 +115,5 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, and the waveform measurements |
 | signoff/ | The sign-off configurations, the specification's locked limits, and the pending list |
 | crossings/ | The configuration of the crossings run outside CI |
-| doc/ | Design review, design notes, crossings, and the layout picture with its script |
-| tests/ | pytest tests of the measurement code, and the planted faults (tests/faults) |
+| doc/ | Design review, design notes, crossings, the layout picture with its script, and the plot script |
+| tests/ | pytest tests of the measurement code and the plot script, their own inputs (tests/cases), and the planted faults (tests/faults) |
