@@ -309,6 +309,91 @@ seven in PRBS7. In a run, the detector of the output that stays low droops at
 0.2 uA on about 2.2 pF, which is the expected cause of the errors at 40 bits
 and more; those waveforms were not examined.
 
+Off level and amplitude
+-----------------------
+
+``make off-level`` runs the burst of ``burst`` (sequencer, 20 mV test offset,
+the same PRBS7 from one clock after acquire with 200 ps edges, errors counted
+from ready) in the testbench ``off_level``, whose off level and amplitude are
+deck parameters. The grid ran on commit 73d1ccf (``signoff sim
+signoff/amebrx.toml off_level --corner tt --samples 0 --at
+off_ua=0,20,50,100 --at amp_ua=4,8,16,30 -j 3``). The points above 100 uA ran
+on commit 466f1de, whose testbench, measurement and circuit are those of
+73d1ccf (the same command with ``--at off_ua=200,300,400 --at amp_ua=30``,
+then ``--at off_ua=200 --at amp_ua=16`` and ``--at off_ua=150 --at
+amp_ua=30``). Every run compared 131 bits after ready, and every search ended
+at code 24. The table gives the bit errors at each off level (rows) and
+amplitude (columns), and a dash marks a point that was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Off level (uA)
+     - 4 uA
+     - 8 uA
+     - 16 uA
+     - 30 uA
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 20
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 50
+     - 54
+     - 3
+     - 0
+     - 0
+   * - 100
+     - 63
+     - 63
+     - 0
+     - 0
+   * - 150
+     - \-
+     - \-
+     - \-
+     - 63
+   * - 200
+     - \-
+     - \-
+     - 63
+     - 63
+   * - 300
+     - \-
+     - \-
+     - \-
+     - 63
+   * - 400
+     - \-
+     - \-
+     - \-
+     - 63
+
+The specification's 30 uA amplitude gives no error up to an off level of
+100 uA and fails at 150 uA. The smallest amplitude with no error is 4 uA (the
+smallest tried) at 0 and 20 uA, and 16 uA at 50 and 100 uA. Every failure is on
+the light side. Where 63 errors are listed, dout stays high after ready and
+every zero of the 131 bits is wrong.
+
+The waveforms of these runs show two limits. The difference ls_p - ls_n,
+less the 20 mV test offset, is the limiter's input. Taken as the middle
+between its 5% and 95% points after ready, it lies on the light side by 0.4 to
+0.7 mV at 20 uA, 1.0 to 1.5 mV at 50 uA and 2.6 to 3.3 mV at 100 uA over the
+four amplitudes. This fits the loop's 1/(1 + A) residual (see Offsets outside
+the loop), which grows with the shift that the off level asks for. The
+signal's half swing there is 1.2 to 1.3 mV at 4 uA and 2.4 to 2.6 mV at 8 uA,
+so the small amplitudes fail once the residual comes near it. Above 100 uA the
+residual grows much faster, to 15.5 mV at 150 uA and 41 mV at 200 uA, and from
+200 uA to 400 uA it rises by about 0.5 mV a microampere, twenty times its slope
+below 100 uA. The loop runs out of range between 100 and 150 uA. Which part of
+it reaches its end first (A_f's current or its headroom at the tap) was not
+examined.
+
 Channel
 -------
 
