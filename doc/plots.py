@@ -24,6 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import stimulus  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LIMITS = ROOT / "signoff" / "amebrx.limits.toml"
@@ -211,7 +212,11 @@ def plot_burst(spec, path, words):
     for axes in (shift, limiter, logic):
         axes.tick_params(labelsize=7)
         axes.grid(True, linewidth=0.3)
-    shift.set_title("PRBS7 burst acquisition at tt (20 uA off, 30 uA amplitude, 20 mV offset)", fontsize=8)
+    amplitude = stimulus.BURST_ON_UA - stimulus.BURST_OFF_UA
+    shift.set_title(
+        f"PRBS7 burst acquisition at tt ({stimulus.BURST_OFF_UA:g} uA off, {amplitude:g} uA amplitude, 20 mV offset)",
+        fontsize=8,
+    )
     finish(figure, path, footnote)
 
 
@@ -241,7 +246,7 @@ def plot_dcd(spec, rows, path, words):
     axes.set_xticks(samples)
     axes.set_xlabel("Mismatch sample")
     axes.set_ylabel("DCD (%)")
-    axes.set_title(f"DCD of the 4 uA p-p 1010 at tt, {len(samples)} mismatch samples", fontsize=9)
+    axes.set_title(f"DCD of the {stimulus.DCD_HIGH_UA:g} uA p-p 1010 at tt, {len(samples)} mismatch samples", fontsize=9)
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=7)
     finish(figure, path, footnote)
