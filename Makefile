@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl layout layout-png stimulus test burst signoff flow run-length crossings clean
+.PHONY: all rtl layout layout-png stimulus test burst signoff flow run-length off-level crossings plots clean
 
 all: rtl layout
 
@@ -41,16 +41,29 @@ flow:
 
 # records outside CI
 RUN_BITS ?= 8,16,32,48,64,96,128
+OFF_UA ?= 0,20,50,100
+AMP_UA ?= 4,8,16,30
 CROSSING_BENCHES ?= tia_ac tia_noise chain_ac dac_dc trim_search slicer_tran bias_start detector_op reset_buffer loop_step
 JOBS ?= 4
 
 run-length: rtl layout
 	signoff sim $(CONFIG) run_length --corner tt --samples 0 --at run_bits=$(RUN_BITS) -j $(JOBS)
 
+off-level: rtl layout
+	signoff sim $(CONFIG) off_level --corner tt --samples 0 --at off_ua=$(OFF_UA) --at amp_ua=$(AMP_UA) -j $(JOBS)
+
 crossings: rtl layout
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/amebrx_crossings.toml $$bench -j $(JOBS) || exit 1; \
 	done
+
+# datasheet plots from a signoff output folder, e.g. RUN=build/signoff/amebrx COMMIT=f395315
+RUN ?=
+COMMIT ?=
+
+plots:
+	@test -n "$(RUN)" || { echo "make plots needs RUN=<a signoff output folder>" >&2; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN) --config $(CONFIG) --commit "$(COMMIT)" --out doc
 
 clean:
 	rm -rf $(BUILD)
