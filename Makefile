@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl layout layout-png stimulus test burst signoff run-length crossings clean
+.PHONY: all rtl layout layout-png stimulus test burst sequencer signoff run-length crossings clean
 
 all: rtl layout
 
@@ -31,6 +31,10 @@ test: rtl
 
 burst: rtl layout
 	signoff sim $(CONFIG) burst --corner tt
+
+sequencer:
+	SIGNOFF_DIR=$(BUILD)/sequencer $(PYTHON) benches/sequencer.py bench
+	SIGNOFF_DIR=$(BUILD)/sequencer_reset $(PYTHON) benches/sequencer.py reset
 
 signoff: rtl layout
 	signoff run $(CONFIG)

@@ -44,6 +44,25 @@ From en, the sequencer takes two cycles to synchronise it, releases pdn, and wai
 | Latest light start | 1 cycle after acquire rises |
 | Acquisition wait | 22 cycles from acquire to ready |
 
+## Sequencer testbenches
+
+`benches/sequencer_tb.sv` checks the sequencer inside the real-number model `model/amebrx.sv`, and the same file runs in Icarus and in Verilator. One model instance carries the 20 mV test offset and receives a PRBS7 light of 20 to 50 uA from the rise of acquire. Nine more instances, with offsets from -45 mV to +45 mV at the limiter input, search in the dark side by side. Every expected value is computed in the testbench. The edges come from the cycle counts above, and each expected code comes from the model's dark transfer as one code past the last code that reads light (0 when no code does). Each check is printed with PASS or FAIL, followed by `failures = N`.
+
+| Case | Passes when |
+|---|---|
+| Normal wake, en at 50 ns | pdn, acquire and ready rise or fall once, at their edges, ready is 902 ns after en, the code is 24, and the 32 bits after ready equal the light |
+| Search at nine offsets | The code is the expected one, and with the code forced the code below it reads light and the code itself reads dark |
+| trim_force at codes 0, 9, 16 and 31 | No search, the code is applied, acquire rises 16 cycles after pdn release and ready 22 cycles later |
+| en low in OFF, power-up, search, acquire and ready | pdn and pk_rst are high and acquire and ready low on the third edge after en falls, and a full normal wake follows |
+| rst_n in a search and in a burst | Every output is at its reset value at once, and a normal wake follows |
+| Every cycle | trim equals the applied code, and with pdn high dout, acquire and ready are low and the supply current is the model's power-down current |
+
+The offset instances take 0.5 ns steps, because the search only needs the dark DC level, and the burst instance takes 50 ps steps. A run takes about 8 s in Icarus.
+
+`benches/sequencer_reset_tb.sv` runs amebrx_seq alone in Icarus. Every input is unknown before and during reset, and so is the clock until reset is asserted. Each of eight releases is followed by 12500 cycles of random inputs from a fixed-seed xorshift generator, with en held for about 128 cycles on average so that searched and forced wakes reach ready. Every output is checked with `$isunknown` once a cycle, while rst_n is low and after its release, and the total is printed as `unknown_outputs`.
+
+`benches/sequencer.py` compiles and runs both testbenches in `$SIGNOFF_DIR` for the rows seq_bench and seq_reset, and `make sequencer` runs them by hand. In this branch `signoff sim signoff/amebrx.toml sequencer` printed 2 failures in each simulator, and `signoff sim signoff/amebrx.toml sequencer_reset` printed `unknown_outputs = 0`. Both failures are the -45 mV case, where every code reads dark. The search then ends on code 1 and not on code 0, because its last step adds one to a code of zero. Code 1 lies within the range of 1 to 30 that the trim rows accept, so a search that ran out of range at the low end is not seen. seq_bench stays open for this.
+
 ## Layout
 
 The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places the kit's PCells one at a time and draws its own wires. The input devices of the signal and dummy cells share one common-centroid row (D A B B A D, each device in two halves of five 15 um fingers), the two R_F lie side by side between dummy resistors, and the PMOS loads form a cross-coupled quad. The block is 153 um by 58 um. `make layout` writes `build/layout/amebrx_tia.gds`, which is not kept in the repository. The picture below is made from it by `make layout-png`.
@@ -82,7 +101,7 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit f3953
 | A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met | extracted TIA, other blocks schematic |
 | Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met | extracted TIA, other blocks schematic |
 | Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met | extracted TIA, other blocks schematic |
-| Model settling against transistors, sensitivity, sequencer bench, reset test, flow | | | | | | not built (pending) | |
+| Model settling against transistors, sensitivity, flow | | | | | | not built (pending) | |
 
 The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. Both planted faults were caught in the same run: `fault_circuit` (the limiter's first tail at a tenth of its width, caught by the noise row) and `fault_layout` (tia_ref's drop drawn onto tia_out, caught by LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
@@ -98,6 +117,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | `make layout-png` | Redraws `doc/amebrx_tia.png` from that GDS |
 | `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
 | `make test` | Runs the tests of the measurement code and the stimulus generator (`python3 -m pytest -q tests`) |
+| `make sequencer` | Runs the sequencer's testbench in Icarus and Verilator and its reset test in Icarus, in `build/sequencer` and `build/sequencer_reset` |
 | `make signoff` | `signoff run signoff/amebrx.toml`, every testbench at every corner |
 | `make run-length` | Steps the run length of equal bits in a burst at tt, outside CI (`RUN_BITS=8,16,...`) |
 | `make crossings` | Runs each block's shortest testbench at the crossings in `crossings/amebrx_crossings.toml`, outside CI |
@@ -110,7 +130,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | ip/ | One SPICE subcircuit a block, and ip/amebrx.spice, which joins them |
 | rtl/ | The sequencer |
 | layout/ | The TIA pair's layout script |
-| benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, and the waveform measurements |
+| benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, the waveform measurements, and the sequencer's SystemVerilog testbenches |
 | signoff/ | The sign-off configurations, the specification's locked limits, and the pending list |
 | crossings/ | The configuration of the crossings run outside CI |
 | doc/ | Design review, design notes, crossings, and the layout picture with its script |
