@@ -26,6 +26,7 @@ module sequencer_tb;
     localparam int  EN_TO_DOWN      = 3;
     localparam int  POWER_UP_CYCLES = 16;
     localparam int  SEARCH_CYCLES   = 5 * 3;
+    localparam int  BOTTOM_CYCLES   = 3;      // the extra step when code 1 reads dark
     localparam int  ACQUIRE_CYCLES  = 22;
     localparam int  START_CODE      = 16;
 
@@ -506,7 +507,7 @@ module sequencer_tb;
         input_slot();
         start = edges;
         case_en = 1'b1;
-        after_edge(start + EN_TO_PDN + POWER_UP_CYCLES + SEARCH_CYCLES);
+        after_edge(start + EN_TO_PDN + POWER_UP_CYCLES + SEARCH_CYCLES + BOTTOM_CYCLES);
         found = case_trim;
         input_slot();
         case_en = 1'b0;

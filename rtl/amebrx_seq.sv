@@ -22,6 +22,7 @@ module amebrx_seq #(
         OFF,
         POWER_UP,
         SEARCH,
+        BOTTOM,
         ACQUIRE,
         READY
     } state_t;
@@ -95,12 +96,29 @@ module amebrx_seq #(
                         bit_index  <= bit_index - 1'b1;
                         step_count <= 2'd2;
                         code       <= kept | (5'b00001 << (bit_index - 1'b1));
+                    end else if (kept == 5'd0) begin
+                        // code 1 read dark and the search never tries code 0, so one more
+                        // step tells an offset at the bottom of the range from one below it
+                        state      <= BOTTOM;
+                        step_count <= 2'd2;
+                        code       <= 5'd0;
                     end else begin
                         // one code past the last one that still read light, so that the
                         // residual lies on the dark side and does not add to the signal mean
                         state      <= ACQUIRE;
                         wait_count <= 5'(ACQUIRE_CYCLES - 1);
                         code       <= (kept == 5'd31) ? 5'd31 : kept + 1'b1;
+                    end
+                end
+
+                // code 0 reads light: end on 1; dark: end on 0, a search out of range
+                BOTTOM: begin
+                    if (step_count != 0) begin
+                        step_count <= step_count - 1'b1;
+                    end else begin
+                        state      <= ACQUIRE;
+                        wait_count <= 5'(ACQUIRE_CYCLES - 1);
+                        code       <= dout_sync ? 5'd1 : 5'd0;
                     end
                 end
 
