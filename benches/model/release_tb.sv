@@ -80,7 +80,7 @@ module release_tb #(
         if (!$value$plusargs("out=%s", out_name))
             out_name = "release_model.txt";
         out = $fopen(out_name, "w");
-        $fwrite(out, "time shift lim_diff vpk_p vpk_n dout\n");
+        $fwrite(out, "time shift lim_diff vpk_p vpk_n dout tia_diff\n");
         @(posedge acquire);
         #(RECORD_NS);
         recording = 1'b0;
@@ -95,8 +95,8 @@ module release_tb #(
         stamp_ns = 200.0;
         #200.0;
         while (recording) begin
-            $fwrite(out, "%.6e %.6e %.6e %.6e %.6e %0d\n", stamp_ns * 1.0e-9, dut.ls_diff,
-                    dut.lim_diff, dut.vpk_p, dut.vpk_n, dout);
+            $fwrite(out, "%.6e %.6e %.6e %.6e %.6e %0d %.6e\n", stamp_ns * 1.0e-9, dut.ls_diff,
+                    dut.lim_diff, dut.vpk_p, dut.vpk_n, dout, dut.tia_diff);
             stamp_ns = stamp_ns + 0.1;
             #0.1;
         end
