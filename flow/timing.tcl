@@ -15,12 +15,27 @@ if {![check_setup -verbose]} {
     error "check_setup found unconstrained or unclocked logic"
 }
 
+# The tree's dummy loads (clkload*) drive no net, so they have nothing to annotate.
 sta::redirect_string_begin
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
 puts $annotation
-if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated] || $unannotated != 0} {
-    error "parasitics are missing on some nets"
+if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]} {
+    error "no parasitic annotation report"
+}
+set missing 0
+foreach line [split $annotation "\n"] {
+    set pin [string trim $line]
+    if {$pin eq "" || [string match "Found *" $pin]} {
+        continue
+    }
+    set net [get_nets -quiet -of_objects [get_pins $pin]]
+    if {$net ne "" && $net ne "NULL" && [llength [get_pins -quiet -of_objects $net]] > 1} {
+        incr missing
+    }
+}
+if {$missing != 0} {
+    error "parasitics are missing on $missing driven nets"
 }
 
 report_checks -path_delay max -group_path_count 5 -format end
