@@ -720,6 +720,131 @@ the layer nearest its limit. Every path stays below 75% of its limit.
   3 min 16 s and 2 min 17 s, so the extraction costs 1.3 to 1.4 times the
   schematic's run time.
 
+Real-number model
+-----------------
+
+``model/amebrx.sv`` is one SystemVerilog module with the macro's pins, the
+photocurrent ``pd`` in amperes and the supplies as real inputs. It contains
+the sequencer RTL unchanged and steps the channel every 10 ps. The TIA is one
+pole, the level shifter a gain plus A_f's shift, and each limiter stage an
+inverting law g x / (1 + |g x / L|^p)^(1/p) followed by its pole. Each
+detector is a follower channel of the EKV form with a body term, feeding its
+source node, R_pk and C_pk, and the two C_pk are coupled through A_f's gates.
+The slicer is a threshold with a dead band and a delay, and pdn holds every
+state at rest. The testbench ``model`` (``benches/model.py``) takes every
+parameter from short block decks at the corner it is given (front end,
+limiter and A_f with the loop open, follower sweeps, slicer trip points,
+power-down and start-up), writes them into its run folder, and runs the
+release of the offset loop in the model under Icarus and Verilator and on the
+transistors (``benches/model/release.sp``). The release case is code 24, the
+20 mV test offset and a 1010 of 20 to 50 uA from the release. Settling is
+defined once, in ``measure.release_settling``: the time from the release until
+the one-period moving average of ls_p - ls_n stays within 2% of its largest
+excursion from its final value.
+
+Both simulators give the same figures to the last digit. The row
+model_settle is not met. The model settles 13 to 21% faster than the
+transistors, with its parameters from the same corner (``signoff sim
+signoff/amebrx.toml model`` on commit c576607):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - Error (%)
+   * - tt
+     - 116.0
+     - 96.1
+     - 17.1
+   * - ss_cold
+     - 122.5
+     - 106.1
+     - 13.3
+   * - ss_hot
+     - 309.2
+     - 243.1
+     - 21.4
+   * - ff_hot
+     - 127.2
+     - 101.3
+     - 20.4
+
+The attempts, each run at tt against the same transistor release (116.0 ns):
+
+1. tanh limiter stages, one follower law of the gate-to-C_pk voltage, and one
+   C_pk per detector: 89 ns (23%). The detectors of the transistors rose
+   together, which the model's independent C_pk could not do.
+2. A measured limiter law per stage and the level shifter's gain at DC: 77
+   ns. The level shifter's gain had been taken at code 24 with the limiter
+   limited, where the followers drive current into the reset switches and
+   move A_f. The gain now comes from codes 16 and 24 with the test offset
+   balancing the limiter at 24, and the model's level shift before the
+   release agrees with the transistors to 0.01 mV.
+3. The follower's body effect (the threshold rises with the source, 33 mV
+   between gates at 0.98 and 1.19 V): 75 ns, with both C_pk still independent.
+4. The coupling of the two C_pk through A_f's gates and tail, measured by an
+   ac current into one detector (17% of its voltage reaches the other): 91 ns
+   (21%).
+5. The follower's source node with its capacitance and its coupling to the
+   gate: 96 ns (17%), the version in the repository.
+
+A small step of the test offset (1 mV) after settling shows the same gap:
+the transistors return with a 33 ns time constant and a loop gain of 19.8, the
+model with 27 ns and 21.1. The differential capacitance of the two C_pk is
+2.43 pF in both (an ac current into both in opposite phase). Under a
+transistor 1010 at the follower's gate, with C_pk held by a source at 0.725,
+0.730 and 0.735 V, the follower branch of the transistors carries 204, 188
+and 172 nA (3.3 uS), and the model's detector equations on the same gate
+waveform 181, 163 and 146 nA (3.5 uS). In that experiment the other detector
+drifts and pushes a further 36 nA into the held node through A_f, which
+first looked like a charge pump in the follower. These account for about
+half of the gap, which stays open. The model's settling is also less
+sensitive to the discharge current than the transistors' (the planted fault
+that doubles it moves the transistors from 116.0 to 106.9 ns and the model
+from 96.1 to 96.8 ns).
+
+Two traps of the simulators were met. Verilator passes ``$realtime`` to
+``$fwrite`` in whole nanoseconds, so the testbenches count their own time
+stamps. A comment that begins with the word Verilator is read by Verilator
+as a directive, and an unknown one is an error.
+
+The sensitivity estimate, a stretch row, is 5.7 to 8.2 uA p-p over the
+corners against 3 uA. Its noise part alone, 14.07 times 158.7 to 170.8 nA,
+is 2.2 to 2.4 uA, and the loop's residual offset at the limiter input, 1.5
+to 2.8 uA referred to the input and counted twice, is the larger part. The
+dead band adds 0.1 to 0.6 uA.
+
+Sequencer
+---------
+
+The testbench found that the search could not end on code 0. After its last
+bit the sequencer adds one to the code that last read light, and code 0 is
+never tried, so a kept code of 0 (code 1 read dark) always ended on 1, which
+lies inside the range of 1 to 30 that the trim rows accept. A search below
+the range went unseen. The sequencer now tries code 0 in one more step of
+three cycles when code 1 reads dark, and ends on 1 if code 0 reads light and
+on 0 if it reads dark. Wakes whose search ends elsewhere keep their timing.
+
+Sequencer flow
+--------------
+
+``flow/run.sh`` runs the stock ORFS flow on amebrx_seq with sg13g2_stdcell
+at 16 ns, with the slow and fast Liberty corners, and times the routed block
+in OpenSTA one corner at a time with a derate of 0.95 and 1.05. Inputs other
+than en and dout, and the outputs, have budgets from the mean clock arrival.
+en and dout reach only the synchronisers' first stages and are bounded to 2
+ns. rst_n is asserted at any time and must be released synchronously to clk,
+so its release is timed as recovery and removal.
+
+After the search gained its bottom step, the flow's timing step stopped with
+three unannotated drivers. They were the clock tree's dummy loads
+(clkload0 to clkload2), whose outputs drive no net. The timing script now
+requires parasitics on every driven net only. ``make flow`` on commit 018695a
+gave 0 routing and antenna violations, a setup slack of 1.717 ns (slow) and a
+hold slack of 0.105 ns (fast), with 279 cells and 3730 um2, in 81 s.
+
 Open observations
 -----------------
 
