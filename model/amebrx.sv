@@ -148,7 +148,7 @@ module amebrx #(
         limit = linear / $pow(1.0 + $pow((linear < 0.0 ? -linear : linear) / swing, shape), 1.0 / shape);
     endfunction
 
-    // rest state, and the dark level that a reset detector holds
+    // rest state in power-down
     task automatic rest();
         tia_diff   = 0.0;
         shift      = 0.0;

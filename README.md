@@ -24,7 +24,7 @@ A pseudo-differential shunt-feedback TIA, whose reference comes from an identica
 | pd | analog in | Photodiode anode at the TIA summing node. Photocurrent flows into the pin. |
 | dout | out | CMOS data, high for light |
 | clk | in | 62.5 MHz sequencer clock |
-| rst_n | in | Asynchronous sequencer reset, active low |
+| rst_n | in | Sequencer reset, active low, asserted at any time and released synchronously to clk |
 | en | in | Wake request. Low powers down every analog block. |
 | trim_force, trim_in[4:0] | in | Apply trim_in in place of the search. Hold them while en is high. |
 | acquire | out | High from the release of the peak detectors. The burst's light must start within one clock period of its rise. |
@@ -35,7 +35,7 @@ A pseudo-differential shunt-feedback TIA, whose reference comes from an identica
 
 ## Wake-up
 
-From en, the sequencer takes two cycles to synchronise it, releases pdn, and waits 16 cycles for the bias and the chain. It then searches the trim code from the MSB, three cycles a bit, keeping a bit while the dark input still reads as light, and finally adds one to the code (stopping at 31) so that the residual lies on the dark side. It releases pk_rst and raises acquire, waits 22 cycles for the detectors to reach the burst's peaks, and raises ready. With the bench's clock this is 902 ns from en to ready. en low returns to power-down from any state.
+From en, the sequencer takes two cycles to synchronise it, releases pdn, and waits 16 cycles for the bias and the chain. It then searches the trim code from the MSB, three cycles a bit, keeping a bit while the dark input still reads as light, and finally adds one to the code (stopping at 31) so that the residual lies on the dark side. When code 1 reads dark it tries code 0 in one more step, and ends on 0 if that reads dark too, so a search below the range ends on 0 as one above it ends on 31. It releases pk_rst and raises acquire, waits 22 cycles for the detectors to reach the burst's peaks, and raises ready. With the bench's clock this is 902 ns from en to ready. en low returns to power-down from any state.
 
 | Parameter | Value |
 |---|---|
@@ -61,7 +61,24 @@ The offset instances take 0.5 ns steps, because the search only needs the dark D
 
 `benches/sequencer_reset_tb.sv` runs amebrx_seq alone in Icarus. Every input is unknown before and during reset, and so is the clock until reset is asserted. Each of eight releases is followed by 12500 cycles of random inputs from a fixed-seed xorshift generator, with en held for about 128 cycles on average so that searched and forced wakes reach ready. Every output is checked with `$isunknown` once a cycle, while rst_n is low and after its release, and the total is printed as `unknown_outputs`.
 
-`benches/sequencer.py` compiles and runs both testbenches in `$SIGNOFF_DIR` for the rows seq_bench and seq_reset, and `make sequencer` runs them by hand. In this branch `signoff sim signoff/amebrx.toml sequencer` printed 2 failures in each simulator, and `signoff sim signoff/amebrx.toml sequencer_reset` printed `unknown_outputs = 0`. Both failures are the -45 mV case, where every code reads dark. The search then ends on code 1 and not on code 0, because its last step adds one to a code of zero. Code 1 lies within the range of 1 to 30 that the trim rows accept, so a search that ran out of range at the low end is not seen. seq_bench stays open for this.
+`benches/sequencer.py` compiles and runs both testbenches in `$SIGNOFF_DIR` for the rows seq_bench and seq_reset, and `make sequencer` runs them by hand. The testbench found that a search below the range ended on code 1, inside the range that the trim rows accept, and the sequencer's bottom step above was added for it (doc/design_notes.rst, "Sequencer").
+
+## Real-number model
+
+`model/amebrx.sv` is one module with the macro's pins, the photocurrent `pd` in amperes and the supplies as real inputs, for chip simulation in Icarus and Verilator. It contains the sequencer RTL unchanged and steps the channel every 10 ps (`STEP_NS`), half a step off the testbench's time grid so that no step coincides with a clock edge. Each block is written as its equations, and every parameter has a typical default.
+
+| Block | Equation | Parameters |
+|---|---|---|
+| TIA and trim DAC | tia_out - tia_ref = TIA_OFFSET_V - ZT_OHM (pd - DAC_UNIT_A (2 code - 31)), one pole | ZT_OHM, TIA_BW_HZ, TIA_OFFSET_V, DAC_UNIT_A |
+| Level shifter | ls_p - ls_n = LS_GAIN (tia_out - tia_ref) + LS_OFFSET_V + A_f's shift | LS_GAIN, LS_OFFSET_V |
+| Limiter stage k | y = -g x / (1 + \|g x / L\|^p)^(1/p), one pole | STAGEk_GAIN, STAGEk_LIMIT_V, STAGEk_SHAPE, STAGEk_BW_HZ, LIM_CM_V |
+| Follower | i = IS ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut)))^2 into its source node | FOLLOWER_IS_A, FOLLOWER_VT_V, FOLLOWER_BODY, FOLLOWER_NUT_V, SOURCE_C_F, SOURCE_GATE_C_F |
+| Peak detectors | R_pk from the source node to C_pk, less the discharge current, both C_pk coupled through A_f, reset to RESET_V while pk_rst | PEAK_R_OHM, PEAK_C_F, PEAK_COUPLING_F, DISCHARGE_A, RESET_V |
+| A_f | shift = g v / (1 + \|g v / L\|^p)^(1/p) of vpk_p - vpk_n, one pole | AF_GAIN, AF_LIMIT_V, AF_SHAPE, AF_BW_HZ |
+| Slicer | dout follows lim_outp - lim_outn past SLICER_OFFSET_V plus or minus half the dead band, after a delay | SLICER_OFFSET_V, SLICER_BAND_V, SLICER_DELAY_NS |
+| Power | pdn holds every state at rest, dout is low until BIAS_START_NS after pdn falls, idd is the active or power-down current | BIAS_START_NS, IDD_ACTIVE_A, IDD_DOWN_A |
+
+`LIM_OFFSET_V` is an offset in series with the limiter's negative input, the specification's test offset in the testbenches. The testbench `model` (`benches/model.py`) takes every parameter from short block decks at the corner it runs at, through the configuration's netlists, writes them into its run folder as `amebrx_params.svh`, and then compares the release of the offset loop in the model, under Icarus and Verilator, with the same release on the transistors. The model settles 13 to 21% faster than the transistors over the corners, against the specification's 10%, and the row model_settle stays open (doc/design_notes.rst, "Real-number model").
 
 ## Layout
 
