@@ -161,8 +161,7 @@ def fit_limiter(inputs, outputs, gain):
 
 
 def limiter(run, gains):
-    found = require(run.spice("limiter"), ["peak_c_meas_f", "peak_follow", "af_bw_hz", "source_c_f",
-                                           "source_gate_share"], "limiter")
+    found = require(run.spice("limiter"), ["peak_c_meas_f", "peak_follow", "af_bw_hz"], "limiter")
     # each C_pk node to ground, and the coupling between them through A_f
     follow = found["peak_follow"]
     if not 0 <= follow < 1:
@@ -202,9 +201,7 @@ def limiter(run, gains):
     worst = max(worst, rms)
     if worst > 0.02 * found_laws["STAGE3_LIMIT_V"]:
         raise BenchError(f"limiter: a stage law fits only within {worst * 1e3:.1f} mV rms")
-    return dict(found_laws, PEAK_C_F=to_ground, PEAK_COUPLING_F=coupling,
-                SOURCE_C_F=found["source_c_f"] * (1 - found["source_gate_share"]),
-                SOURCE_GATE_C_F=found["source_c_f"] * found["source_gate_share"], AF_GAIN=gain, AF_LIMIT_V=swing, AF_SHAPE=shape,
+    return dict(found_laws, PEAK_C_F=to_ground, PEAK_COUPLING_F=coupling, AF_GAIN=gain, AF_LIMIT_V=swing, AF_SHAPE=shape,
                 AF_BW_HZ=found["af_bw_hz"]), worst
 
 
@@ -256,8 +253,37 @@ def fit_follower(points):
     return resistance, threshold, body, slope, specific, math.sqrt(error / len(points))
 
 
+SOURCE_POINTS = 11
+
+
+def fit_gate_coupling(charges, couplings):
+    """C_off, C_span and power of C = C_off + C_span q^power, least squares in C."""
+    best = None
+    for power_step in range(0, 51):
+        power = 0.5 + 0.05 * power_step
+        basis = [q ** power for q in charges]
+        count = len(basis)
+        mean_b = sum(basis) / count
+        mean_c = sum(couplings) / count
+        spread = sum((b - mean_b) ** 2 for b in basis)
+        if spread == 0:
+            continue
+        span = sum((b - mean_b) * (c - mean_c) for b, c in zip(basis, couplings)) / spread
+        offset = mean_c - span * mean_b
+        error = sum((offset + span * b - c) ** 2 for b, c in zip(basis, couplings))
+        if span > 0 and offset >= 0 and (best is None or error < best[0]):
+            best = (error, offset, span, power)
+    if best is None:
+        raise BenchError("detector: no gate coupling law fits")
+    error, offset, span, power = best
+    return offset, span, power, math.sqrt(error / len(charges))
+
+
 def detector(run):
-    require(run.spice("detector"), ["gate_high_v", "gate_mid_v"], "detector")
+    names = ["gate_high_v", "gate_mid_v"]
+    for index in range(SOURCE_POINTS):
+        names += [f"source{index}_net_a", f"source{index}_c_f", f"source{index}_gate_share"]
+    found = require(run.spice("detector"), names, "detector")
     sweeps = [run.table(name) for name in ("detector_high.txt", "detector_mid.txt")]
 
     # with the follower cut off, the source takes the discharge current alone
@@ -282,6 +308,22 @@ def detector(run):
     resistance, threshold, body, slope, specific, rms = fit_follower(points[::2])
     if rms > 2e-3:
         raise BenchError(f"detector: the follower law fits only within {rms * 1e3:.2f} mV rms")
+
+    # source node: C_S to ground and the gate's share, against the inversion charge q = sqrt(i / IS)
+    charges, couplings, grounded = [], [], []
+    for index in range(SOURCE_POINTS):
+        current = max(found[f"source{index}_net_a"] + discharge, 0.0)
+        total = found[f"source{index}_c_f"]
+        share = found[f"source{index}_gate_share"]
+        if not (0 < share < 1 and total > 0):
+            raise BenchError(f"detector: source point {index} reads {total} F and a share of {share}")
+        charges.append(math.sqrt(current / specific))
+        couplings.append(share * total)
+        grounded.append((1 - share) * total)
+    offset, span, power, coupling_rms = fit_gate_coupling(charges, couplings)
+    if coupling_rms > 0.1 * max(couplings):
+        raise BenchError(f"detector: the gate coupling fits only within {coupling_rms * 1e15:.1f} fF rms")
+
     # the fit's resistance is R_pk (1 + body), because the body term sees v_pk, not the source
     return {
         "PEAK_R_OHM": resistance / (1 + body),
@@ -290,6 +332,10 @@ def detector(run):
         "FOLLOWER_NUT_V": slope,
         "FOLLOWER_IS_A": specific,
         "DISCHARGE_A": discharge,
+        "SOURCE_C_F": sum(grounded) / len(grounded),
+        "GATE_C_OFF_F": offset,
+        "GATE_C_SPAN_F": span,
+        "GATE_C_POWER": power,
     }, rms
 
 

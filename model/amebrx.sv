@@ -27,16 +27,18 @@ module amebrx #(
     parameter real STAGE3_BW_HZ    = 1.0e9,
     parameter real LIM_CM_V        = 0.9,       // dark common mode of lim_outp and lim_outn
 
-    // peak detectors: each follower's channel as
-    // i = IS ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut)))^2 into its source node,
-    // then R_pk to C_pk
+    // peak detectors: each follower's channel as i = IS q^2 into its source node, with
+    // q = ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut))), then R_pk to C_pk; the
+    // source couples to the gate through C_off + C_span q^power
     parameter real PEAK_R_OHM      = 55.0e3,
     parameter real FOLLOWER_VT_V   = 0.2,
     parameter real FOLLOWER_BODY   = 0.1,
     parameter real FOLLOWER_NUT_V  = 0.035,     // n Ut
     parameter real FOLLOWER_IS_A   = 1.0e-6,
-    parameter real SOURCE_C_F      = 30.0e-15,  // source node to ground
-    parameter real SOURCE_GATE_C_F = 30.0e-15,  // source node to the follower's gate
+    parameter real SOURCE_C_F      = 10.0e-15,  // source node to ground
+    parameter real GATE_C_OFF_F    = 5.0e-15,
+    parameter real GATE_C_SPAN_F   = 35.0e-15,
+    parameter real GATE_C_POWER    = 1.5,
     parameter real PEAK_C_F        = 1.6e-12,   // each detector node to ground
     parameter real PEAK_COUPLING_F = 0.4e-12,   // between the two, through A_f's gates and tail
     parameter real DISCHARGE_A     = 0.2e-6,
@@ -123,6 +125,7 @@ module amebrx #(
     real input_current, target;
     real charge_p, charge_n, peak_sum, peak_difference;
     real gate_step_p, gate_step_n, resistor_p, resistor_n;
+    real charge_q_p, charge_q_n, coupling_p, coupling_n;
     real idd;            // vdda and vddd current, A
     real time_on;        // ns since pdn was released
     logic powered;
@@ -131,15 +134,20 @@ module amebrx #(
     logic decision;
     logic [DELAY_STEPS_MAX - 1:0] delay_line;
 
-    function automatic real channel_current(input real gate, input real source);
+    // normalised inversion charge at the follower's source
+    function automatic real channel_charge(input real gate, input real source);
         real x;
         x = (gate - (1.0 + FOLLOWER_BODY) * source - FOLLOWER_VT_V) / (2.0 * FOLLOWER_NUT_V);
         if (x > 40.0)
-            channel_current = FOLLOWER_IS_A * x * x;
+            channel_charge = x;
         else if (x < -40.0)
-            channel_current = 0.0;
+            channel_charge = 0.0;
         else
-            channel_current = FOLLOWER_IS_A * $pow($ln(1.0 + $exp(x)), 2.0);
+            channel_charge = $ln(1.0 + $exp(x));
+    endfunction
+
+    function automatic real gate_coupling(input real charge);
+        gate_coupling = GATE_C_OFF_F + GATE_C_SPAN_F * $pow(charge, GATE_C_POWER);
     endfunction
 
     function automatic real limit(input real value, input real gain, input real swing, input real shape);
@@ -216,10 +224,14 @@ module amebrx #(
                 gate_n = lim_outn;
                 resistor_p = (source_p - vpk_p) / PEAK_R_OHM;
                 resistor_n = (source_n - vpk_n) / PEAK_R_OHM;
-                source_p = source_p + (STEP_S * (channel_current(lim_outp, source_p) - resistor_p)
-                                       + SOURCE_GATE_C_F * gate_step_p) / (SOURCE_C_F + SOURCE_GATE_C_F);
-                source_n = source_n + (STEP_S * (channel_current(lim_outn, source_n) - resistor_n)
-                                       + SOURCE_GATE_C_F * gate_step_n) / (SOURCE_C_F + SOURCE_GATE_C_F);
+                charge_q_p = channel_charge(lim_outp, source_p);
+                charge_q_n = channel_charge(lim_outn, source_n);
+                coupling_p = gate_coupling(charge_q_p);
+                coupling_n = gate_coupling(charge_q_n);
+                source_p = source_p + (STEP_S * (FOLLOWER_IS_A * charge_q_p * charge_q_p - resistor_p)
+                                       + coupling_p * gate_step_p) / (SOURCE_C_F + coupling_p);
+                source_n = source_n + (STEP_S * (FOLLOWER_IS_A * charge_q_n * charge_q_n - resistor_n)
+                                       + coupling_n * gate_step_n) / (SOURCE_C_F + coupling_n);
                 if (pk_rst !== 1'b0) begin
                     vpk_p = RESET_V;
                     vpk_n = RESET_V;

@@ -101,3 +101,15 @@ def test_figures_of_reads_only_numbers():
     assert model.figures_of(text) == {"zt": 872.9, "in_rms_a": 1.7e-07}
     with pytest.raises(model.BenchError):
         model.require({"zt": 1.0}, ["zt", "in_rms_a"], "front")
+
+
+def test_fit_gate_coupling_recovers_a_known_law():
+    charges = [0.0, 0.1, 0.3, 0.5, 0.8, 1.1, 1.6, 2.2]
+    couplings = [2e-15 + 40e-15 * q ** 1.2 for q in charges]
+    offset, span, power, rms = model.fit_gate_coupling(charges, couplings)
+    assert offset == pytest.approx(2e-15, abs=0.5e-15)
+    assert span == pytest.approx(40e-15, rel=0.05)
+    assert power == pytest.approx(1.2, abs=0.06)
+    assert rms < 0.5e-15
+    with pytest.raises(model.BenchError):
+        model.fit_gate_coupling(charges, [5e-15 - 1e-15 * q for q in charges])

@@ -27,9 +27,8 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
-* ac current into one detector, and into its follower's source
+* ac current into one detector
 ipk 0 xrx.xdcl.vpk_p dc 0 ac 0
-ifs 0 xrx.xdcl.fsp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -68,17 +67,5 @@ meas ac af_bw when af=af_edge fall=1
 if af_bw > 0
   echo "af_bw_hz = $&af_bw"
 end
-alter @ipk[acmag] = 0
-
-* follower source node, where R_pk and the follower cut it off from C_pk and the gate
-alter @ifs[acmag] = 1
-ac lin 1 1g 1g
-let source_c = 1/(2*pi*1e9*abs(v(xrx.xdcl.fsp)))
-echo "source_c_f = $&source_c"
-alter @ifs[acmag] = 0
-alter @vdiff[acmag] = 1
-ac lin 1 1g 1g
-let gate_share = abs(v(xrx.xdcl.fsp)/v(xrx.lim_outp))
-echo "source_gate_share = $&gate_share"
 .endc
 .end

@@ -72,7 +72,7 @@ The offset instances take 0.5 ns steps, because the search only needs the dark D
 | TIA and trim DAC | tia_out - tia_ref = TIA_OFFSET_V - ZT_OHM (pd - DAC_UNIT_A (2 code - 31)), one pole | ZT_OHM, TIA_BW_HZ, TIA_OFFSET_V, DAC_UNIT_A |
 | Level shifter | ls_p - ls_n = LS_GAIN (tia_out - tia_ref) + LS_OFFSET_V + A_f's shift | LS_GAIN, LS_OFFSET_V |
 | Limiter stage k | y = -g x / (1 + \|g x / L\|^p)^(1/p), one pole | STAGEk_GAIN, STAGEk_LIMIT_V, STAGEk_SHAPE, STAGEk_BW_HZ, LIM_CM_V |
-| Follower | i = IS ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut)))^2 into its source node | FOLLOWER_IS_A, FOLLOWER_VT_V, FOLLOWER_BODY, FOLLOWER_NUT_V, SOURCE_C_F, SOURCE_GATE_C_F |
+| Follower | i = IS q^2 into its source node, q = ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut))), and the source coupled to the gate through C_off + C_span q^power | FOLLOWER_IS_A, FOLLOWER_VT_V, FOLLOWER_BODY, FOLLOWER_NUT_V, SOURCE_C_F, GATE_C_OFF_F, GATE_C_SPAN_F, GATE_C_POWER |
 | Peak detectors | R_pk from the source node to C_pk, less the discharge current, both C_pk coupled through A_f, reset to RESET_V while pk_rst | PEAK_R_OHM, PEAK_C_F, PEAK_COUPLING_F, DISCHARGE_A, RESET_V |
 | A_f | shift = g v / (1 + \|g v / L\|^p)^(1/p) of vpk_p - vpk_n, one pole | AF_GAIN, AF_LIMIT_V, AF_SHAPE, AF_BW_HZ |
 | Slicer | dout follows lim_outp - lim_outn past SLICER_OFFSET_V plus or minus half the dead band, after a delay | SLICER_OFFSET_V, SLICER_BAND_V, SLICER_DELAY_NS |
