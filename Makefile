@@ -5,7 +5,8 @@ KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl layout layout-png stimulus test burst sequencer signoff flow run-length off-level crossings plots clean
+.PHONY: all rtl layout layout-png stimulus test burst sequencer signoff flow run-length off-level crossings plots clean \
+	model-records model-burst model-run-length model-off-level
 
 all: rtl layout
 
@@ -60,6 +61,24 @@ crossings: rtl layout
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/amebrx_crossings.toml $$bench -j $(JOBS) || exit 1; \
 	done
+
+# records on the real-number model, from the parameter file of
+# signoff sim signoff/amebrx.toml model --corner tt --samples 0 --out build/signoff/model_tt
+PARAMS ?= build/signoff/model_tt/spec/model/tt
+MODEL_SIMULATOR ?= icarus
+MODEL_JOBS ?= 3
+MODEL_RECORDS = $(PYTHON) benches/model_records.py --params $(PARAMS) --simulator $(MODEL_SIMULATOR) --jobs $(MODEL_JOBS)
+
+model-records: model-burst model-run-length model-off-level
+
+model-burst:
+	$(MODEL_RECORDS) burst
+
+model-run-length:
+	$(MODEL_RECORDS) run-length
+
+model-off-level:
+	$(MODEL_RECORDS) off-level
 
 # datasheet plots from a signoff output folder, e.g. RUN=build/signoff/amebrx COMMIT=f395315
 RUN ?=

@@ -432,6 +432,118 @@ def read_levels(folder):
     return off_ua, amp_ua
 
 
+# model records, from benches/model/burst_tb.sv
+
+MODEL_RECORD_FIELDS = {
+    "pattern": str, "bits": int, "run_bits": int, "off_ua": float, "amp_ua": float, "step_ns": float,
+    "light_ns": float, "dout": int, "en_ns": float, "acquire_ns": float, "ready_ns": float,
+    "code": int, "end_ns": float,
+}
+MODEL_GRID_NS = 0.05
+
+
+def read_model_record(path):
+    """Settings, time stamps (ns) and dout changes of one model testbench run."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such record")
+    record = {"edges": []}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        try:
+            if words[0] == "edge" and len(words) == 3:
+                record["edges"].append((float(words[1]), int(words[2])))
+                continue
+            kind = MODEL_RECORD_FIELDS.get(words[0])
+            if kind is None or len(words) != 2:
+                raise MeasureError(f"{where}: unexpected line '{line.strip()}'")
+            if words[0] in record:
+                raise MeasureError(f"{where}: {words[0]} given twice")
+            record[words[0]] = kind(words[1])
+        except ValueError:
+            raise MeasureError(f"{where}: unreadable line '{line.strip()}'") from None
+    missing = [name for name in MODEL_RECORD_FIELDS if name not in record]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if any(not math.isfinite(record[name]) for name, kind in MODEL_RECORD_FIELDS.items() if kind is float):
+        raise MeasureError(f"{path}: a stamp or level is not a number")
+    if not record["en_ns"] < record["acquire_ns"] < record["light_ns"] <= record["ready_ns"] < record["end_ns"]:
+        raise MeasureError(f"{path}: en, acquire, light, ready and end are out of order")
+    level, last = record["dout"], record["light_ns"]
+    for when, new_level in record["edges"]:
+        if new_level == level or new_level not in (0, 1):
+            raise MeasureError(f"{path}: dout goes from {level} to {new_level} at {when} ns")
+        if not last < when <= record["end_ns"]:
+            raise MeasureError(f"{path}: the dout change at {when} ns is out of order")
+        level, last = new_level, when
+    return record
+
+
+def edge_waveform(record, grid=MODEL_GRID_NS):
+    """dout from its changes, each a ramp over the grid step before its stamp, because the
+    testbench sees a change one grid step after the step in which it happened at the latest."""
+    time, value = [record["light_ns"]], [float(record["dout"])]
+    for when, level in record["edges"]:
+        if when - grid > time[-1]:
+            time.append(when - grid)
+            value.append(value[-1])
+        if when > time[-1]:
+            time.append(when)
+            value.append(float(level))
+        else:
+            value[-1] = float(level)
+    if record["end_ns"] > time[-1]:
+        time.append(record["end_ns"])
+        value.append(value[-1])
+    return time, value
+
+
+def measure_model_burst(record):
+    """Bit errors from ready, against the bits that the testbench sent, and the wake-up time."""
+    try:
+        bits = stimulus.model_bits(record["pattern"], record["bits"], record["run_bits"])
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    unit = stimulus.UNIT_INTERVAL_NS
+    if record["ready_ns"] - record["light_ns"] != stimulus.BURST_FIRST_COUNTED * unit:
+        raise MeasureError(f"ready at {record['ready_ns']} ns is not {stimulus.BURST_FIRST_COUNTED} bits "
+                           f"after the light start at {record['light_ns']} ns")
+    time, dout = edge_waveform(record)
+    result = count_bit_errors(time, dout, 0.5, bits, record["light_ns"], unit, record["ready_ns"])
+    return {
+        "bit_errors": result["errors"],
+        "bits_checked": result["checked"],
+        "wake_ns": max(record["ready_ns"], result["first_sample"]) - record["en_ns"],
+        "trim_code": record["code"],
+        "latency_ns": result["delay"],
+    }
+
+
+def clean_up_to(errors):
+    """The largest point below which, itself included, every point has no error (None if the
+    smallest fails)."""
+    found = None
+    for point in sorted(errors):
+        if errors[point] != 0:
+            break
+        found = point
+    return found
+
+
+def clean_from(errors):
+    """The smallest point above which, itself included, every point has no error (None if the
+    largest fails)."""
+    found = None
+    for point in sorted(errors, reverse=True):
+        if errors[point] != 0:
+            break
+        found = point
+    return found
+
+
 def main(argv):
     benches = ("burst", "dcd", "dcd_forced", "loop_step", "run_length", "off_level")
     if len(argv) != 2 or argv[1] not in benches:

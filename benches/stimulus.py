@@ -61,17 +61,42 @@ FORCED_READY_NS = (712.0, 1528.0)
 FORCED_STOP_NS = FORCED_READY_NS[1] + (DCD_PERIODS + 3) * 2 * UNIT_INTERVAL_NS
 
 
-def prbs7(count, phase=0):
-    """Bits of x^7 + x^6 + 1 from an all-ones seed, starting at bit `phase`."""
+def prbs(order, count, phase=0):
+    """Bits of x^order + x^(order - 1) + 1 from an all-ones seed, starting at bit `phase`."""
+    if order < 2:
+        raise ValueError("a PRBS needs an order of 2 or more")
     if count < 0 or phase < 0:
         raise ValueError("count and phase must not be negative")
-    state = [1] * 7
+    state = [1] * order
     bits = []
     for index in range(phase + count):
         if index >= phase:
             bits.append(state[0])
         state = state[1:] + [state[0] ^ state[1]]
     return bits
+
+
+def prbs7(count, phase=0):
+    return prbs(7, count, phase)
+
+
+# model records: bits from the light start, with the seed of a PRBS on the first counted bit
+MODEL_PATTERNS = {"prbs7": 7, "prbs15": 15}
+
+
+def model_bits(pattern, bits_after_ready, run_bits=0):
+    """Every bit that benches/model/burst_tb.sv sends, up to the last one counted."""
+    if pattern == "runs":
+        if bits_after_ready != 4 * run_bits:
+            raise ValueError(f"runs of {run_bits} bits give {4 * run_bits} bits after ready")
+        return run_length_bits(run_bits)
+    if pattern not in MODEL_PATTERNS:
+        raise ValueError(f"unknown pattern {pattern}")
+    if bits_after_ready < 1:
+        raise ValueError("at least one bit after ready")
+    order = MODEL_PATTERNS[pattern]
+    phase = (-BURST_FIRST_COUNTED) % (2 ** order - 1)
+    return prbs(order, BURST_FIRST_COUNTED + bits_after_ready, phase)
 
 
 def burst_bits():
