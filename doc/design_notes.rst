@@ -394,6 +394,327 @@ below 100 uA. The loop runs out of range between 100 and 150 uA. Which part of
 it reaches its end first (A_f's current or its headroom at the tap) was not
 examined.
 
+Records on the model
+--------------------
+
+Records too long for a transistor run are made on the real-number model
+``model/amebrx.sv``. The testbench ``benches/model/burst_tb.sv`` wakes the
+model with the trim search, as ``burst`` does, and starts the light one clock
+after acquire with 200 ps edges on a 10 nA dark current. Its pattern (PRBS7,
+PRBS15 or the runs of ``run_length``), off level and amplitude are plusargs,
+and the 20 mV test offset is the model's LIM_OFFSET_V from the parameter file.
+The testbench writes every change of dout, stamped on its own 50 ps grid, and
+``benches/measure.py`` counts the bit errors from ready with the sampling of
+the transistor records (the eye centre from the dout crossings and the
+whole-bit latency with the fewest errors). A PRBS is started so that its seed,
+with the longest run of ones, is the first bit counted. The PRBS15 is
+x^15 + x^14 + 1 from an all-ones seed, in the shift convention of the PRBS7.
+
+``make model-records`` runs ``benches/model_records.py`` for the three
+records in Icarus, three simulations side by side, and prints each table with
+the transistor points beside it (``make model-burst``, ``model-run-length`` and
+``model-off-level`` run one record each). It reads ``amebrx_params.svh`` from
+the folder PARAMS, by default ``build/signoff/model_tt/spec/model/tt``, which
+``signoff sim signoff/amebrx.toml model --corner tt --samples 0 --out
+build/signoff/model_tt`` writes, and fails if the file is missing or its
+LIM_OFFSET_V is not 20 mV. MODEL_SIMULATOR=verilator runs Verilator instead.
+Each record is kept with its commit, command, parameter file and corner in
+``build/model_records/RECORD/record.txt``.
+
+The figures below come from ``make model-records`` on commit 3f35978 at the
+default 50 ps model step, with a parameter file made at tt on commit 5d8659e,
+whose model and ``benches/model.py`` are those of 3f35978. The three records
+took 1 min 40 s on three cores. Verilator wrote the same records, and a 10 ps
+step gave the same points with and without errors, with the counts of the
+failing points moving by up to 2 bits.
+
+In the same parameter run the model's offset loop settled after the release in
+96.1 ns against the transistors' 116.0 ns, 17.1% faster, inside the 13 to 21%
+seen before, and the model_settle row stays open. The records count from
+ready, 22 cycles after the release, when both loops have settled, so the
+difference does not show in them. The model has no noise, so a record without
+errors means that the model's eye is open at every bit, not an error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Light at 20 uA off, 30 uA amplitude
+     - Bits after ready
+     - Bit errors
+     - Wake-up (ns)
+     - Transistors (``burst``, tt)
+   * - PRBS15
+     - 32767
+     - 0
+     - 905.5
+     - \-
+   * - PRBS7
+     - 131
+     - 0
+     - 905.4
+     - 0 errors in 131 bits, 905.8 ns
+   * - PRBS7
+     - 32767
+     - 0
+     - 905.5
+     - \-
+
+Every search ended at code 24, as in ``burst``. The longest runs of the PRBS15
+are 15 ones and 14 zeros, well inside the run length below.
+
+The run-length record sends the light of ``run_length`` (a 1010 from the light
+start to ready, then two runs of N ones and two of N zeros) and counts 4N
+bits after ready.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Model errors
+     - Transistor errors
+   * - 8, 12, 16, 20, 24, 28, 32, 36
+     - 0
+     - 0 at 8, 16, 32 and 36
+   * - 37
+     - 2
+     - \-
+   * - 38
+     - 4
+     - \-
+   * - 39
+     - 7
+     - \-
+   * - 40
+     - 10
+     - 8
+   * - 44
+     - 19
+     - 18
+   * - 48
+     - 29
+     - 28
+   * - 52
+     - 39
+     - \-
+   * - 56
+     - 49
+     - \-
+   * - 60
+     - 57
+     - \-
+   * - 64
+     - 67
+     - 66
+   * - 80
+     - 104
+     - \-
+   * - 96
+     - 138
+     - 138
+   * - 128
+     - 205
+     - 206
+
+The longest run with no error is 36 bits on the model, as on the
+transistors, and the model fails from 37 bits. With DISCHARGE_A halved in a
+copy of the parameter file (a run outside the make target), the model took runs
+of up to 56 bits with no error and failed at 64. This supports the droop of the
+detectors as the cause of the errors.
+
+The off-level record sends the PRBS7 burst of ``off_level`` and counts 131 bits
+after ready. The table gives the model's bit errors at each off level (rows)
+and amplitude (columns), with the transistors' in parentheses where they ran.
+The last column is the smallest amplitude from which every larger one gave no
+error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Off level (uA)
+     - 2 uA
+     - 3 uA
+     - 4 uA
+     - 6 uA
+     - 8 uA
+     - 12 uA
+     - 16 uA
+     - 30 uA
+     - Smallest with no error (uA)
+   * - 0
+     - 0
+     - 0
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 2
+   * - 10
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+   * - 20
+     - 29
+     - 4
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 4
+   * - 30
+     - 61
+     - 29
+     - 9
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 6
+   * - 40
+     - 63
+     - 55
+     - 27
+     - 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 8
+   * - 50
+     - 63
+     - 63
+     - 53 (54)
+     - 15
+     - 2 (3)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 12
+   * - 60
+     - 63
+     - 63
+     - 63
+     - 29
+     - 9
+     - 0
+     - 0
+     - 0
+     - 12
+   * - 70
+     - 63
+     - 63
+     - 63
+     - 52
+     - 17
+     - 0
+     - 0
+     - 0
+     - 12
+   * - 80
+     - 63
+     - 63
+     - 63
+     - 63
+     - 32
+     - 2
+     - 0
+     - 0
+     - 16
+   * - 90
+     - 63
+     - 63
+     - 63
+     - 63
+     - 56
+     - 7
+     - 0
+     - 0
+     - 16
+   * - 100
+     - 63
+     - 63
+     - 63 (63)
+     - 63
+     - 63 (63)
+     - 22
+     - 0 (0)
+     - 0 (0)
+     - 16
+   * - 110
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 60
+     - 7
+     - 0
+     - 30
+   * - 120
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 58
+     - 0
+     - 30
+   * - 130
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 58
+     - \-
+   * - 140 to 400
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63 (63)
+     - 63 (63)
+     - \-
+
+At 30 uA the model gives no error up to an off level of 120 uA and fails at
+130 uA (58 errors). The transistors gave none at 100 uA and 63 at 150 uA and
+ran nothing between, so the model's limit lies inside their bracket but is not
+checked by them. In the model this limit fits the end of A_f's range. The
+shift that the loop must make for the off level and the light's mean is 71 mV
+at the level shifter at 120 uA and 77 mV at 130 uA, computed from ZT_OHM and
+LS_GAIN, against the 74.5 mV to which AF_LIMIT_V limits A_f.
+
+The smallest amplitude with no error is 2 uA (the smallest run) at 0 and
+10 uA, 4 uA at 20 uA, 12 uA at 50 uA and 16 uA at 100 uA. The transistors, run
+at 4, 8, 16 and 30 uA only, gave 4 uA at 0 and 20 uA and 16 uA at 50 and
+100 uA, which fits.
+
+Every point that both ran agrees on whether it has errors (one burst, ten run
+lengths and 21 off-level points), and the counts of the failing points differ
+by at most 2 bits. Both limits come from effects whose parameters the model
+takes from the block simulations, the detectors' discharge for the run length
+and the loop's residual and the end of A_f's range for the off level. Where
+the two differ is the offset loop's settling after the release, which the
+model does faster and which these records do not test. The points between
+the transistor points (runs of 37 to 39 bits, amplitudes of 2, 3, 6 and 12 uA,
+off levels between 100 and 150 uA) and the PRBS15 rest on the model alone, at
+tt, without noise or mismatch.
+
 Channel
 -------
 
