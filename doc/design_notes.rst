@@ -394,327 +394,6 @@ below 100 uA. The loop runs out of range between 100 and 150 uA. Which part of
 it reaches its end first (A_f's current or its headroom at the tap) was not
 examined.
 
-Records on the model
---------------------
-
-Records too long for a transistor run are made on the real-number model
-``model/amebrx.sv``. The testbench ``benches/model/burst_tb.sv`` wakes the
-model with the trim search, as ``burst`` does, and starts the light one clock
-after acquire with 200 ps edges on a 10 nA dark current. Its pattern (PRBS7,
-PRBS15 or the runs of ``run_length``), off level and amplitude are plusargs,
-and the 20 mV test offset is the model's LIM_OFFSET_V from the parameter file.
-The testbench writes every change of dout, stamped on its own 50 ps grid, and
-``benches/measure.py`` counts the bit errors from ready with the sampling of
-the transistor records (the eye centre from the dout crossings and the
-whole-bit latency with the fewest errors). A PRBS is started so that its seed,
-with the longest run of ones, is the first bit counted. The PRBS15 is
-x^15 + x^14 + 1 from an all-ones seed, in the shift convention of the PRBS7.
-
-``make model-records`` runs ``benches/model_records.py`` for the three
-records in Icarus, three simulations side by side, and prints each table with
-the transistor points beside it (``make model-burst``, ``model-run-length`` and
-``model-off-level`` run one record each). It reads ``amebrx_params.svh`` from
-the folder PARAMS, by default ``build/signoff/model_tt/spec/model/tt``, which
-``signoff sim signoff/amebrx.toml model --corner tt --samples 0 --out
-build/signoff/model_tt`` writes, and fails if the file is missing or its
-LIM_OFFSET_V is not 20 mV. MODEL_SIMULATOR=verilator runs Verilator instead.
-Each record is kept with its commit, command, parameter file and corner in
-``build/model_records/RECORD/record.txt``.
-
-The figures below come from ``make model-records`` on commit 3f35978 at the
-default 50 ps model step, with a parameter file made at tt on commit 5d8659e,
-whose model and ``benches/model.py`` are those of 3f35978. The three records
-took 1 min 40 s on three cores. Verilator wrote the same records, and a 10 ps
-step gave the same points with and without errors, with the counts of the
-failing points moving by up to 2 bits.
-
-In the same parameter run the model's offset loop settled after the release in
-96.1 ns against the transistors' 116.0 ns, 17.1% faster, inside the 13 to 21%
-seen before, and the model_settle row stays open. The records count from
-ready, 22 cycles after the release, when both loops have settled, so the
-difference does not show in them. The model has no noise, so a record without
-errors means that the model's eye is open at every bit, not an error rate.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Light at 20 uA off, 30 uA amplitude
-     - Bits after ready
-     - Bit errors
-     - Wake-up (ns)
-     - Transistors (``burst``, tt)
-   * - PRBS15
-     - 32767
-     - 0
-     - 905.5
-     - \-
-   * - PRBS7
-     - 131
-     - 0
-     - 905.4
-     - 0 errors in 131 bits, 905.8 ns
-   * - PRBS7
-     - 32767
-     - 0
-     - 905.5
-     - \-
-
-Every search ended at code 24, as in ``burst``. The longest runs of the PRBS15
-are 15 ones and 14 zeros, well inside the run length below.
-
-The run-length record sends the light of ``run_length`` (a 1010 from the light
-start to ready, then two runs of N ones and two of N zeros) and counts 4N
-bits after ready.
-
-.. list-table::
-   :header-rows: 1
-
-   * - N
-     - Model errors
-     - Transistor errors
-   * - 8, 12, 16, 20, 24, 28, 32, 36
-     - 0
-     - 0 at 8, 16, 32 and 36
-   * - 37
-     - 2
-     - \-
-   * - 38
-     - 4
-     - \-
-   * - 39
-     - 7
-     - \-
-   * - 40
-     - 10
-     - 8
-   * - 44
-     - 19
-     - 18
-   * - 48
-     - 29
-     - 28
-   * - 52
-     - 39
-     - \-
-   * - 56
-     - 49
-     - \-
-   * - 60
-     - 57
-     - \-
-   * - 64
-     - 67
-     - 66
-   * - 80
-     - 104
-     - \-
-   * - 96
-     - 138
-     - 138
-   * - 128
-     - 205
-     - 206
-
-The longest run with no error is 36 bits on the model, as on the
-transistors, and the model fails from 37 bits. With DISCHARGE_A halved in a
-copy of the parameter file (a run outside the make target), the model took runs
-of up to 56 bits with no error and failed at 64. This supports the droop of the
-detectors as the cause of the errors.
-
-The off-level record sends the PRBS7 burst of ``off_level`` and counts 131 bits
-after ready. The table gives the model's bit errors at each off level (rows)
-and amplitude (columns), with the transistors' in parentheses where they ran.
-The last column is the smallest amplitude from which every larger one gave no
-error.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Off level (uA)
-     - 2 uA
-     - 3 uA
-     - 4 uA
-     - 6 uA
-     - 8 uA
-     - 12 uA
-     - 16 uA
-     - 30 uA
-     - Smallest with no error (uA)
-   * - 0
-     - 0
-     - 0
-     - 0 (0)
-     - 0
-     - 0 (0)
-     - 0
-     - 0 (0)
-     - 0 (0)
-     - 2
-   * - 10
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 2
-   * - 20
-     - 29
-     - 4
-     - 0 (0)
-     - 0
-     - 0 (0)
-     - 0
-     - 0 (0)
-     - 0 (0)
-     - 4
-   * - 30
-     - 61
-     - 29
-     - 9
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 6
-   * - 40
-     - 63
-     - 55
-     - 27
-     - 5
-     - 0
-     - 0
-     - 0
-     - 0
-     - 8
-   * - 50
-     - 63
-     - 63
-     - 53 (54)
-     - 15
-     - 2 (3)
-     - 0
-     - 0 (0)
-     - 0 (0)
-     - 12
-   * - 60
-     - 63
-     - 63
-     - 63
-     - 29
-     - 9
-     - 0
-     - 0
-     - 0
-     - 12
-   * - 70
-     - 63
-     - 63
-     - 63
-     - 52
-     - 17
-     - 0
-     - 0
-     - 0
-     - 12
-   * - 80
-     - 63
-     - 63
-     - 63
-     - 63
-     - 32
-     - 2
-     - 0
-     - 0
-     - 16
-   * - 90
-     - 63
-     - 63
-     - 63
-     - 63
-     - 56
-     - 7
-     - 0
-     - 0
-     - 16
-   * - 100
-     - 63
-     - 63
-     - 63 (63)
-     - 63
-     - 63 (63)
-     - 22
-     - 0 (0)
-     - 0 (0)
-     - 16
-   * - 110
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 60
-     - 7
-     - 0
-     - 30
-   * - 120
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 58
-     - 0
-     - 30
-   * - 130
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 58
-     - \-
-   * - 140 to 400
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 63 (63)
-     - 63 (63)
-     - \-
-
-At 30 uA the model gives no error up to an off level of 120 uA and fails at
-130 uA (58 errors). The transistors gave none at 100 uA and 63 at 150 uA and
-ran nothing between, so the model's limit lies inside their bracket but is not
-checked by them. In the model this limit fits the end of A_f's range. The
-shift that the loop must make for the off level and the light's mean is 71 mV
-at the level shifter at 120 uA and 77 mV at 130 uA, computed from ZT_OHM and
-LS_GAIN, against the 74.5 mV to which AF_LIMIT_V limits A_f.
-
-The smallest amplitude with no error is 2 uA (the smallest run) at 0 and
-10 uA, 4 uA at 20 uA, 12 uA at 50 uA and 16 uA at 100 uA. The transistors, run
-at 4, 8, 16 and 30 uA only, gave 4 uA at 0 and 20 uA and 16 uA at 50 and
-100 uA, which fits.
-
-Every point that both ran agrees on whether it has errors (one burst, ten run
-lengths and 21 off-level points), and the counts of the failing points differ
-by at most 2 bits. Both limits come from effects whose parameters the model
-takes from the block simulations, the detectors' discharge for the run length
-and the loop's residual and the end of A_f's range for the off level. Where
-the two differ is the offset loop's settling after the release, which the
-model does faster and which these records do not test. The points between
-the transistor points (runs of 37 to 39 bits, amplitudes of 2, 3, 6 and 12 uA,
-off levels between 100 and 150 uA) and the PRBS15 rest on the model alone, at
-tt, without noise or mismatch.
-
 Channel
 -------
 
@@ -1063,10 +742,11 @@ defined once, in ``measure.release_settling``: the time from the release until
 the one-period moving average of ls_p - ls_n stays within 2% of its largest
 excursion from its final value.
 
-Both simulators give the same figures to the last digit. The row
-model_settle is not met. The model settles 13 to 21% faster than the
-transistors, with its parameters from the same corner (``signoff sim
-signoff/amebrx.toml model`` on commit c576607):
+Both simulators give the same figures to the last digit. With its parameters
+from the same corner the model settles within 10% of the transistors at every
+corner (``signoff sim signoff/amebrx.toml model --corner
+tt,ss_cold,ss_hot,ff_hot`` on commit 0c955ab). The margin is thin at ss_hot
+and ff_hot, where the model is faster:
 
 .. list-table::
    :header-rows: 1
@@ -1077,20 +757,20 @@ signoff/amebrx.toml model`` on commit c576607):
      - Error (%)
    * - tt
      - 116.0
-     - 96.1
-     - 17.1
+     - 112.0
+     - 3.5
    * - ss_cold
      - 122.5
-     - 106.1
-     - 13.3
+     - 124.0
+     - 1.2
    * - ss_hot
      - 309.2
-     - 243.1
-     - 21.4
+     - 281.4
+     - 9.0
    * - ff_hot
      - 127.2
-     - 101.3
-     - 20.4
+     - 115.0
+     - 9.5
 
 The attempts, each run at tt against the same transistor release (116.0 ns):
 
@@ -1109,22 +789,26 @@ The attempts, each run at tt against the same transistor release (116.0 ns):
    ac current into one detector (17% of its voltage reaches the other): 91 ns
    (21%).
 5. The follower's source node with its capacitance and its coupling to the
-   gate: 96 ns (17%), the version in the repository.
+   gate, both measured at 1 GHz at the dark operating point: 96 ns (17%), and
+   13 to 21% over the corners.
+6. The source's coupling to the gate made to grow with the follower's
+   inversion charge, C_off + C_span q^power, measured by ac currents into the
+   source node and the gate at eleven follower currents from 0 to 2.5 uA
+   (5 fF cut off, 49 fF at 1.4 uA at tt): 112 ns (3.5%), the version in the
+   repository.
 
-A small step of the test offset (1 mV) after settling shows the same gap:
-the transistors return with a 33 ns time constant and a loop gain of 19.8, the
-model with 27 ns and 21.1. The differential capacitance of the two C_pk is
-2.43 pF in both (an ac current into both in opposite phase). Under a
-transistor 1010 at the follower's gate, with C_pk held by a source at 0.725,
-0.730 and 0.735 V, the follower branch of the transistors carries 204, 188
-and 172 nA (3.3 uS), and the model's detector equations on the same gate
-waveform 181, 163 and 146 nA (3.5 uS). In that experiment the other detector
-drifts and pushes a further 36 nA into the held node through A_f, which
-first looked like a charge pump in the follower. These account for about
-half of the gap, which stays open. The model's settling is also less
-sensitive to the discharge current than the transistors' (the planted fault
-that doubles it moves the transistors from 116.0 to 106.9 ns and the model
-from 96.1 to 96.8 ns).
+The cause was found by comparing the follower's source node under a
+transistor 1010 at its gate, with C_pk held by a source. With a constant
+coupling the model's source rose 36 mV above the transistors' on each rising
+edge and recovered from each falling edge with twice their time constant,
+because the gate-to-source capacitance of the 10 um by 3 um follower grows
+tenfold as its channel turns on. Before that was found, a small step of the
+test offset (1 mV) after settling had shown the transistors returning with a
+33 ns time constant and the model with 27 ns at nearly the same loop gain (19.8
+and 21.1), and the differential capacitance of the two C_pk had been checked
+at 2.43 pF in both. A current of 36 nA that the other detector pushes into the
+held node through A_f, while it drifts, first looked like a charge pump in
+the follower.
 
 Two traps of the simulators were met. Verilator passes ``$realtime`` to
 ``$fwrite`` in whole nanoseconds, so the testbenches count their own time
@@ -1136,6 +820,420 @@ corners against 3 uA. Its noise part alone, 14.07 times 158.7 to 170.8 nA,
 is 2.2 to 2.4 uA, and the loop's residual offset at the limiter input, 1.5
 to 2.8 uA referred to the input and counted twice, is the larger part. The
 dead band adds 0.1 to 0.6 uA.
+
+Records on the model
+--------------------
+
+Records too long for a transistor run are made on the real-number model
+``model/amebrx.sv``. The testbench ``benches/model/burst_tb.sv`` wakes the
+model with the trim search, as ``burst`` does, and starts the light one clock
+after acquire with 200 ps edges on a 10 nA dark current. Its pattern (PRBS7,
+PRBS15 or the runs of ``run_length``), off level and amplitude are plusargs,
+and the 20 mV test offset is the model's LIM_OFFSET_V from the parameter file.
+The testbench writes every change of dout, stamped on its own 50 ps grid, and
+``benches/measure.py`` counts the bit errors from ready with the sampling of
+the transistor records (the eye centre from the dout crossings and the
+whole-bit latency with the fewest errors). A PRBS is started so that its seed,
+with the longest run of ones, is the first bit counted. The PRBS15 is
+x^15 + x^14 + 1 from an all-ones seed, in the shift convention of the PRBS7.
+
+``make model-records`` runs ``benches/model_records.py`` for the three
+records in Icarus, three simulations side by side, and prints each table with
+the transistor points beside it (``make model-burst``, ``model-run-length`` and
+``model-off-level`` run one record each). It reads ``amebrx_params.svh`` from
+the folder PARAMS, by default ``build/signoff/model_tt/spec/model/tt``, which
+``signoff sim signoff/amebrx.toml model --corner tt --samples 0 --out
+build/signoff/model_tt`` writes, and fails if the file is missing or its
+LIM_OFFSET_V is not 20 mV. MODEL_SIMULATOR=verilator runs Verilator instead.
+Each record is kept with its commit, command, parameter file and corner in
+``build/model_records/RECORD/record.txt``.
+
+The figures below come from ``make model-records
+PARAMS=build/signoff/model_all2/spec/model/tt MODEL_JOBS=3`` on commit
+cdab107 at the default 50 ps model step, with the parameter file that
+``signoff sim signoff/amebrx.toml model --corner tt,ss_cold,ss_hot,ff_hot``
+made at tt on commit 0c955ab, whose model and ``benches/model.py`` are those
+of cdab107. The three records took 1 min 33 s on three cores. On an earlier
+version of the model (commit 3f35978, whose loop settled 17% faster than the
+transistors) Verilator wrote the same records as Icarus, and a 10 ps step gave
+the same points with and without errors, with the counts of the failing points
+moving by up to 2 bits.
+
+The records count from ready, 22 cycles after the release. The model has no
+noise, so a record without errors means that the model's eye is open at every
+bit, not an error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Light at 20 uA off, 30 uA amplitude
+     - Bits after ready
+     - Bit errors
+     - Wake-up (ns)
+     - Transistors (``burst``, tt)
+   * - PRBS15
+     - 32767
+     - 0
+     - 905.5
+     - \-
+   * - PRBS7
+     - 131
+     - 0
+     - 905.5
+     - 0 errors in 131 bits, 905.8 ns
+   * - PRBS7
+     - 32767
+     - 0
+     - 905.5
+     - \-
+
+Every search ended at code 24, as in ``burst``. The longest runs of the PRBS15
+are 15 ones and 14 zeros, well inside the run length below.
+
+The run-length record sends the light of ``run_length`` (a 1010 from the light
+start to ready, then two runs of N ones and two of N zeros) and counts 4N
+bits after ready.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Model errors
+     - Transistor errors
+   * - 8, 12, 16, 20, 24, 28, 32
+     - 0
+     - 0 at 8, 16 and 32
+   * - 36
+     - 1
+     - 0
+   * - 37
+     - 3
+     - \-
+   * - 38
+     - 6
+     - \-
+   * - 39
+     - 8
+     - \-
+   * - 40
+     - 10
+     - 8
+   * - 44
+     - 21
+     - 18
+   * - 48
+     - 30
+     - 28
+   * - 52
+     - 40
+     - \-
+   * - 56
+     - 49
+     - \-
+   * - 60
+     - 59
+     - \-
+   * - 64
+     - 67
+     - 66
+   * - 80
+     - 104
+     - \-
+   * - 96
+     - 138
+     - 138
+   * - 128
+     - 205
+     - 206
+
+The longest run with no error is 32 bits on the model and 36 bits on the
+transistors. At 36 bits the model gives 1 error and the transistors none, and
+from 40 bits both fail with counts within 3 bits of each other. The errors
+come from the droop of the detectors during a long run, which moves the
+threshold toward the run's level.
+
+The off-level record sends the PRBS7 burst of ``off_level`` and counts 131 bits
+after ready. The table gives the model's bit errors at each off level (rows)
+and amplitude (columns), with the transistors' in parentheses where they ran.
+The last column is the smallest amplitude from which every larger one gave no
+error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Off level (uA)
+     - 2 uA
+     - 3 uA
+     - 4 uA
+     - 6 uA
+     - 8 uA
+     - 12 uA
+     - 16 uA
+     - 30 uA
+     - Smallest with no error (uA)
+   * - 0
+     - 0
+     - 0
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 2
+   * - 10
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+   * - 20
+     - 29
+     - 4
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 4
+   * - 30
+     - 61
+     - 29
+     - 9
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 6
+   * - 40
+     - 63
+     - 58
+     - 28
+     - 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 8
+   * - 50
+     - 63
+     - 63
+     - 53 (54)
+     - 15
+     - 2 (3)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 12
+   * - 60
+     - 63
+     - 63
+     - 63
+     - 29
+     - 9
+     - 0
+     - 0
+     - 0
+     - 12
+   * - 70
+     - 63
+     - 63
+     - 63
+     - 52
+     - 17
+     - 0
+     - 0
+     - 0
+     - 12
+   * - 80
+     - 63
+     - 63
+     - 63
+     - 63
+     - 32
+     - 1
+     - 0
+     - 0
+     - 16
+   * - 90
+     - 63
+     - 63
+     - 63
+     - 63
+     - 54
+     - 7
+     - 0
+     - 0
+     - 16
+   * - 100
+     - 63
+     - 63
+     - 63 (63)
+     - 63
+     - 63 (63)
+     - 22
+     - 0 (0)
+     - 0 (0)
+     - 16
+   * - 110
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 55
+     - 6
+     - 0
+     - 30
+   * - 120
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 58
+     - 0
+     - 30
+   * - 130
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 58
+     - \-
+   * - 140
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
+   * - 150
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63 (63)
+     - \-
+   * - 160
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
+   * - 170
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
+   * - 180
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
+   * - 190
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
+   * - 200
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63 (63)
+     - 63 (63)
+     - \-
+   * - 250
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
+   * - 300
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63 (63)
+     - \-
+   * - 400
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63 (63)
+     - \-
+
+At 30 uA the model gives no error up to an off level of 120 uA and fails at
+130 uA (58 errors). The transistors gave none at 100 uA and 63 at 150 uA and
+ran nothing between, so the model's limit lies inside their bracket but is not
+checked by them. In the model this limit fits the end of A_f's range. The
+shift that the loop must make for the off level and the light's mean is 71 mV
+at the level shifter at 120 uA and 77 mV at 130 uA, computed from ZT_OHM and
+LS_GAIN, against the 74.5 mV to which AF_LIMIT_V limits A_f.
+
+The smallest amplitude with no error is 2 uA (the smallest run) at 0 and
+10 uA, 4 uA at 20 uA, 12 uA at 50 uA and 16 uA at 100 uA. The transistors, run
+at 4, 8, 16 and 30 uA only, gave 4 uA at 0 and 20 uA and 16 uA at 50 and
+100 uA, which fits.
+
+Every point that both ran agrees on whether it has errors (one burst, nine of
+the ten run lengths and 21 off-level points), except the run of 36 bits, where
+the model gives 1 error and the transistors none. The counts of the failing
+points differ by at most 3 bits. Both limits come from effects whose
+parameters the model takes from the block simulations, the detectors'
+discharge for the run length and the loop's residual and the end of A_f's
+range for the off level. The points between the transistor points (runs of 37
+to 39 bits, amplitudes of 2, 3, 6 and 12 uA, off levels between 100 and 150
+uA) and the PRBS15 rest on the model alone, at tt, without noise or mismatch.
 
 Sequencer
 ---------

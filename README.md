@@ -78,7 +78,7 @@ The offset instances take 0.5 ns steps, because the search only needs the dark D
 | Slicer | dout follows lim_outp - lim_outn past SLICER_OFFSET_V plus or minus half the dead band, after a delay | SLICER_OFFSET_V, SLICER_BAND_V, SLICER_DELAY_NS |
 | Power | pdn holds every state at rest, dout is low until BIAS_START_NS after pdn falls, idd is the active or power-down current | BIAS_START_NS, IDD_ACTIVE_A, IDD_DOWN_A |
 
-`LIM_OFFSET_V` is an offset in series with the limiter's negative input, the specification's test offset in the testbenches. The testbench `model` (`benches/model.py`) takes every parameter from short block decks at the corner it runs at, through the configuration's netlists, writes them into its run folder as `amebrx_params.svh`, and then compares the release of the offset loop in the model, under Icarus and Verilator, with the same release on the transistors. The model settles 13 to 21% faster than the transistors over the corners, against the specification's 10%, and the row model_settle stays open (doc/design_notes.rst, "Real-number model").
+`LIM_OFFSET_V` is an offset in series with the limiter's negative input, the specification's test offset in the testbenches. The testbench `model` (`benches/model.py`) takes every parameter from short block decks at the corner it runs at, through the configuration's netlists, writes them into its run folder as `amebrx_params.svh`, and then compares the release of the offset loop in the model, under Icarus and Verilator, with the same release on the transistors. Over the four corners the model's settling is 1.2 to 9.5% from the transistors', against the specification's 10% (doc/design_notes.rst, "Real-number model"). `make model-records` runs the records too long for a transistor run on the model (a PRBS15 burst, the run length and the off level) from a parameter file that the testbench wrote.
 
 ## Layout
 
