@@ -1,0 +1,581 @@
+amebrx datasheet
+================
+
+amebrx is one burst-mode optical receiver lane, a hard macro for IHP SG13G2.
+It takes the current of a DC-coupled photodiode and gives CMOS bits at
+250 Mb/s. It is powered down between bursts, and after a wake-up it decides
+bits within 1 us. One instance serves one fibre lane.
+
+A pseudo-differential shunt-feedback TIA, whose reference comes from an
+identical dummy cell, feeds a level shifter, a three-stage limiting amplifier
+and a continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit
+trim DAC at both TIA summing nodes is set by a successive-approximation search
+with the light off. During the burst, peak detectors on the limiter outputs
+drive a transconductor A_f that moves the level shifter until both output
+peaks are equal. A series resistor R_pk places the detectors' pole so that
+this loop does not ring. A SystemVerilog sequencer clocked at 62.5 MHz runs
+the wake-up.
+
+::
+
+    photodiode                                                           pk_rst
+    --- pd --+--[ TIA   ]--tia_out--[ level   ]--ls_p--[ limiter  ]--lim_outp--+--[ slicer ]-- dout
+             |  [ dummy ]--tia_ref--[ shifter ]--ls_n--[ 3 stages ]--lim_outn--+
+    trim DAC +-- both summing nodes     ^                                      |
+      ^ code[4:0]                       +---- A_f <--- peak detectors <--------+
+      |                                                 (R_pk, C_pk)
+    [ sequencer, 62.5 MHz ] <-- dout through a two-flop synchroniser
+      in: en, rst_n, trim_force, trim_in[4:0]   out: acquire, ready, trim[4:0]
+    [ bias ] feeds every analog block and is off in power-down
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - pd
+     - analog in
+     - Photodiode anode at the TIA summing node. Photocurrent flows into the
+       pin.
+   * - dout
+     - out
+     - CMOS data, high for light
+   * - clk
+     - in
+     - Sequencer clock, 62.5 MHz
+   * - rst_n
+     - in
+     - Sequencer reset, active low. It may be asserted at any time and must
+       be released synchronously to clk.
+   * - en
+     - in
+     - Wake request. Low powers down every analog block.
+   * - trim_force, trim_in[4:0]
+     - in
+     - Apply trim_in in place of the search. Hold them while en is high.
+   * - acquire
+     - out
+     - High from the release of the peak detectors
+   * - ready
+     - out
+     - High once the loop has acquired the burst and dout is valid
+   * - trim[4:0]
+     - out
+     - Trim code readback
+   * - vdda, vssa
+     - supply
+     - Analog supply
+   * - vddd, vssd
+     - supply
+     - Sequencer supply
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdda, vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     - 62.5
+     -
+     - MHz
+   * - Data rate (NRZ)
+     -
+     - 250
+     -
+     - Mb/s
+   * - Photodiode capacitance
+     -
+     - 3.5
+     -
+     - pF
+   * - dout load
+     -
+     - 50
+     -
+     - fF
+
+The characteristics below hold at the four corners of the specification: tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot
+(1.32 V, 85 C), with the passives at their worst case for the slow corners and
+their best case for the fast one. Other pairs that the ranges allow are listed
+under Crossings.
+
+Wake-up
+-------
+
+en is synchronised in two cycles, after which pdn is released and the
+sequencer waits 16 cycles for the bias and the chain. It then searches the
+trim code from the MSB with the light off, three cycles a bit, keeping a bit
+while the dark input still reads as light, and ends one code past the last
+code that read light (at most 31). When code 1 reads dark it tries code 0 in
+one more step, so a search below the range ends on 0 and one above it on 31.
+A final code of 0 or 31 is a failed search. The sequencer then releases the
+peak detectors and raises acquire, waits 22 cycles and raises ready. en low
+returns to power-down from any state within three clock edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time at 62.5 MHz (ns)
+   * - en synchroniser (plus up to one cycle for an asynchronous en)
+     - 2
+     - 32
+   * - Power-up wait from pdn release
+     - 16
+     - 256
+   * - Search, 5 bits of 3 cycles
+     - 15
+     - 240
+   * - Bottom step, only when code 1 reads dark
+     - 3
+     - 48
+   * - Acquisition, acquire to ready
+     - 22
+     - 352
+
+With en rising 10 ns after a clock edge, ready rises 902 ns after en.
+
+**Light-start contract.** The burst's light must start no later than one
+clock period after acquire rises, and must stay present until ready and
+beyond. The detectors are reset to a level a few millivolts above the
+limiter's dark output (the reset margin below), so a burst that starts
+after ready is acquired only after ready, and its first bits are not valid.
+The testbenches start the light one clock period after acquire, the latest
+start allowed.
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise the figures come from one run of ``bash .ci/run``
+on a clean clone of commit 06b4bcb on 2026-12-22, in which ``signoff run
+signoff/amebrx.toml`` and ``signoff run signoff/amebrx_tia.toml`` both ended
+SIGNOFF PASS. Min and max are over the four corners, typ is tt, and mismatch
+rows are over ten fixed-seed samples at tt. The source column gives what was
+simulated: T is the transistors, with the TIA pair from its extracted layout
+and every other block from its schematic, M is the real-number model with its
+parameters from block simulations at the same corner, R is the sequencer RTL
+in Icarus and Verilator, and G is the sequencer's routed gates. Noise figures
+are estimates from ngspice's .noise, because its devices are silent in
+transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 8 8 8 8 10 4
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Src
+   * - Transimpedance, tia_out - tia_ref
+     - 3.5 pF photodiode, 1 MHz
+     - 58.4
+     - 58.8
+     - 61.3
+     - dBohm
+     - >= 57
+     - T
+   * - TIA bandwidth (-3 dB)
+     - 3.5 pF photodiode
+     - 228
+     - 329
+     - 357
+     - MHz
+     - >= 200
+     - T
+   * - TIA phase margin, smaller of signal and dummy loops
+     -
+     - 79.9
+     - 81.8
+     - 83.9
+     - deg
+     - >= 45
+     - T
+   * - Narrowest limiter stage over TIA bandwidth
+     - each stage loaded by the next
+     - 2.09
+     - 2.54
+     - 3.47
+     - 
+     - >= 1.96
+     - T
+   * - Input-referred noise, 175 MHz
+     - code 16, detectors in reset
+     - 158.7
+     - 170.8
+     - 170.8
+     - nA rms
+     - <= 200
+     - T
+   * - Input-referred noise at the searched code
+     - corners; mismatch 172.2 to 176.7
+     - 161.7
+     - 174.1
+     - 174.2
+     - nA rms
+     - <= 200
+     - T
+   * - Bit errors after ready
+     - PRBS7, 20 uA off, 30 uA amplitude, 20 mV limiter offset, 131 bits
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - T
+   * - Wake-up, en to ready and the first correct bit
+     - en 10 ns after a clock edge
+     - 905.7
+     - 905.8
+     - 906.3
+     - ns
+     - <= 1000
+     - T
+   * - Offset loop step overshoot
+     - 20 mV step of the limiter offset
+     - 0.000003
+     - 0.000003
+     - 0.0015
+     - %
+     - <= 0.5
+     - T
+   * - Offset loop settling after release
+     - 1010 of 20 to 50 uA, code 24, 20 mV offset, 2% of the excursion
+     - 116.0
+     - 116.0
+     - 309.2
+     - ns
+     -
+     - T
+   * - Model against transistors, settling after release
+     - same case, Icarus and Verilator
+     - 1.2
+     - 3.5
+     - 9.5
+     - %
+     - <= 10
+     - M
+   * - Duty-cycle distortion after trim
+     - 4 uA p-p 1010, corners
+     - 0.27
+     - 0.31
+     - 0.38
+     - %
+     - <= 8
+     - T
+   * - Duty-cycle distortion after trim
+     - 4 uA p-p 1010, mismatch
+     - 0.15
+     -
+     - 2.91
+     - %
+     - <= 8
+     - T
+   * - Duty-cycle distortion before trim
+     - 4 uA p-p 1010, code 16, mismatch
+     - 0.66
+     -
+     - 8.73
+     - %
+     - printed
+     - T
+   * - Duty-cycle distortion at a forced code one step off the eye
+     - codes 15 and 17
+     - 3.32
+     - 4.01
+     - 7.88
+     - %
+     - <= 8
+     - T
+   * - Trim code of the search
+     - 20 mV offset, dark; mismatch 23 to 25
+     - 24
+     - 24
+     - 25
+     -
+     - 1 to 30
+     - T
+   * - Trim range beyond the test offset
+     - at the limiter input
+     - 11.3
+     - 14.0
+     - 14.0
+     - mV
+     - >= 10.5
+     - T
+   * - Trim DAC unit
+     - model parameter
+     - 1.67
+     - 2.25
+     - 2.32
+     - uA
+     -
+     - T
+   * - Slicer dead band at lim_outp - lim_outn
+     - model parameter
+     - 2.2
+     - 6.5
+     - 11.9
+     - mV
+     -
+     - T
+   * - Reset level above the detectors' dark level
+     -
+     - 6.4
+     - 8.6
+     - 11.3
+     - mV
+     - 4 to 12
+     - T
+   * - A_f above V_DSAT at the highest held peak
+     -
+     - 122
+     - 283
+     - 433
+     - mV
+     - >= 50
+     - T
+   * - Reset buffer phase margin
+     - driving both C_pk
+     - 76.2
+     - 79.6
+     - 127
+     - deg
+     - >= 45
+     - T
+   * - Bias start-up into the real blocks
+     - en to 95% of the currents
+     - 70.2
+     - 70.2
+     - 99.7
+     - ns
+     - <= 200
+     - T
+   * - Sensitivity at a BER of 1e-12 (estimate)
+     - 14.07 i_n from .noise, plus twice the loop's residual and the dead band, at the input
+     - 5.68
+     - 5.78
+     - 8.15
+     - uA p-p
+     - <= 3 (stretch)
+     - M
+   * - Sequencer testbench failures
+     - Icarus and Verilator, around the model
+     -
+     - 0
+     -
+     -
+     - 0
+     - R
+   * - Sequencer outputs unknown after reset
+     - Icarus, X and random inputs
+     -
+     - 0
+     -
+     -
+     - 0
+     - R
+   * - Sequencer routing violations
+     - DRC and antenna after routing
+     -
+     - 0
+     -
+     -
+     - 0
+     - G
+   * - Sequencer setup and hold slack
+     - slow and fast Liberty, 5% derate, 16 ns
+     - 0.105
+     -
+     - 1.717
+     - ns
+     - >= 0
+     - G
+
+The typical sensitivity estimate misses the stretch goal of 3 uA p-p. Its
+noise part alone is 2.2 to 2.4 uA, and the larger part is the offset loop's
+proportional residual, 1.5 to 2.8 uA at the input and counted twice.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+     - Limit
+   * - Active power during the burst (vdda and vddd)
+     - 9.25
+     - 6.23
+     - 6.43
+     - 13.46
+     - mW
+     - <= 12 at tt
+   * - Power-down current of the analog blocks
+     - 0.08
+     - 0.02
+     - 0.11
+     - 1.50
+     - uA
+     - <= 3 at ff_hot
+
+Both from the CI run of 06b4bcb (T). The specification sets active power at
+typical only, and at ff_hot the burst takes 13.5 mW, because A_f's 800 uA and
+every other tail follow the bias current, which is 45% above its typical
+value there.
+
+Longest run of equal bits
+-------------------------
+
+With the burst's levels and the 20 mV offset, a 1010 until ready and then runs
+of N ones and N zeros give no error up to N = 36 on the transistors at tt and
+8 errors at N = 40 (``make run-length`` on commit 5ad3ab7, T). The model gives
+no error up to 32 bits and 1 error at 36 (``make model-records`` on commit
+cdab107, M). A long run lets the detectors droop at their discharge current,
+which moves the threshold toward the run's level. A line code or scrambler
+that bounds the run length to 32 bits keeps the link inside both records.
+The model gives no error in a PRBS15 burst of 32767 bits after ready (M).
+
+Offset loop against the off level
+---------------------------------
+
+The loop must shift the threshold by the burst's mean current. Its range sets
+the largest off level, and its proportional residual the smallest amplitude at
+a given off level. PRBS7 bursts at tt, 131 bits compared after ready:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Off level (uA)
+     - 0
+     - 20
+     - 50
+     - 100
+     - 120
+     - 150
+   * - Smallest amplitude with no error, transistors (uA)
+     - 4 or less
+     - 4 or less
+     - 16
+     - 16
+     - \-
+     - none to 30
+   * - Smallest amplitude with no error, model (uA)
+     - 2
+     - 4
+     - 12
+     - 16
+     - 30
+     - none to 30
+
+The transistor points come from ``make off-level`` on commits 73d1ccf and
+466f1de (amplitudes 4, 8, 16 and 30 uA only, T), the model's from ``make
+model-records`` on commit cdab107 (M). At 30 uA the transistors give no error
+up to 100 uA off and fail at 150 uA, and the model fails from 130 uA, where
+the shift it needs passes the end of A_f's range. The full tables are in
+doc/design_notes.rst.
+
+Crossings
+---------
+
+Each block's shortest testbench was run once at seven crossings of the
+specification's ranges outside the locked corners (``make crossings`` on
+commit 5ad3ab7, T, doc/crossings.rst). Everything holds except at the bcs
+passives with -20 C, where R_F falls to about 734 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, bcs, -20 C
+     - ff, bcs, -20 C
+     - Limit
+   * - Transimpedance (dBohm)
+     - 55.98
+     - 56.23
+     - >= 57
+   * - Input-referred noise (nA rms)
+     - 204.6 at code 16, 208.2 searched
+     -
+     - <= 200
+   * - Narrowest limiter stage over TIA bandwidth
+     - 1.90
+     - 1.80
+     - >= 1.96
+
+Zt cannot exceed R_F at any amplifier gain, so these cases are listed and not
+mended.
+
+Layout
+------
+
+The TIA pair is drawn by ``layout/amebrx_tia.py``. The input devices of the
+signal and dummy cells share one common-centroid row (D A B B A D), the two
+R_F lie side by side between dummy resistors, and the PMOS loads form a
+cross-coupled quad inside guard rings. The block is 153 um by 58 um, clean in
+DRC and LVS, and every channel testbench simulates it from its capacitance
+extraction. The other blocks are schematics with estimated wire loads and are
+not drawn. The sequencer routes to 279 cells and 3730 um2 of sg13g2_stdcell.
+
+.. image:: amebrx_tia.png
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Files
+   * - SPICE
+     - ip/, one subcircuit a block, joined by ip/amebrx.spice
+   * - Layout
+     - layout/amebrx_tia.py, the TIA pair (``make layout``)
+   * - Real-number model
+     - model/amebrx.sv, with its parameters from ``benches/model.py`` at a
+       corner
+   * - Sequencer RTL and flow
+     - rtl/amebrx_seq.sv, flow/ (``make flow``)
+
+Curves
+------
+
+The plots are made by ``doc/plots.py`` from the CI run of commit 06b4bcb (T).
+
+.. image:: amebrx_tia_zt.png
+
+.. image:: amebrx_burst.png
+
+.. image:: amebrx_dcd.png

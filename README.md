@@ -17,6 +17,15 @@ A pseudo-differential shunt-feedback TIA, whose reference comes from an identica
   [ bias ] feeds every analog block and is off in power-down
 ```
 
+## Views
+
+| View | Where | Made or checked by |
+|---|---|---|
+| SPICE | ip/, one subcircuit a block, joined by ip/amebrx.spice | every transistor testbench at every corner |
+| Layout | layout/amebrx_tia.py, the TIA pair | `make layout`, DRC, LVS and extraction in signoff/amebrx_tia.toml |
+| Model | model/amebrx.sv, real-number SystemVerilog for Icarus and Verilator | the `model` testbench, against the transistors at every corner |
+| Flow | flow/, the sequencer on sg13g2_stdcell through ORFS | `make flow`, the `flow` testbench |
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -90,56 +99,66 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit f395315 on 2026-12-22. `signoff run signoff/amebrx_tia.toml` ended SIGNOFF PASS, and `signoff run signoff/amebrx.toml` ended SIGNOFF OPEN with only the model, sequencer and flow rows open. In every figure below the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples.
+The figures come from one run of `bash .ci/run` on a clean clone of commit 06b4bcb on 2026-12-22. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met | extracted TIA, other blocks schematic |
-| TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met | extracted TIA, other blocks schematic |
-| TIA phase margin, smaller loop (deg) | >= 45 | 81.8 | 79.9 | 83.4 | 83.9 | met | extracted TIA, other blocks schematic |
-| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.54 | 2.09 | 3.47 | 3.06 | met | extracted TIA, other blocks schematic |
-| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 170.8 | 168.6 | 158.7 | 170.3 | met | extracted TIA, other blocks schematic |
-| Input-referred noise at the searched code (nA rms) | <= 200 | 174.1 | 171.9 | 161.7 | 174.2 | met, 172 to 177 over mismatch | extracted TIA, other blocks schematic |
-| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met | extracted TIA, other blocks schematic |
-| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met | extracted TIA, other blocks schematic |
-| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.1 | 906.3 | 905.7 | met | extracted TIA, other blocks schematic |
-| Offset loop step overshoot (%) | <= 0.5 | 0.000003 | 0.00001 | 0.0015 | 0.00007 | met | extracted TIA, other blocks schematic |
-| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.31 | 0.27 | 0.36 | 0.38 | met | extracted TIA, other blocks schematic |
-| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.15 to 2.91 | | | | met | extracted TIA, other blocks schematic |
-| DCD before trim, ten mismatch samples at tt (%) | printed | 0.66 to 8.73 | | | | printed | extracted TIA, other blocks schematic |
-| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.37 | 3.32 | 7.88 | 3.93 | met | extracted TIA, other blocks schematic |
-| DCD at forced code 17, one step above the eye (%) | <= 8 | 4.01 | 3.79 | 6.98 | 4.71 | met | extracted TIA, other blocks schematic |
-| Active power during the burst (mW) | <= 12 at tt | 9.25 | 6.23 | 6.43 | 13.46 | met at tt | extracted TIA, other blocks schematic |
-| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.08 | 0.02 | 0.11 | 1.50 | met | extracted TIA, other blocks schematic |
-| Bias start-up into the real blocks (ns) | <= 200 | 70.2 | 79.0 | 99.7 | 72.0 | met | extracted TIA, other blocks schematic |
-| Final trim code of the burst | 1 to 30 | 24 | 24 | 25 | 25 | met | extracted TIA, other blocks schematic |
-| Trim code of the search over operating points | 1 to 30 | 24 | 24 | 25 | 25 | met, 23 to 25 over mismatch | extracted TIA, other blocks schematic |
-| Spare trim range beyond the test offset (mV) | >= 10.5 | 14.0 | 11.3 | 13.8 | 13.6 | met | extracted TIA, other blocks schematic |
-| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met | extracted TIA, other blocks schematic |
-| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met | extracted TIA, other blocks schematic |
-| Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met | extracted TIA, other blocks schematic |
-| Model settling against transistors, sensitivity, flow | | | | | | not built (pending) | |
+| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met | transistors |
+| TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met | transistors |
+| TIA phase margin, smaller loop (deg) | >= 45 | 81.8 | 79.9 | 83.4 | 83.9 | met | transistors |
+| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.54 | 2.09 | 3.47 | 3.05 | met | transistors |
+| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 170.8 | 168.6 | 158.7 | 170.3 | met | transistors, .noise |
+| Input-referred noise at the searched code (nA rms) | <= 200 | 174.1 | 171.9 | 161.7 | 174.2 | met, 172 to 177 over mismatch | transistors, .noise |
+| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met | transistors |
+| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met | transistors |
+| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.1 | 906.3 | 905.7 | met | transistors |
+| Offset loop step overshoot (%) | <= 0.5 | 0.000003 | 0.00001 | 0.0015 | 0.00007 | met | transistors |
+| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.31 | 0.27 | 0.36 | 0.38 | met | transistors |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.15 to 2.91 | | | | met | transistors |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 0.66 to 8.73 | | | | printed | transistors |
+| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.37 | 3.32 | 7.88 | 3.93 | met | transistors |
+| DCD at forced code 17, one step above the eye (%) | <= 8 | 4.01 | 3.79 | 6.98 | 4.71 | met | transistors |
+| Active power during the burst (mW) | <= 12 at tt | 9.25 | 6.23 | 6.43 | 13.46 | met at tt | transistors |
+| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.08 | 0.02 | 0.11 | 1.50 | met | transistors |
+| Bias start-up into the real blocks (ns) | <= 200 | 70.2 | 79.0 | 99.7 | 72.0 | met | transistors |
+| Final trim code of the burst | 1 to 30 | 24 | 24 | 25 | 25 | met | transistors |
+| Trim code of the search over operating points | 1 to 30 | 24 | 24 | 25 | 25 | met, 23 to 25 over mismatch | transistors |
+| Spare trim range beyond the test offset (mV) | >= 10.5 | 14.0 | 11.3 | 13.8 | 13.6 | met | transistors |
+| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met | transistors |
+| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met | transistors |
+| Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met | transistors |
+| Offset loop settling after release, transistors (ns) | | 116.0 | 122.5 | 309.2 | 127.2 | | transistors |
+| Same, model in Icarus and Verilator (ns) | | 112.0 | 124.0 | 281.4 | 115.0 | | model |
+| Model settling against transistors (%) | <= 10 | 3.5 | 1.2 | 9.0 | 9.5 | met | model |
+| Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.78 | 5.68 | 8.15 | 6.40 | printed, missed | model, .noise |
+| Sequencer testbench failures | 0 | 0 | | | | met | RTL, Icarus and Verilator |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | met | RTL, Icarus |
+| Sequencer routing and antenna violations | 0 | 0 | | | | met | routed gates |
+| Sequencer setup and hold slack, slow and fast, 5% derate (ns) | >= 0 | 1.717 and 0.105 | | | | met | routed gates |
 
-The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. Both planted faults were caught in the same run: `fault_circuit` (the limiter's first tail at a tenth of its width, caught by the noise row) and `fault_layout` (tia_ref's drop drawn onto tia_out, caught by LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
+The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run took 14 min 37 s on 8 cores and 102 min of CPU. The longest single runs were the ten-sample and corner `dcd` runs at about 4 min each, and one burst at ss_cold took 2 min 44 s, both with eight runs side by side. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at seven crossings of the specification's ranges) and in the design notes (the longest run of equal bits, 36 at tt, and the smallest amplitude at each off level). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run took 15 min 46 s on 8 cores and 113 min of CPU (user and system, from /usr/bin/time). Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at seven crossings of the specification's ranges) and in the design notes (the longest run of equal bits, 36 at tt, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with a Python that has its klayout module (`$PYTHON_EXE`), Python 3 with pytest and matplotlib (`requirements.txt`), and `signoff`, the sign-off tool of these machines, which runs every testbench at every corner, signs off the drawn block and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The two commands are `make test`, which runs the project's own tests, and `bash .ci/run`, which builds everything from a clean clone, runs `make test` and then `signoff run` on each configuration in signoff/.
+
+The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5, OpenROAD, OpenSTA and Yosys with the ORFS flow under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with a Python that has its klayout module (`$PYTHON_EXE`), Python 3 with pytest and matplotlib (`requirements.txt`), and `signoff`, the sign-off tool of these machines, which runs every testbench at every corner, signs off the drawn block and judges the figures against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | Writes the TIA pair's GDS to `build/layout/amebrx_tia.gds` |
 | `make layout-png` | Redraws `doc/amebrx_tia.png` from that GDS |
 | `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
-| `make test` | Runs the tests of the measurement code, the stimulus generator and the plot script (`python3 -m pytest -q tests`) |
+| `make test` | Runs the tests of the measurement code, the model testbench's fits, the stimulus generator, the model records and the plot script (`python3 -m pytest -q tests`) |
 | `make sequencer` | Runs the sequencer's testbench in Icarus and Verilator and its reset test in Icarus, in `build/sequencer` and `build/sequencer_reset` |
 | `make signoff` | `signoff run signoff/amebrx.toml`, every testbench at every corner |
 | `make flow` | Runs the sequencer through the ORFS flow on sg13g2_stdcell into `build/flow`, and prints its DRC and antenna violations and its setup and hold slack at the slow and fast corners (`flow/run.sh`, the `flow` bench) |
 | `make run-length` | Steps the run length of equal bits in a burst at tt, outside CI (`RUN_BITS=8,16,...`) |
 | `make off-level` | Runs the PRBS7 burst at tt over off levels and amplitudes, outside CI (`OFF_UA=0,20,... AMP_UA=4,8,...`) |
 | `make plots RUN=build/signoff/amebrx COMMIT=...` | Draws the datasheet plots into doc/ from the output folder of a signoff run (`doc/plots.py`) |
+| `make model-records PARAMS=...` | Runs the PRBS15 burst, the run length and the off level on the model, outside CI, from the parameter file that the `model` testbench wrote into PARAMS |
 | `make crossings` | Runs each block's shortest testbench at the crossings in `crossings/amebrx_crossings.toml`, outside CI |
 | `bash .ci/run` | Continuous integration from a clean clone |
 
@@ -149,10 +168,11 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 |---|---|
 | ip/ | One SPICE subcircuit a block, and ip/amebrx.spice, which joins them |
 | rtl/ | The sequencer |
+| model/ | The real-number model of the macro |
 | flow/ | The sequencer's ORFS configuration, constraints and flow script |
 | layout/ | The TIA pair's layout script |
 | benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, the waveform measurements, and the sequencer's SystemVerilog testbenches |
 | signoff/ | The sign-off configurations, the specification's locked limits, and the pending list |
 | crossings/ | The configuration of the crossings run outside CI |
-| doc/ | Design review, design notes, crossings, the layout picture with its script, and the plot script |
+| doc/ | The datasheet, design review, design notes, crossings, the layout picture with its script, the datasheet plots and their script |
 | tests/ | pytest tests of the measurement code and the plot script, their own inputs (tests/cases), and the planted faults (tests/faults) |
