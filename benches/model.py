@@ -95,7 +95,7 @@ class Run:
         if result.returncode != 0:
             raise BenchError(f"ngspice {name}.sp ended with {result.returncode}")
         for line in (result.stdout + result.stderr).splitlines():
-            if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+            if re.search(r"\berror\b", line, re.IGNORECASE):
                 raise BenchError(f"ngspice {name}.sp: {line.strip()}")
         return figures_of(result.stdout)
 
@@ -205,11 +205,16 @@ def limiter(run, gains):
                 AF_BW_HZ=found["af_bw_hz"]), worst
 
 
-def follower_volts(current, resistance, threshold, slope, specific):
+def channel_volts(current, slope, specific):
+    """The follower's gate drive above VT for a channel current, 2 n Ut ln(exp(sqrt(i/IS)) - 1)."""
     root = math.sqrt(current / specific)
     if root > 30:
-        return resistance * current + threshold + 2 * slope * root
-    return resistance * current + threshold + 2 * slope * math.log(math.expm1(root))
+        return 2 * slope * root
+    return 2 * slope * math.log(math.expm1(root))
+
+
+def follower_volts(current, resistance, threshold, slope, specific):
+    return resistance * current + threshold + channel_volts(current, slope, specific)
 
 
 def solve3(matrix, vector):
@@ -238,8 +243,7 @@ def fit_follower(points):
             specific = 10 ** (-9 + 0.05 * specific_step)
             if any(math.sqrt(i / specific) >= 30 for i, _, _ in points):
                 continue
-            rows = [(i, pk, v - 2 * slope * math.log(math.expm1(math.sqrt(i / specific))))
-                    for i, pk, v in points]
+            rows = [(i, pk, v - channel_volts(i, slope, specific)) for i, pk, v in points]
             basis = [(i, 1.0, pk) for i, pk, _ in rows]
             matrix = [[sum(b[j] * b[k] for b in basis) for k in range(3)] for j in range(3)]
             vector = [sum(b[j] * y for b, (_, _, y) in zip(basis, rows)) for j in range(3)]
