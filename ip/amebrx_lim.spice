@@ -37,17 +37,18 @@ xt2 t2 ib u2 vssa sg13_lv_nmos w=152u l=0.5u ng=38
 xs2 u2 pdn_b vssa vssa sg13_lv_nmos w=38u l=0.13u ng=6
 
 * stage 3
-* 567 ohm, 0.30 V at 535 uA, 1.08 GHz against slicer and detectors
-xr3p vdda outp vssa rppd w=2u l=4.12u
-xr3n vdda outn vssa rppd w=2u l=4.12u
+* 510 ohm, 0.30 V at 580 uA, 0.97 GHz against slicer and detectors at ss_cold_bcs,
+* where the TIA is widest
+xr3p vdda outp vssa rppd w=2u l=3.7u
+xr3n vdda outn vssa rppd w=2u l=3.7u
 * same density as stage 2
 xm3p outp s2p t3 vssa sg13_lv_nmos w=84u l=0.16u ng=8
 xm3n outn s2n t3 vssa sg13_lv_nmos w=84u l=0.16u ng=8
 * 29 fF
 xc3p s2p outn cap_cmim w=4.4u l=4.4u
 xc3n s2n outp cap_cmim w=4.4u l=4.4u
-* 1.07 mA
-xt3 t3 ib u3 vssa sg13_lv_nmos w=208u l=0.5u ng=52
+* 1.16 mA
+xt3 t3 ib u3 vssa sg13_lv_nmos w=232u l=0.5u ng=58
 xs3 u3 pdn_b vssa vssa sg13_lv_nmos w=52u l=0.13u ng=8
 
 .ends
