@@ -47,7 +47,7 @@ xdac vdda vssa pdn pdn_b ib_dac dac_sig dac_dum c4 c3 c2 c1 c0 c4b c3b c2b c1b c
 vm_sig pd dac_sig 0
 vm_dum sum_dum dac_dum 0
 xtia vdda vssa pdn pdn_b ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
-xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
+xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn rbus rbus amebrx_dcl
 xlim vdda vssa pdn pdn_b ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
 xslicer vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
 cdout dout 0 50f

@@ -29,7 +29,7 @@ ilight_b 0 pd_b 50u
 xbias_b vdda vssa off on ib_tia_b ib_lim_b ib_dcl_b ib_spare_b ib_dac_b amebrx_bias
 xdac_b vdda vssa off on ib_dac_b pd_b sum_dum_b on off off off off off on on on on amebrx_dac
 xtia_b vdda vssa off on ib_tia_b pd_b sum_dum_b tia_out_b tia_ref_b tia_out_b tia_ref_b amebrx_tia
-xdcl_b vdda vssa off on off on ib_dcl_b tia_out_b tia_ref_b ls_p_b ls_n_b high_p high_n amebrx_dcl
+xdcl_b vdda vssa off on off on ib_dcl_b tia_out_b tia_ref_b ls_p_b ls_n_b high_p high_n rbus_b rbus_b amebrx_dcl
 xlim_p vdda vssa off on ib_lim_b below above high_p low_p amebrx_lim
 xlim_n vdda vssa off on ib_spare_b above below low_n high_n amebrx_lim
 voff off 0 0

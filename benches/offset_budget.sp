@@ -14,7 +14,7 @@ idark 0 pd 10n
 xbias vdda vssa off on ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
 xdac vdda vssa off on ib_dac pd sum_dum on off off off off off on on on on amebrx_dac
 xtia vdda vssa off on ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
-xdcl vdda vssa off on off on ib_dcl tia_out tia_ref ls_p ls_n lim_out lim_out amebrx_dcl
+xdcl vdda vssa off on off on ib_dcl tia_out tia_ref ls_p ls_n lim_out lim_out rbus rbus amebrx_dcl
 xlim vdda vssa off on ib_lim ls_p ls_n lim_out lim_out amebrx_lim
 
 * Slicer fed through the limiter's load resistance from a swept differential input.

@@ -27,7 +27,7 @@ rto to_src tia_out 400
 vtr tr_src 0 {vtia}
 rtr tr_src tia_ref 400
 
-xdcl vdda_dcl 0 pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n outp outn amebrx_dcl
+xdcl vdda_dcl 0 pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n outp outn rbus rbus amebrx_dcl
 xlim vdda_lim 0 pdn pdn_b ib_lim ls_p ls_n outp outn amebrx_lim
 
 * slicer stand-in, one 35 um2 input device a side

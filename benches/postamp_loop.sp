@@ -33,7 +33,7 @@ rto to_src tia_out 400
 vtr tr_src 0 {vtia}
 rtr tr_src tia_ref 400
 
-xdcl vdda_dcl 0 pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n outp outn amebrx_dcl
+xdcl vdda_dcl 0 pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n outp outn rbus rbus amebrx_dcl
 
 * test offset between ls_n and the limiter input
 voff inn_lim ls_n pwl(0 {voffset} {tstep} {voffset} {tstep+100p} {voffset+20m})

@@ -9,11 +9,15 @@ vvssa vssa 0 0
 cpd pd 0 3.5p
 idark 0 pd 10n
 
+* loop break at xbin2's gate, zero at dc
+vbrk fb_rbus rbus dc 0 ac 0
+ibrk 0 rbus dc 0 ac 0
+
 * channel with the detectors held in reset
 xbias vdda vssa off on ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
 xdac vdda vssa off on ib_dac pd sum_dum on off off off off off on on on on amebrx_dac
 xtia vdda vssa off on ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
-xdcl vdda vssa off on on off ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
+xdcl vdda vssa off on on off ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn rbus fb_rbus amebrx_dcl
 xlim vdda vssa off on ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
 xslicer vdda vssa off on ib_slc lim_outp lim_outn dout amebrx_slicer
 cdout dout 0 50f
@@ -24,32 +28,53 @@ cw_outn lim_outn 0 20f
 voff off 0 0
 von on 0 {vdd}
 
-* A small current on the limiter's bias moves the common mode of its outputs, which the
-* reset level follows, and nothing else that reaches the buffer. The buffer follows its
-* input with H = T/(1 + T), so its loop gain is T = H/(1 - H).
-iexcite 0 ib_lim dc 0 ac 1u
-
 .control
 set num_threads=1
-ac dec 50 10k 500meg
-let h = v(xdcl.rbus)/v(xdcl.vrst)
-let t = h/(1 - h)
-let t_db = db(t)
-let t_deg = 180/pi*cph(t)
-let h_db = db(h)
-let peaking_db = vecmax(h_db) - h_db[0]
+
+op
+let rbus_v = v(rbus)
+let offset_mv = 1000*(v(rbus) - v(xdcl.vrst))
+echo "rbus_v = $&rbus_v"
+echo "offset_mv = $&offset_mv"
+
+* middlebrook's double injection, as in tia_ac. tv is the voltage ratio with
+* the series source driven, ti the current ratio with the shunt source driven,
+* and t = (tv ti - 1)/(tv + ti + 2).
+alter @vbrk[acmag] = 1
+ac dec 40 10k 5g
+let tv = -v(rbus)/v(fb_rbus)
+alter @vbrk[acmag] = 0
+alter @ibrk[acmag] = 1
+ac dec 40 10k 5g
+let i_fwd = -i(vbrk)
+let ti = (1 - i_fwd)/i_fwd
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t_db = vdb(t)
+let t_deg = cph(t)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata reset_buffer.txt t_db t_deg
 
 let ugf = -1
 meas ac ugf when t_db=0 fall=1
 if ugf > 0
-  let low_gain_db = t_db[0]
-  meas ac phase_at_ugf find t_deg at=$&ugf
+  meas ac t_lf find t_db at=100k
+  meas ac phase_at_ugf find t_deg at=ugf
+  let loop_gain_db = t_lf
   let pm_deg = 180 + phase_at_ugf
   let ugf_mhz = ugf/1e6
-  echo "loop_gain_db = $&low_gain_db"
+  echo "loop_gain_db = $&loop_gain_db"
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
-  echo "peaking_db = $&peaking_db"
+end
+
+* gain margin, from the highest loop gain anywhere past -180 degrees
+let past = t_deg lt -180
+let t_past = t_db*past - 1000*(1 - past)
+let t_past_max = vecmax(t_past)
+if t_past_max > -1000
+  let gain_margin_db = -t_past_max
+  echo "gain_margin_db = $&gain_margin_db"
 end
 .endc
 .end

@@ -35,7 +35,7 @@ xdac vdda vssa pdn pdn_b ib_dac sum_sig sum_dum c4 c3 c2 c1 c0 c4b c3b c2b c1b c
 * level shifter with the detectors held in reset, and the limiter and slicer as its load
 vrst pk_rst 0 {vdd}
 vrst_b pk_rst_b 0 0
-xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
+xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn rbus rbus amebrx_dcl
 xlim vdda vssa pdn pdn_b ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
 xslicer vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
 cdout dout 0 50f

@@ -21,7 +21,7 @@ xc0_inv c0b c0_in vddd vssd sg13g2_inv_1
 xbias vdda vssa pdn pdn_b ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
 xdac vdda vssa pdn pdn_b ib_dac pd sum_dum c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b amebrx_dac
 xtia vdda vssa pdn pdn_b ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
-xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
+xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn rbus rbus amebrx_dcl
 xlim vdda vssa pdn pdn_b ib_lim lim_inp lim_inn lim_outp lim_outn amebrx_lim
 xslicer vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
 

@@ -1,4 +1,5 @@
 .subckt amebrx_dcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib tia_out tia_ref ls_p ls_n lim_outp lim_outn
++ rbus fb_rbus
 
 * bias reference
 xref ib ib sref vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; 20 uA finger, as in the limiter's tails
@@ -74,10 +75,12 @@ xdisrsw disr pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
 
 * reset buffer
 * runs only while pk_rst is asserted
+* fb_rbus is xbin2's gate. It is tied to rbus one level up, so a testbench can
+* break the buffer's loop there without moving the operating point.
 * The cascodes hold both input devices at the same drain voltage, and the long pmos
 * mirror keeps the offset from bd1 against rbus within 0.7 mV over the corners.
 xbin1 bc1 vrst bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; 30 um2 for 1 mV offset, l=1u for headroom at a 0.58 V input
-xbin2 bc2 rbus bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; matched to bin1
+xbin2 bc2 fb_rbus bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; matched to bin1
 xbc1 bd1 cm bc1 vssa sg13_lv_nmos w=30u l=0.5u ng=6  ; cascode, its gate on the averaging node
 xbc2 rbus cm bc2 vssa sg13_lv_nmos w=30u l=0.5u ng=6  ; matched to bc1
 xbp1 bd1 bd1 vdda vdda sg13_lv_pmos w=64u l=2u ng=8  ; vsg near vdda minus the reset level
