@@ -38,7 +38,7 @@ xrpkn fsn vpk_n vssa rppd w=0.5u l=107u  ; matched to rpkp
 * (p_post - p_pk)^2 >= 4 A p_post p_pk asks for at least 74 ns, 92 ns nominal.
 xcpkp vpk_p vssa cap_cmim w=29u l=29u
 xcpkn vpk_n vssa cap_cmim w=29u l=29u
-xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.1 uA at tt, 0.15 mV sigma at vpk
+xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.2 uA at tt, 0.15 mV sigma at vpk
 xdisn vpk_n dsm vssa pdn_b amebrx_dcl_sink  ; matched to disp
 * transmission gates, as the reset level moves from 0.58 to 0.82 V over the corners
 xrstp vpk_p pk_rst rbus vssa sg13_lv_nmos w=8u l=0.13u
@@ -48,7 +48,7 @@ xrstnp vpk_n pk_rst_b rbus vdda sg13_lv_pmos w=16u l=0.13u
 
 * discharge and margin currents
 * Every current below is a count of equal fingers: 1 uA pmos fingers of 2u/2u, and
-* nmos fingers of 1u/10u that carry 0.75 uA in the diode and 0.1 uA in a stack of eight.
+* nmos fingers of 1u/10u that carry 1.5 uA in the diode and 0.2 uA in a stack of eight at tt.
 xdc dcp ib dcu vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; same finger as ref, 23 uA at tt with its higher drain
 xdcsw dcu pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
 xdpd dcp dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 fingers
@@ -66,7 +66,7 @@ xdsoff dsm pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the sinks off in p
 * margin follows the output swing over the corners.
 xcmp lim_outp cm vssa rppd w=2u l=140.24u  ; 18.2 kohm, 32 of stage 3's loads, 3% off its gain
 xcmn lim_outn cm vssa rppd w=2u l=140.24u  ; matched to cmp
-* Sixteen detectors in one. Its 1.2 to 2.3 uA bring the reset level down from where
+* Sixteen detectors in one. Its 2.3 to 4.4 uA bring the reset level down from where
 * the limiter's unbiased outputs leave it within 250 ns of power-up.
 xfr vdda cm fr vssa sg13_lv_nmos w=160u l=3u ng=32  ; 16 followers
 xrpkr fr vrst vssa rppd w=8u l=107u  ; 16 R_pk in parallel
