@@ -1,4 +1,5 @@
 .subckt amebrx_dcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib tia_out tia_ref ls_p ls_n lim_outp lim_outn
++ rbus fb_rbus
 
 * bias reference
 xref ib ib sref vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; 20 uA finger, as in the limiter's tails
@@ -37,7 +38,7 @@ xrpkn fsn vpk_n vssa rppd w=0.5u l=107u  ; matched to rpkp
 * (p_post - p_pk)^2 >= 4 A p_post p_pk asks for at least 74 ns, 92 ns nominal.
 xcpkp vpk_p vssa cap_cmim w=29u l=29u
 xcpkn vpk_n vssa cap_cmim w=29u l=29u
-xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.1 uA at tt, 0.15 mV sigma at vpk
+xdisp vpk_p dsm vssa pdn_b amebrx_dcl_sink  ; 0.2 uA at tt, 0.15 mV sigma at vpk
 xdisn vpk_n dsm vssa pdn_b amebrx_dcl_sink  ; matched to disp
 * transmission gates, as the reset level moves from 0.58 to 0.82 V over the corners
 xrstp vpk_p pk_rst rbus vssa sg13_lv_nmos w=8u l=0.13u
@@ -47,7 +48,7 @@ xrstnp vpk_n pk_rst_b rbus vdda sg13_lv_pmos w=16u l=0.13u
 
 * discharge and margin currents
 * Every current below is a count of equal fingers: 1 uA pmos fingers of 2u/2u, and
-* nmos fingers of 1u/10u that carry 0.75 uA in the diode and 0.1 uA in a stack of eight.
+* nmos fingers of 1u/10u that carry 1.5 uA in the diode and 0.2 uA in a stack of eight at tt.
 xdc dcp ib dcu vssa sg13_lv_nmos w=4u l=0.5u ng=1  ; same finger as ref, 23 uA at tt with its higher drain
 xdcsw dcu pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
 xdpd dcp dcp vdda vdda sg13_lv_pmos w=40u l=2u ng=20  ; 20 fingers
@@ -65,7 +66,7 @@ xdsoff dsm pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the sinks off in p
 * margin follows the output swing over the corners.
 xcmp lim_outp cm vssa rppd w=2u l=140.24u  ; 18.2 kohm, 32 of stage 3's loads, 3% off its gain
 xcmn lim_outn cm vssa rppd w=2u l=140.24u  ; matched to cmp
-* Sixteen detectors in one. Its 1.2 to 2.3 uA bring the reset level down from where
+* Sixteen detectors in one. Its 2.3 to 4.4 uA bring the reset level down from where
 * the limiter's unbiased outputs leave it within 250 ns of power-up.
 xfr vdda cm fr vssa sg13_lv_nmos w=160u l=3u ng=32  ; 16 followers
 xrpkr fr vrst vssa rppd w=8u l=107u  ; 16 R_pk in parallel
@@ -74,10 +75,12 @@ xdisrsw disr pdn_b vssa vssa sg13_lv_nmos w=1u l=0.13u  ; switch
 
 * reset buffer
 * runs only while pk_rst is asserted
+* fb_rbus is xbin2's gate. It is tied to rbus one level up, so a testbench can
+* break the buffer's loop there without moving the operating point.
 * The cascodes hold both input devices at the same drain voltage, and the long pmos
 * mirror keeps the offset from bd1 against rbus within 0.7 mV over the corners.
 xbin1 bc1 vrst bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; 30 um2 for 1 mV offset, l=1u for headroom at a 0.58 V input
-xbin2 bc2 rbus bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; matched to bin1
+xbin2 bc2 fb_rbus bt vssa sg13_lv_nmos w=30u l=1u ng=6  ; matched to bin1
 xbc1 bd1 cm bc1 vssa sg13_lv_nmos w=30u l=0.5u ng=6  ; cascode, its gate on the averaging node
 xbc2 rbus cm bc2 vssa sg13_lv_nmos w=30u l=0.5u ng=6  ; matched to bc1
 xbp1 bd1 bd1 vdda vdda sg13_lv_pmos w=64u l=2u ng=8  ; vsg near vdda minus the reset level
