@@ -67,6 +67,106 @@ TIA and trim DAC
   least 45 mV above it. Twice the width on every bit cost 1.3 MHz of TIA
   bandwidth at ss_hot, so bits 2 to 4 keep 0.25 um a unit.
 
+TIA loop gain
+-------------
+
+The first TIA core, one NMOS common-source stage with a PMOS current-source
+load, gave a loop gain of about 6.3 at ss with bcs passives at -20 C
+(ss_cold_bcs), where R_F falls to 736 ohm. Zt was 55.98 dBohm against 57
+(707.9 ohm), and the lower Zt also took the noise to 204.6 nA and the stage
+ratio to 1.90. The figures of each attempt below come from ``signoff sim
+signoff/amebrx.toml tia_ac --schematic`` (and ``tia_noise``, ``chain_ac``)
+at ss_cold_bcs and ss_hot, on the circuit of the attempt.
+
+A single stage cannot reach 57 dBohm there at any reasonable current. With an
+open-loop output resistance R_out, Zt = R_out (gm R_F - 1)/(1 + gm R_out),
+which tends to R_F - 1/gm as R_out grows, because the feedback current has to
+flow into the input device. R_F - 1/gm above 708 ohm asks for gm above
+36 mS at ss_cold_bcs, and with the level shifter's 1.3 kohm on the output
+about 60 mS, three times the input device's gm at its current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Attempt
+     - Zt (dBohm), ss_cold_bcs / ss_hot
+     - Bandwidth (MHz)
+     - Phase margin (deg)
+     - Noise (nA)
+   * - 1. Cascoded input device, 600 um by 1.6 um load
+     - 56.30 / 61.71
+     - 647 / 348
+     - 45.4 / 48.9
+     - 194.5 / 145.4
+   * - 2. Two stages, the output from an NMOS mirror
+     - 57.27 / 62.51
+     - unstable
+     - -20.4 / -13.6 (signal loop, the dummy's worse)
+     - not run
+   * - 3. Two stages, shunt-feedback output stage
+     - 57.16 / 62.43
+     - 349 / 204
+     - 43.6 / 54.3
+     - not run
+   * - 4. As 3, with the dummy's capacitance, a lead zero and faster stage 3
+     - 57.29 / 62.51
+     - 449 / 220
+     - 53.4 / 59.6
+     - 174.3 / 147.3
+
+1. The cascode and the longer load raised the amplifier's gain only from 6.3 to
+   8.5, because the level shifter's 1.3 kohm and R_F now set the output
+   resistance. Zt rose by 0.3 dB. The bandwidth rose to 647 MHz at
+   ss_cold_bcs, which took the stage ratio further below 1.96.
+2. A second stage moves the feedback current off the input device. The input
+   stage (NMOS cascode and a PMOS current source) holds the gain at node x1,
+   and a PMOS device from x1 into an NMOS diode, mirrored onto the output,
+   gives the third inversion and sinks the level shifter's current. The loop
+   gain reached 45 dB and Zt 57.27 dBohm, but the mirror's output is about
+   1 kohm and C_F, which a loop gain this high needs, loads it through the
+   input capacitance. The loop had no phase margin at any corner.
+3. The output stage became a shunt-feedback stage. The PMOS device feeds its
+   current into the gate of the output NMOS, and a 1 kohm rppd from the output
+   back to that gate turns it into a voltage at about 1/gm of the output device.
+   The signal loop then had 43.6 degrees at ss_cold_bcs, and a sweep of the
+   x1 capacitance and C_F found no point with 45 degrees there and 200 MHz at
+   ss_hot together. The dummy's loop, with no photodiode on its input, crossed
+   over at three times the frequency and was the weaker one whenever x1 was
+   made faster.
+4. The dummy's input gets a 3.5 pF cap_cmim like the photodiode, so both loops
+   are the same within the capacitor's 10%. That frees a lead zero at x1 (an
+   rppd in series with the x1 capacitor), which gives back the phase that the
+   input pole takes. A PMOS source adds 0.2 mA to the output device for a
+   faster output pole, and the limiter's stage 3 runs at 1.16 mA on 510 ohm
+   loads, which moves it from 881 to 965 MHz at ss_cold_bcs. Every row of the
+   front end then holds at all five corners. The smallest figures are Zt
+   57.29 dBohm at ss_cold_bcs, 219.6 MHz at ss_hot, 53.4 degrees at
+   ss_cold_bcs, a stage ratio of 2.15 at ss_cold_bcs and 174.3 nA of noise at
+   ss_cold_bcs.
+
+The bandwidth is now 2.0 times wider at ss_cold_bcs than at ss_hot. R_F
+alone accounts for 1.83 of it, and the bias current, which follows 1/R_F,
+raises the gain-bandwidth at ss_cold_bcs for the rest. This spread is what
+leaves 8% of margin on each side, on the 200 MHz at ss_hot and on the stage
+ratio at ss_cold_bcs.
+
+The headroom of the input stage is tight at the 1.08 V corners. Node x1 sits
+one PMOS gate-source voltage below vdda (0.55 V at ss_cold), and the input
+device and its cascode share it. A diode at five times the cascode's current
+density biases the cascode gate, which keeps both devices 75 mV or more above
+their saturation voltages at every corner. The first cascode bias, a long
+diode, left the cascode 30 mV above it at ss_hot and the input device 51 mV
+above it at ss_cold. A dark input at the top trim codes lifts the output by
+up to 60 mV and lowers x1 by less, because the output stage has a gain of
+about two.
+
+Power rose with the second stage. The first cut of attempt 4 drew 11.18 mW at
+tt in ``burst``. The input stage then went from 1.5 mA to 1.3 mA, the output
+stage's source from 0.3 mA to 0.2 mA and the shunt resistor from 1 kohm to
+1.57 kohm (less current in the PMOS device), which took 0.8 mA off the supply
+with the same bandwidth and phase margin.
+
 Bias and slicer
 ---------------
 
