@@ -38,7 +38,7 @@ islt slt 0 100u
 .control
 set num_threads=1
 save v(to_src) v(tia_out) v(tia_ref) v(ls_p) v(ls_n) v(outp) v(outn) v(xlim.s1p) v(xlim.s1n) v(xlim.s2p) v(xlim.s2n)
-+ v(xdcl.vpk_p) v(xdcl.vpk_n) v(xdcl.vrst) v(xdcl.vrep) v(xlim.t1) v(xlim.t2) v(xlim.t3) v(xdcl.aft)
++ v(xdcl.vpk_p) v(xdcl.vpk_n) v(xdcl.vrst) v(xlim.t1) v(xlim.t2) v(xlim.t3) v(xdcl.aft)
 + i(vlim) i(vdcl)
 op
 echo "tia_out_v = $&v(tia_out)"

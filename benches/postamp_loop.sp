@@ -46,7 +46,7 @@ islt slt 0 100u
 
 .control
 set num_threads=1
-save v(tia_out) v(ls_p) v(ls_n) v(inn_lim) v(outp) v(outn) v(xdcl.vpk_p) v(xdcl.vpk_n) v(xdcl.rbus) i(vlim) i(vdcl)
+save v(tia_out) v(ls_p) v(ls_n) v(inn_lim) v(outp) v(outn) v(xdcl.vpk_p) v(xdcl.vpk_n) v(rbus) i(vlim) i(vdcl)
 
 * burst of 20..50 uA with the 20 mV offset from the start
 tran 20p 2.5u
