@@ -15,10 +15,10 @@ top = layout.create_cell("amebrx_tia")
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-    "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+    "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "nbulay": (32, 0),
 }
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+METAL = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 
@@ -52,6 +52,9 @@ class Frame:
     def point(self, x, y):
         return self.trans * pya.Point(nm(x), nm(y))
 
+    def x(self, x):
+        return self.point(x, 0).x
+
 
 world = Frame()
 
@@ -66,34 +69,53 @@ def pcell(frame, name, params):
     return cell
 
 
-def via(level, x, y, frame=world, nx=1, ny=1):
-    cut = f"via{level}"
-    pitch = 410
-    span_x = (nx - 1) * pitch + 190
-    span_y = (ny - 1) * pitch + 190
-    for i in range(nx):
-        for j in range(ny):
-            cx = x - span_x / 2 + 95 + i * pitch
-            cy = y - span_y / 2 + 95 + j * pitch
-            frame.box(cut, cx - 95, cy - 95, cx + 95, cy + 95)
-    for metal in (f"m{level}", f"m{level + 1}"):
-        frame.box(metal, x - span_x / 2 - 105, y - span_y / 2 - 105, x + span_x / 2 + 105, y + span_y / 2 + 105)
+LEVELS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUT = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
 
 
 def cuts(name, x1, y1, x2, y2, frame=world):
-    # as many cuts as fit in the box, centred; an array of more than three
-    # rows and three columns needs 0.29 um between cuts (V1.b1, V2.b1)
+    # as many cuts as fit in the box, centred, with the box as the cuts' own
+    # extent; an array of more than three rows and three columns needs
+    # 0.29 um between cuts (V1.b1 to V4.b1)
+    size, space = (420, 420) if name == "topvia1" else (190, 220)
+
     def count(span, pitch):
-        return max(1, int((span - 190) // pitch) + 1)
-    pitch = 410
-    if count(x2 - x1, pitch) > 3 and count(y2 - y1, pitch) > 3:
-        pitch = 480
+        return int((span - size) // pitch) + 1
+
+    if count(x2 - x1, size + space) > 3 and count(y2 - y1, size + space) > 3 and name != "topvia1":
+        space = 290
+    pitch = size + space
     nx, ny = count(x2 - x1, pitch), count(y2 - y1, pitch)
+    assert nx > 0 and ny > 0, (name, x1, y1, x2, y2)
     for i in range(nx):
         for j in range(ny):
             cx = (x1 + x2) / 2 + (i - (nx - 1) / 2) * pitch
             cy = (y1 + y2) / 2 + (j - (ny - 1) / 2) * pitch
-            frame.box(name, cx - 95, cy - 95, cx + 95, cy + 95)
+            frame.box(name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def stack(low, high, x1, y1, x2, y2, frame=world):
+    # the metals from low to high over the box, with cuts between them held
+    # 50 nm inside it (420 nm under TopMetal1, TV1.d)
+    first, last = LEVELS.index(low), LEVELS.index(high)
+    for name in LEVELS[first:last + 1]:
+        frame.box(name, x1, y1, x2, y2)
+    for name in LEVELS[first:last]:
+        if name == "m5":
+            ix = iy = 420
+        else:
+            # a narrow stack keeps the endcap enclosure along its length only
+            ix = min(50, (x2 - x1 - 190) / 2)
+            iy = min(50, (y2 - y1 - 190) / 2)
+            assert min(ix, iy) >= 10 and max(ix, iy) >= 50, (x1, y1, x2, y2)
+        cuts(CUT[name], x1 + ix, y1 + iy, x2 - ix, y2 - iy, frame)
+
+
+def via(low, high, x, y, nx=1, ny=1, frame=world):
+    # a square stack for nx by ny single-pitch cuts around (x, y)
+    half_x = ((nx - 1) * 410 + 190) / 2 + 60
+    half_y = ((ny - 1) * 410 + 190) / 2 + 60
+    stack(low, high, x - half_x, y - half_y, x + half_x, y + half_y, frame)
 
 
 def strap_via(x, y, frame=world):
@@ -104,8 +126,9 @@ def strap_via(x, y, frame=world):
 
 def label(metal, text, x, y):
     size = 140
-    top.shapes(layout.layer(*PIN[metal])).insert(pya.Box(nm(x - size / 2), nm(y - size / 2), nm(x + size / 2), nm(y + size / 2)))
-    top.shapes(layout.layer(*TEXT[metal])).insert(pya.Text(text, nm(x), nm(y)))
+    number = METAL[metal]
+    top.shapes(layout.layer(number, 2)).insert(pya.Box(nm(x - size / 2), nm(y - size / 2), nm(x + size / 2), nm(y + size / 2)))
+    top.shapes(layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
 
 
 # transistors
@@ -146,6 +169,9 @@ class Mos:
     def strap_y(self):
         return self.finger + 340
 
+    def strap_mid(self):
+        return self.frame.point(mid(self.strap), self.strap_y())
+
     def source(self, k, bus_y, half=80):
         x = self.strip(k)
         self.frame.box("m1", x - half, bus_y, x + half, 0)
@@ -154,16 +180,12 @@ class Mos:
         x = self.strip(k)
         self.frame.box("m1", x - half, 0, x + half, self.finger)
 
-    def rail(self, k, bottom, first_via=300, foot=600):
-        # Metal2 over the whole strip, tied to its Metal1 every micron, and
-        # wider over the foot, where it carries most of the strip's current
+    def rail(self, k, y1, y2, half=100):
+        # Metal2 over the strip, tied to its Metal1 every micron
         x = self.strip(k)
-        top = self.finger - 460
-        self.widen(k, 130)
-        self.frame.box("m2", x - 100, bottom, x + 100, top)
-        self.frame.box("m2", x - 150, bottom, x + 150, foot)
-        y = first_via
-        while y + 240 <= top:
+        self.frame.box("m2", x - half, y1, x + half, y2)
+        y = 300
+        while y + 190 <= self.finger - 300:
             self.frame.box("via1", x - 95, y, x + 95, y + 190)
             y += 1000
 
@@ -174,13 +196,20 @@ class Mos:
         self.frame.box("m1", min(x - 80, self.strap[0]), self.finger + 220, max(x + 80, self.strap[1]), self.finger + 460)
 
     def drain(self, k, bus_y):
-        # Metal2 lands only at the foot of the strip, to keep it off the
-        # fingers and off the output node
+        # Metal2 lands only at the foot of the strip
         x = self.strip(k)
         self.frame.box("m1", x - 105, 0, x + 105, 900)
         for y in (200, 610):
             self.frame.box("via1", x - 95, y, x + 95, y + 190)
         self.frame.box("m2", x - 100, bus_y, x + 100, 850)
+
+    def xs(self, parity):
+        # world x of the strips of one parity
+        return [self.frame.x(self.strip(k)) for k in range(self.ng + 1) if k % 2 == parity]
+
+    def span(self):
+        a, b = self.frame.x(0), self.frame.x(self.width)
+        return min(a, b), max(a, b)
 
 
 def mos_unit(row, x, kind, w, l, ng, mirror=False):
@@ -189,7 +218,11 @@ def mos_unit(row, x, kind, w, l, ng, mirror=False):
 
 
 def ring(kind, x1, y1, x2, y2, width=1000):
-    # the bars' own Metal1 stops short of their ends, so the corners get ours
+    # The kit's bars centre their contacts, so a side bar of some lengths puts
+    # its end contacts within 0.18 um of the end bars' (Cnt.b). The ring grows
+    # upwards in 10 nm steps until it does not.
+    while (y2 - y1 - 2 * width - 3020) % 340 < 60:
+        y2 += 10
     bars = [
         (x1, y1, x2, y1 + width),
         (x1, y2 - width, x2, y2),
@@ -198,109 +231,138 @@ def ring(kind, x1, y1, x2, y2, width=1000):
     ]
     for bx1, by1, bx2, by2 in bars:
         pcell(world.sub(bx1, by1), kind, {"w": f"{(bx2 - bx1) / 1000:g}u", "l": f"{(by2 - by1) / 1000:g}u"})
+    # the bars' own Metal1 stops short of their ends, so the corners get ours
     box("m1", x1 + 30, y1 + 30, x2 - 30, y1 + width - 30)
     box("m1", x1 + 30, y2 - width + 30, x2 - 30, y2 - 30)
     box("m1", x1 + 30, y1 + 30, x1 + width - 30, y2 - 30)
     box("m1", x2 - width + 30, y1 + 30, x2 - 30, y2 - 30)
+    if kind == "ntap1":
+        box("nwell", x1 - 240, y1 - 240, x2 + 240, y2 + 240)
+    return x1, y1, x2, y2
 
 
-# floorplan: the NMOS input row on the left in its own guard ring, the PMOS
-# loads as a cross-coupled quad right of it in the n-well, the bias devices
-# below the NMOS row, and the four rsil resistors along the top with their
-# summing-node ends on the left and their feedback ends on the right
+# Floorplan, bottom to top: the capacitors (C_F of both cells, the dummy's
+# input capacitance and the two dominant-pole capacitors), a channel for the
+# feedback ends, the four rsil resistors with their summing ends on the left,
+# and the devices: the NMOS input core on the left, the PMOS loads as a
+# cross-coupled quad in the middle and the output stages on the right. The
+# load and cascode bias sits above the input core.
 
-GAP = 1000
-FINGER = 15000
-NMOS_L, PMOS_L = 160, 800
+W_OUTER = 174000
 
-# input row D A B B A D, A the signal cell, B the dummy cell, D one-finger
-# dummies at vssa. Each input device is two 5-finger halves (75 um each), so
-# the row is common-centroid along x and a linear gradient in threshold or
-# mobility gives both cells the same mean. The halves right of centre are
-# mirrored, which makes the row symmetric finger by finger. Every finger spans
-# the full 15 um height of the row, so a gradient along y moves both cells
-# alike.
+# input core: the input row D A B B A D under the cascode row A B B A, where
+# A is the signal cell and B the dummy cell. Each input device is two
+# 5-finger halves and each cascode two 8-finger halves, every half mirrored
+# right of centre, so both rows are common-centroid along x. Each input half
+# sits under its own cascode half, and x1s joins them locally between the
+# rows; the two signal columns are tied once across the centre in Metal3.
 
-N_SOURCE = (-3000, -500)
-N_DUM_BUS = (-5000, -3300)
-N_SIG_BUS = (-7000, -5300)
+X_CORE = 6810
+COLUMN = 5940
+IN_FINGER, CAS_FINGER = 12000, 15000
+Y_IN = 83000            # top of the input fingers
+Y_C = 88500             # bottom of the cascode fingers
+ROLES = ["sig", "dum", "dum", "sig"]
+centres = [X_CORE + 2470 + i * COLUMN for i in range(4)]
 
-nrow = world.sub(0, 0)
-n_units = []
-x = 0
-for role, mirror in [("dummy", False), ("sig", False), ("dum", False), ("dum", True), ("sig", True), ("dummy", True)]:
-    if role == "dummy":
-        unit = mos_unit(nrow, x, "nmos", FINGER, NMOS_L, 1, mirror)
-    else:
-        unit = mos_unit(nrow, x, "nmos", 5 * FINGER, NMOS_L, 5, mirror)
-    unit.role = role
-    n_units.append(unit)
-    x += unit.width + GAP
-nrow_width = x - GAP
+irow = world.sub(0, Y_IN, mirror_y=True)
+crow = world.sub(0, Y_C)
 
-# An inner strip of an input device carries two fingers, 0.49 mA at ff_hot,
-# and the kit allows Metal1 1 mA/um, so each of these strips has Metal2 over
-# its whole length. Metal1 and Metal2 share the current about equally, so
-# over the lowest few microns, where the current is highest, a drain strip has
-# wider Metal2 and a source strip has Metal3, tied down into the vssa strap.
-# Below the strip a drain rail carries the whole 0.49 mA alone, so it is as
-# wide as the 0.21 um space to the source rails allows.
-for unit in n_units:
+inputs = []
+for i, centre in enumerate(centres):
+    unit = mos_unit(irow, centre - 1500, "nmos", 5 * IN_FINGER, 160, 5, mirror=i >= 2)
+    unit.role = ROLES[i]
+    inputs.append(unit)
+edge = [mos_unit(irow, centres[0] - 1500 - 2940 - 840, "nmos", IN_FINGER, 160, 1),
+        mos_unit(irow, centres[3] + 1500 + 2940, "nmos", IN_FINGER, 160, 1, mirror=True)]
+
+cascodes = []
+for i in range(4):
+    unit = mos_unit(crow, X_CORE + i * COLUMN, "nmos", 8 * CAS_FINGER, 200, 8, mirror=i >= 2)
+    unit.role = ROLES[i]
+    cascodes.append(unit)
+
+CORE_RING = ring("ptap1", 1800, 67600, 34580, 110400)
+
+# input row, bus side up: the vssa bus in Metal1, then the x1s plates.
+# A strip carries two fingers, up to 0.4 mA at ff_hot, so each has Metal2
+# over it; a source strip is stacked up to the vssa strap in Metal4 at its foot.
+N_BUS = (-2500, -500)
+X1S = (-4900, -2900)
+VSSA_Y = (79500, 85300)
+
+for unit in inputs:
     unit.gate_strap()
     for k in range(unit.ng + 1):
-        if unit.role == "dummy":
-            unit.source(k, N_SOURCE[1])
-        elif k % 2 == 0:
-            unit.source(k, N_SOURCE[1], half=220)
-            unit.rail(k, -450, first_via=-400)
-            x = unit.strip(k)
-            unit.frame.box("m3", x - 150, -450, x + 150, 4500)
-            cuts("via2", x - 95, -400, x + 95, 4450, unit.frame)
+        unit.widen(k, 130)
+        x = unit.strip(k)
+        if k % 2 == 0:
+            unit.source(k, N_BUS[0], half=130)
+            unit.rail(k, -2200, unit.finger - 100)
+            stack("m1", "m4", x - 130, -2200, x + 130, -600, unit.frame)
         else:
-            bus = N_DUM_BUS if unit.role == "dum" else N_SIG_BUS
-            unit.rail(k, bus[0], foot=3500)
-            unit.frame.box("m2", unit.strip(k) - 180, bus[1], unit.strip(k) + 180, 0)
-    if unit.role == "dummy":
-        unit.up(0)
-        unit.up(unit.ng)
-box("m1", -2170, N_SOURCE[0], nrow_width + 2170, N_SOURCE[1])
+            unit.rail(k, 0, unit.finger - 100)
+            unit.frame.box("m2", x - 150, X1S[0], x + 150, 0)
+for unit in edge:
+    unit.gate_strap()
+    for k in (0, 1):
+        unit.source(k, N_BUS[0])
+        unit.up(k)
+box("m1", CORE_RING[0] + 500, Y_IN - N_BUS[1], CORE_RING[2] - 500, Y_IN - N_BUS[0])
 
+# cascode row: sources down onto the x1s plates, drains up over the vcas
+# strap to the x1 buses
+X1_DUM = (16000, 17800)
+X1_SIG = (18300, 20100)
 
-def drain_span(units):
-    xs = [unit.frame.point(unit.strip(k), 0).x for unit in units for k in range(unit.ng + 1) if k % 2 == 1]
-    return min(xs), max(xs)
+for unit in cascodes:
+    unit.gate_strap()
+    for k in range(unit.ng + 1):
+        unit.widen(k, 130)
+        x = unit.strip(k)
+        if k % 2 == 0:
+            unit.source(k, -2500, half=130)
+            cuts("via1", x - 95, -2400, x + 95, -700, unit.frame)
+        else:
+            bus = X1_SIG if unit.role == "sig" else X1_DUM
+            unit.rail(k, 200, unit.finger)
+            unit.frame.box("m2", x - 170, unit.finger - 300, x + 170, bus[1])
 
+# x1s plates, one under each column and one under the two dummy-cell columns
+plates = []
+for group in ([0], [1, 2], [3]):
+    xs = [x for i in group for x in inputs[i].xs(1) + cascodes[i].xs(0)]
+    plates.append((min(xs) - 300, max(xs) + 300))
+    box("m2", min(xs) - 300, Y_IN - X1S[1], max(xs) + 300, Y_IN - X1S[0])
+Y_JOIN = (Y_IN + 3300, Y_IN + 4500)
+box("m3", plates[0][1] - 1500, Y_JOIN[0], plates[2][0] + 1500, Y_JOIN[1])
+for plate in (plates[0], plates[2]):
+    end = plate[1] - 1500 if plate is plates[0] else plate[0]
+    stack("m2", "m3", end, Y_JOIN[0], end + 1500, Y_JOIN[1])
 
-def strap_span(unit):
-    a = unit.frame.point(unit.strap[0], 0).x
-    b = unit.frame.point(unit.strap[1], 0).x
-    return min(a, b), max(a, b)
+# x1 buses: the dummy cell's over its own columns, the signal cell's over all
+sig_drains = [x for unit in cascodes if unit.role == "sig" for x in unit.xs(1)]
+dum_drains = [x for unit in cascodes if unit.role == "dum" for x in unit.xs(1)]
+Y_X1_DUM = (Y_C + X1_DUM[0], Y_C + X1_DUM[1])
+Y_X1_SIG = (Y_C + X1_SIG[0], Y_C + X1_SIG[1])
+box("m2", min(dum_drains) - 250, Y_X1_DUM[0], max(dum_drains) + 250, Y_X1_DUM[1])
+box("m2", min(sig_drains) - 250, Y_X1_SIG[0], max(sig_drains) + 250, Y_X1_SIG[1])
 
+# vcas strap across the four halves, out to the left
+Y_VCAS = Y_C + cascodes[0].strap_y()
+box("m1", 3000, Y_VCAS - 120, cascodes[3].span()[1] - 100, Y_VCAS + 120)
+X_VCAS = 3200
+strap_via(X_VCAS, Y_VCAS)
 
-sig_n = [u for u in n_units if u.role == "sig"]
-dum_n = [u for u in n_units if u.role == "dum"]
-N_STRAP_Y = sig_n[0].strap_y()
-
-sig_x = drain_span(sig_n)
-dum_x = drain_span(dum_n)
-box("m2", dum_x[0] - 150, N_DUM_BUS[0], dum_x[1] + 150, N_DUM_BUS[1])
-
-# dummy-cell gate straps joined in Metal1
-box("m1", strap_span(dum_n[0])[1] - 100, N_STRAP_Y - 120, strap_span(dum_n[1])[0] + 100, N_STRAP_Y + 120)
-
-# NMOS guard ring. The PCell centres its contacts along each bar, so the
-# height of the ring decides whether the contacts at its corners keep 0.18 um
-# apart (Cnt.b). A height of 25.8 um failed, and 26.5 um passes.
-NRING = (-2200, N_SIG_BUS[0] - 1300, nrow_width + 2200, FINGER + 3200)
-ring("ptap1", *NRING)
-
-# PMOS loads: two rows of D A B D and D B A D, 10 fingers (150 um) a unit,
-# so each load sits on one diagonal of a cross-coupled quad. The rows face
-# each other across a channel that holds their drain buses and both outputs.
-XP = NRING[2] + 4440
-YP1, YP2 = 1100, -7300
+# PMOS loads: two rows of D A B D and D B A D, 20 fingers a unit, so each
+# load sits on one diagonal of a cross-coupled quad. The rows face each other
+# across a channel that holds their drain buses and the vdda straps.
+XP = 41500
+YP1, YP2 = 93200, 84800
+P_FINGER = 13000
 P_SOURCE = (-1700, -500)
 P_DRAIN = (-3300, -2000)
+QUAD_RING = ring("ntap1", 38800, 67600, 131560, 110400)
 
 prow1 = world.sub(XP, YP1)
 prow2 = world.sub(XP, YP2, mirror_y=True)
@@ -311,22 +373,22 @@ def pmos_row(row, roles):
     x = 0
     for role in roles:
         if role == "dummy":
-            unit = mos_unit(row, x, "pmos", FINGER, PMOS_L, 1)
+            unit = mos_unit(row, x, "pmos", P_FINGER, 1600, 1)
         else:
-            unit = mos_unit(row, x, "pmos", 10 * FINGER, PMOS_L, 10)
+            unit = mos_unit(row, x, "pmos", 20 * P_FINGER, 1600, 20)
         unit.role = role
         units.append(unit)
-        x += unit.width + GAP
+        x += unit.width + 1000
     for unit in units:
         unit.gate_strap()
         for k in range(unit.ng + 1):
             if unit.role == "dummy":
                 unit.source(k, P_SOURCE[1])
                 continue
-            # 0.3 um of Metal1 for the strip's 0.18 mA at ff_hot
             unit.widen(k, 150)
             if k % 2 == 0:
                 unit.source(k, P_SOURCE[1], half=150)
+                stack("m1", "m3", unit.strip(k) - 200, P_SOURCE[0] + 50, unit.strip(k) + 200, P_SOURCE[1] - 50, unit.frame)
             else:
                 unit.drain(k, P_DRAIN[0])
         if unit.role == "dummy":
@@ -334,232 +396,515 @@ def pmos_row(row, roles):
             unit.up(unit.ng)
     # the two load straps joined in Metal1
     unit_a, unit_b = units[1], units[2]
-    unit_a.frame.box("m1", unit_a.strap[1] - 100, unit_a.strap_y() - 120, unit_a.width + GAP + unit_b.strap[0] + 100, unit_a.strap_y() + 120)
-    return units, x - GAP
+    unit_a.frame.box("m1", unit_a.strap[1] - 100, unit_a.strap_y() - 120, unit_a.width + 1000 + unit_b.strap[0] + 100, unit_a.strap_y() + 120)
+    row.box("m1", QUAD_RING[0] + 500 - XP, P_SOURCE[0], QUAD_RING[2] - 500 - XP, P_SOURCE[1])
+    return units
 
 
-p_top, prow_width = pmos_row(prow1, ["dummy", "sig", "dum", "dummy"])
-p_bot, _ = pmos_row(prow2, ["dummy", "dum", "sig", "dummy"])
+p_top = pmos_row(prow1, ["dummy", "sig", "dum", "dummy"])
+p_bot = pmos_row(prow2, ["dummy", "dum", "sig", "dummy"])
 
-# mirror reference and its power-down switch right of the quad
-XB = prow_width + GAP
-mb3 = mos_unit(prow1, XB, "pmos", 10000, PMOS_L, 2)
-mb3.gate_strap()
-mb3.source(0, P_SOURCE[1])
-mb3.source(2, P_SOURCE[1])
-mb3.up(1)
-mo1 = mos_unit(prow2, XB, "pmos", 1000, 130, 1)
-mo1.gate_strap()
-mo1.source(0, P_SOURCE[1])
-mo1.drain(1, P_DRAIN[0])
-X_PBIAS = XP + XB + mb3.width + 1200
-prow2.box("m2", XB + mo1.strip(1) - 100, P_DRAIN[0], X_PBIAS + 200 - XP, P_DRAIN[1])
+# vdda: Metal3 over each source bus, out to a Metal3 to Metal5 bar at the
+# right end of the quad. Each bus carries half of both loads, 2 mA at ff_hot.
+X_VDDA = (128900, 130200)
+Y_P1_SOURCE = (YP1 + P_SOURCE[0], YP1 + P_SOURCE[1])
+Y_P2_SOURCE = (YP2 - P_SOURCE[1], YP2 - P_SOURCE[0])
+for span in (Y_P1_SOURCE, Y_P2_SOURCE):
+    box("m3", p_top[1].span()[0], span[0], X_VDDA[1], span[1])
+stack("m3", "m5", X_VDDA[0], Y_P2_SOURCE[0] + 300, X_VDDA[1], 110000)
+# both loads, 4 mA at ff_hot, come down the bar, so its Metal4 and Metal5
+# also cover the right dummies
+for name in ("m4", "m5"):
+    box(name, X_VDDA[0] - 1700, Y_P2_SOURCE[0] + 300, X_VDDA[1], 110000)
 
-# n-well and its tap ring, with the source buses run into it
-PRING = (XP - 2200, YP2 - FINGER - 2300, XP + XB + mb3.width + 3500, YP1 + FINGER + 2300)
-for row in (prow1, prow2):
-    row.box("m1", PRING[0] - XP, P_SOURCE[0], PRING[2] - XP, P_SOURCE[1])
-box("nwell", PRING[0] - 500, PRING[1] - 500, PRING[2] + 500, PRING[3] + 500)
-ring("ntap1", *PRING)
+# x1 in the channel: the upper left and lower right buses are the signal
+# cell's, joined in Metal2 at the centre; the dummy cell's cross there once
+# in Metal3. Half a load, 1 mA at ff_hot, goes through each join.
+Y_P1_DRAIN = (YP1 + P_DRAIN[0], YP1 + P_DRAIN[1])
+Y_P2_DRAIN = (YP2 - P_DRAIN[1], YP2 - P_DRAIN[0])
+x_centre = p_top[1].span()[1] + 500
+X_CORE_X1 = {"dum": (35000, 36800), "sig": (37400, 39200)}
+X_X1 = {"sig": (134000, 134400), "dum": (134800, 135200)}     # in the output column
 
-# vdda strap: each source bus carries its row's half of both loads, 1.8 mA at
-# ff_hot, to a Metal2 bar over the right side of the tap ring, which joins the
-# rows and carries the port. Metal1 alone is enough for the left unit, so the
-# Metal3 over the bus starts within it, 0.7 um off the drain bus, and is tied
-# to the bus at each source strip from there on.
-Y_STRAP = (P_SOURCE[0] + 500, 0)
-X_VDDA = (PRING[2] - 900, PRING[2] + 600)
-Y_VDDA = (YP2 - Y_STRAP[1], YP1 + Y_STRAP[1])
-x_vdda_start = p_top[0].width + GAP + p_top[1].strip(6) - 300
-for row, units in ((prow1, p_top), (prow2, p_bot)):
-    row.box("m3", x_vdda_start, Y_STRAP[0], X_VDDA[1] - XP, Y_STRAP[1])
-    cuts("via2", X_VDDA[0] + 100 - XP, Y_STRAP[0] + 50, X_VDDA[1] - 100 - XP, Y_STRAP[1] - 50, row)
-    for unit in units[1:3]:
-        for k in range(0, unit.ng + 1, 2):
-            x = unit.strip(k)
-            if unit.frame.point(x, 0).x - XP < x_vdda_start:
-                continue
-            unit.frame.box("m2", x - 200, Y_STRAP[0], x + 200, P_SOURCE[1])
-            for cut in ("via1", "via2"):
-                cuts(cut, x - 150, Y_STRAP[0] + 50, x + 150, P_SOURCE[1] - 50, unit.frame)
-box("m2", X_VDDA[0], Y_VDDA[0], X_VDDA[1], Y_VDDA[1])
-cuts("via1", PRING[2] - 900, Y_VDDA[0] + 50, PRING[2] - 100, Y_VDDA[1] - 50)
-
-# outputs: each load's drain bus runs along its half of the channel between
-# the PMOS rows. tia_out joins its two halves in Metal2 at the centre, and
-# tia_ref crosses it there once in Metal3. From the NMOS row, tia_out enters
-# the upper bus and tia_ref the lower one. The wiring that takes the whole
-# drain current of an input device, up to 2.45 mA at ff_hot, is 1.7 um wide,
-# and a drain bus widens to 1.7 um over the part of its load next to the
-# entry, where it carries more than 1.8 mA.
-P1_BUS = (YP1 + P_DRAIN[0], YP1 + P_DRAIN[1])
-P2_BUS = (YP2 - P_DRAIN[1], YP2 - P_DRAIN[0])
-X_SIG_IN, X_DUM_IN = XP - 3200, XP - 1200
-x_centre = XP + p_top[0].width + GAP + p_top[1].width + GAP / 2
-x_wide = XP + p_top[0].width + GAP + p_top[1].strip(7) + 150
-right_x = drain_span([p_top[2]])
-left_x = drain_span([p_top[1]])
-
-box("m2", X_SIG_IN - 850, P1_BUS[0], x_centre + 550, P1_BUS[1])     # tia_out, upper left
-box("m2", X_SIG_IN - 850, P1_BUS[0] - 400, x_wide, P1_BUS[1])
-box("m2", x_centre - 550, P2_BUS[0], right_x[1] + 150, P2_BUS[1])    # tia_out, lower right
-box("m2", x_centre - 550, P2_BUS[0], x_centre + 550, P1_BUS[1])
-box("m2", right_x[0] - 400, P1_BUS[0], right_x[1] + 150, P1_BUS[1])  # tia_ref, upper right
-box("m2", X_DUM_IN - 850, P2_BUS[0], left_x[1] + 150, P2_BUS[1])    # tia_ref, lower left
-box("m2", X_DUM_IN - 850, P2_BUS[0], x_wide, P2_BUS[1] + 400)
-Y_JUMP = (P1_BUS[0] + P2_BUS[1]) / 2
-x_jump = (right_x[0] + 300, left_x[1] - 300)
-# a jump carries half a load and the level shifter's current, 1.5 mA at ff_hot
-via(2, x_jump[0], mid(P1_BUS), nx=3, ny=2)
-via(2, x_jump[1], mid(P2_BUS), nx=3, ny=2)
-box("m3", x_jump[0] - 600, Y_JUMP - 600, x_jump[0] + 600, mid(P1_BUS))
+top_dum = p_top[2].xs(1)
+bot_dum = p_bot[1].xs(1)
+box("m2", X_CORE_X1["sig"][0], Y_P1_DRAIN[0], x_centre + 550, Y_P1_DRAIN[1])
+box("m2", x_centre - 550, Y_P2_DRAIN[0], X_X1["sig"][1], Y_P2_DRAIN[1])
+box("m2", x_centre - 550, Y_P2_DRAIN[0], x_centre + 550, Y_P1_DRAIN[1])
+box("m2", min(top_dum) - 150, Y_P1_DRAIN[0], X_X1["dum"][1], Y_P1_DRAIN[1])
+box("m2", X_CORE_X1["dum"][0], Y_P2_DRAIN[0], max(bot_dum) + 150, Y_P2_DRAIN[1])
+# a whole load's current, 2 mA at ff_hot, enters each bus at its left end,
+# so Metal3 doubles the bus up to the crossing
+box("m3", X_CORE_X1["sig"][0], Y_P1_DRAIN[0], x_centre - 600, Y_P1_DRAIN[1])
+box("m3", X_CORE_X1["dum"][0], Y_P2_DRAIN[0], max(bot_dum) - 1200, Y_P2_DRAIN[1])
+cuts("via2", X_CORE_X1["sig"][1] + 500, Y_P1_DRAIN[0] + 50, x_centre - 650, Y_P1_DRAIN[1] - 50)
+cuts("via2", X_CORE_X1["dum"][1] + 500, Y_P2_DRAIN[0] + 50, max(bot_dum) - 1700, Y_P2_DRAIN[1] - 50)
+Y_JUMP = mid((Y_P2_DRAIN[1], Y_P1_DRAIN[0]))
+x_jump = (min(top_dum) + 600, max(bot_dum) - 600)
+stack("m2", "m3", x_jump[0] - 600, Y_P1_DRAIN[0], x_jump[0] + 600, Y_P1_DRAIN[1])
+stack("m2", "m3", x_jump[1] - 600, Y_P2_DRAIN[0], x_jump[1] + 600, Y_P2_DRAIN[1])
+box("m3", x_jump[0] - 600, Y_JUMP - 600, x_jump[0] + 600, Y_P1_DRAIN[1])
 box("m3", x_jump[1] - 600, Y_JUMP - 600, x_jump[0] + 600, Y_JUMP + 600)
-box("m3", x_jump[1] - 600, mid(P2_BUS), x_jump[1] + 600, Y_JUMP + 600)
+box("m3", x_jump[1] - 600, Y_P2_DRAIN[0], x_jump[1] + 600, Y_JUMP + 600)
 
-box("m2", sig_x[0] - 150, N_SIG_BUS[0], X_SIG_IN + 850, N_SIG_BUS[1])
-box("m2", X_SIG_IN - 850, N_SIG_BUS[0], X_SIG_IN + 850, P1_BUS[1])
-x_dum_via = dum_x[1] - 460
-via(2, x_dum_via, mid(N_DUM_BUS), nx=3, ny=3)
-box("m3", x_dum_via - 610, N_DUM_BUS[0], X_DUM_IN + 610, N_DUM_BUS[1])
-via(2, X_DUM_IN, mid(N_DUM_BUS), nx=3, ny=3)
-box("m2", X_DUM_IN - 850, P2_BUS[0], X_DUM_IN + 850, mid(N_DUM_BUS) + 610)
+# x1 from the cascodes down the gap between the core and the quad
+box("m3", min(dum_drains) + 250, Y_X1_DUM[0], X_CORE_X1["dum"][1], Y_X1_DUM[1])
+stack("m2", "m3", max(dum_drains) - 1000, Y_X1_DUM[0], max(dum_drains) + 250, Y_X1_DUM[1])
+box("m3", X_CORE_X1["dum"][0], Y_P2_DRAIN[0], X_CORE_X1["dum"][1], Y_X1_DUM[1])
+stack("m2", "m3", X_CORE_X1["dum"][0], Y_P2_DRAIN[0], X_CORE_X1["dum"][1], Y_P2_DRAIN[1])
+box("m2", max(sig_drains), Y_X1_SIG[0], X_CORE_X1["sig"][1], Y_X1_SIG[1])
+stack("m2", "m3", X_CORE_X1["sig"][0], Y_X1_SIG[0], X_CORE_X1["sig"][1], Y_X1_SIG[1])
+box("m3", X_CORE_X1["sig"][0], Y_P1_DRAIN[0], X_CORE_X1["sig"][1], Y_X1_SIG[1])
+stack("m2", "m3", X_CORE_X1["sig"][0], Y_P1_DRAIN[0], X_CORE_X1["sig"][1], Y_P1_DRAIN[1])
 
-# summing nodes: sum_sig in Metal2 to both A straps, sum_dum in Metal3 to the
-# joined B straps, each from its resistor's left end
-XR = -1500
-YR = {"dummy_low": 21000, "sig": 23000, "dum": 25000, "dummy_high": 27000}
-X_SUM_SIG, X_SUM_DUM = -3000, -4000
-Y_SUM_SIG = (FINGER + 1000, FINGER + 1400)
-Y_SUM_DUM = (FINGER + 3800, FINGER + 4300)
+# output stages. The NMOS part (xm7, xrs, the power-down pull-downs and xrz)
+# sits in its own guard ring under the PMOS part (xm5 with the x1 pull-ups,
+# then xm8), so dd runs straight down from xm5 to xm7.
+OUT_RING = ring("ptap1", 133000, 67600, 171680, 79600)
+OUT_WELL = ring("ntap1", 133000, 80200, 171680, 115500)
 
-a_centres = [mid(strap_span(u)) for u in sig_n]
-for xa in a_centres:
-    strap_via(xa, N_STRAP_Y)
-    box("m2", xa - 100, N_STRAP_Y - 145, xa + 100, Y_SUM_SIG[1])
-box("m2", X_SUM_SIG - 200, Y_SUM_SIG[0], max(a_centres) + 100, Y_SUM_SIG[1])
-box("m2", X_SUM_SIG - 200, Y_SUM_SIG[0], X_SUM_SIG + 200, YR["sig"] - 300)
-box("m2", X_SUM_SIG - 200, YR["sig"] - 700, -2050, YR["sig"] - 300)
+# The kit's n-well ties draw nBuLay, and two of one net closer than 1.5 um
+# fail NBL.b, so the wells of the quad and the output stages are one.
+for name in ("nwell", "nbulay"):
+    box(name, QUAD_RING[2] - 240, OUT_WELL[1] - 240, OUT_WELL[0] + 240, QUAD_RING[3] + 240)
 
-xb = nrow_width / 2
-via(1, xb, N_STRAP_Y)
-via(2, xb, N_STRAP_Y)
-box("m3", xb - 200, N_STRAP_Y, xb + 200, Y_SUM_DUM[1])
-box("m3", X_SUM_DUM - 200, Y_SUM_DUM[0], xb + 200, Y_SUM_DUM[1])
-box("m3", X_SUM_DUM - 200, Y_SUM_DUM[0], X_SUM_DUM + 200, YR["dum"] - 300)
-box("m3", X_SUM_DUM - 200, YR["dum"] - 700, -2050, YR["dum"] - 300)
+Y5 = OUT_WELL[1] + 1000 + 1700 - P_DRAIN[0]
+Y8 = 102300
+Y7 = 73200
+row5 = world.sub(0, Y5)
+row8 = world.sub(0, Y8)
+row7 = world.sub(0, Y7)
+m5 = {"sig": mos_unit(row5, 135700, "pmos", 80000, 200, 8), "dum": mos_unit(row5, 141640, "pmos", 80000, 200, 8)}
+m8 = {"sig": mos_unit(row8, 135700, "pmos", 80000, 1600, 8), "dum": mos_unit(row8, 152840, "pmos", 80000, 1600, 8)}
+m7 = {"sig": mos_unit(row7, 141600, "nmos", 12000, 130, 4), "dum": mos_unit(row7, 144940, "nmos", 12000, 130, 4)}
+pdd = {"sig": mos_unit(row7, 152600, "nmos", 500, 130, 1), "dum": mos_unit(row7, 154410, "nmos", 500, 130, 1)}
+px1_row = world.sub(0, 96200, mirror_y=True)
+px1 = {"sig": mos_unit(px1_row, 147580, "pmos", 500, 130, 1), "dum": mos_unit(px1_row, 149390, "pmos", 500, 130, 1)}
+
+for unit in list(m5.values()) + list(m8.values()):
+    unit.gate_strap()
+    for k in range(unit.ng + 1):
+        unit.widen(k, 130)
+        if k % 2 == 0:
+            unit.source(k, P_SOURCE[1], half=130)
+        else:
+            unit.drain(k, P_DRAIN[0])
+for row in (row5, row8):
+    row.box("m1", OUT_WELL[0] + 500, P_SOURCE[0], OUT_WELL[2] - 500, P_SOURCE[1])
+
+# xm7 sinks up to 1.3 mA at ff_hot, 0.65 mA in a drain strip, so every strip
+# has Metal2 and Metal3 over it. The two outputs leave on separate buses: the
+# signal cell's in Metal2 and Metal3 lowest, the dummy cell's in Metal2 and
+# Metal4 above it, then the vssa bus in Metal1 under a Metal4 strap.
+N7_SOURCE = (-1200, -400)
+N7_OUT = {"dum": (-2300, -1500), "sig": (-3400, -2600)}
+Y_OUT = {cell: (Y7 + span[0], Y7 + span[1]) for cell, span in N7_OUT.items()}
+Y_VSSA7 = (Y7 - 1200, Y7 - 300)
+
+for cell, unit in m7.items():
+    unit.gate_strap()
+    for k in range(unit.ng + 1):
+        x = unit.strip(k)
+        unit.widen(k, 140)
+        # the rails stop short of the finger ends to keep off the strap's vias
+        unit.frame.box("m3", x - 100, 0, x + 100, unit.finger - 200)
+        unit.rail(k, 0, unit.finger - 200)
+        cuts("via2", x - 95, 300, x + 95, unit.finger - 300, unit.frame)
+        if k % 2 == 0:
+            unit.source(k, N7_SOURCE[0], half=140)
+            stack("m1", "m4", x - 130, N7_SOURCE[0] + 50, x + 130, N7_SOURCE[1] - 50, unit.frame)
+            unit.frame.box("m2", x - 100, N7_SOURCE[1] - 100, x + 100, 0)
+            unit.frame.box("m3", x - 100, N7_SOURCE[1] - 100, x + 100, 0)
+        else:
+            bottom = N7_OUT[cell][0]
+            unit.frame.box("m2", x - 150, bottom, x + 150, 0)
+            unit.frame.box("m3", x - 150, bottom if cell == "sig" else N7_OUT["dum"][0], x + 150, 0)
+            if cell == "dum":
+                stack("m3", "m4", x - 150, N7_OUT["dum"][0], x + 150, N7_OUT["dum"][1], unit.frame)
+for unit in pdd.values():
+    unit.gate_strap()
+    unit.source(0, N7_SOURCE[0])
+    stack("m1", "m4", unit.strip(0) - 130, N7_SOURCE[0] + 50, unit.strip(0) + 130, N7_SOURCE[1] - 50, unit.frame)
+box("m1", OUT_RING[0] + 500, Y7 + N7_SOURCE[0], pdd["dum"].span()[1], Y7 + N7_SOURCE[1])
+box("m4", OUT_RING[0] - 1000, Y_VSSA7[0], pdd["dum"].span()[1], Y_VSSA7[1])
+
+# output buses and their pins at the right edge
+out_x0 = {cell: min(unit.xs(1)) - 150 for cell, unit in m7.items()}
+box("m2", out_x0["sig"], Y_OUT["sig"][0], W_OUTER, Y_OUT["sig"][1])
+box("m3", out_x0["sig"], Y_OUT["sig"][0], W_OUTER, Y_OUT["sig"][1])
+box("m2", out_x0["dum"], Y_OUT["dum"][0], W_OUTER, Y_OUT["dum"][1])
+box("m4", out_x0["dum"], Y_OUT["dum"][0], W_OUTER, Y_OUT["dum"][1])
+for cell in ("sig", "dum"):
+    stack("m2", "m4" if cell == "dum" else "m3", W_OUTER - 1500, Y_OUT[cell][0], W_OUTER, Y_OUT[cell][1])
+
+# xrs between out and dd, xrz between x1 and cx1
+X_RS = {"sig": 148500, "dum": 150400}
+X_RZ = {"sig": 135400, "dum": 138300}
+Y_RS, Y_RZ = 70400, 74000
+for cell in ("sig", "dum"):
+    pcell(world.sub(X_RS[cell], Y_RS), "rppd", {"w": "1u", "l": "5.8u"})
+    pcell(world.sub(X_RZ[cell], Y_RZ), "rppd", {"w": "2u", "l": "1u"})
+rs_head = {cell: {"low": (X_RS[cell] + 20, Y_RS - 430, X_RS[cell] + 980, Y_RS - 130),
+                  "high": (X_RS[cell] + 20, Y_RS + 5930, X_RS[cell] + 980, Y_RS + 6230)} for cell in X_RS}
+rz_head = {cell: {"low": (X_RZ[cell] + 20, Y_RZ - 430, X_RZ[cell] + 1980, Y_RZ - 130),
+                  "high": (X_RZ[cell] + 20, Y_RZ + 1130, X_RZ[cell] + 1980, Y_RZ + 1430)} for cell in X_RZ}
+
+# xrs low ends onto the output buses
+hx1, hy1, hx2, hy2 = rs_head["sig"]["low"]
+stack("m1", "m2", hx1, Y_OUT["sig"][0], hx2, hy2)
+hx1, hy1, hx2, hy2 = rs_head["dum"]["low"]
+box("m1", hx1, hy1, hx2, Y_OUT["dum"][1])
+stack("m1", "m2", hx1, Y_OUT["dum"][0], hx2, Y_OUT["dum"][1])
+
+# dd: the signal cell's in Metal3 over the dummy cell's in Metal2
+Y_DD = {"dum": (77000, 77400), "sig": (77700, 78100)}
+for unit in m5.values():
+    xs = unit.xs(1)
+    box("m2", min(xs) - 150, Y5 + P_DRAIN[0], max(xs) + 150, Y5 + P_DRAIN[1])
+for unit in m8.values():
+    xs = unit.xs(1)
+    box("m2", min(xs) - 150, Y8 + P_DRAIN[0], max(xs) + 150, Y8 + P_DRAIN[1])
+
+x_dd = {"sig": m5["sig"].xs(1)[1], "dum": m5["dum"].xs(1)[1]}
+stack("m2", "m3", x_dd["sig"] - 200, Y5 + P_DRAIN[0], x_dd["sig"] + 200, Y5 + P_DRAIN[0] + 700)
+box("m3", x_dd["sig"] - 200, Y_DD["sig"][0], x_dd["sig"] + 200, Y5 + P_DRAIN[0] + 700)
+box("m2", x_dd["dum"] - 200, Y_DD["dum"][0], x_dd["dum"] + 200, Y5 + P_DRAIN[0])
+dd_ends = {"sig": [], "dum": []}
+for cell in ("sig", "dum"):
+    strap = m7[cell].strap_mid()
+    strap_via(strap.x, strap.y)
+    hx1, hy1, hx2, hy2 = rs_head[cell]["high"]
+    box("via1", mid((hx1, hx2)) - 95, mid((hy1, hy2)) - 95, mid((hx1, hx2)) + 95, mid((hy1, hy2)) + 95)
+    dd_ends[cell] = [strap.x, mid((hx1, hx2))]
+    for x, y in zip(dd_ends[cell], (strap.y, mid((hy1, hy2)))):
+        box("m2", x - 200, y - 145, x + 200, Y_DD["dum"][1] if cell == "dum" else 76700)
+        if cell == "sig":
+            stack("m2", "m3", x - 200, 76300, x + 200, 76700)
+            box("m3", x - 200, 76300, x + 200, Y_DD["sig"][1])
+# xpdd drains climb past the xpdd straps
+for cell, unit in pdd.items():
+    x = unit.strip(1)
+    unit.rail(1, 0, Y_DD["dum"][1] - Y7 if cell == "dum" else 76700 - Y7)
+    unit.frame.box("m1", x - 105, 0, x + 105, unit.finger)
+    unit.frame.box("via1", x - 95, 155, x + 95, 345)
+    if cell == "sig":
+        stack("m2", "m3", unit.frame.x(x) - 200, 76300, unit.frame.x(x) + 200, 76700)
+        box("m3", unit.frame.x(x) - 200, 76300, unit.frame.x(x) + 200, Y_DD["sig"][1])
+    dd_ends[cell].append(unit.frame.x(x))
+for cell in ("sig", "dum"):
+    xs = dd_ends[cell] + [x_dd[cell]]
+    box("m3" if cell == "sig" else "m2", min(xs) - 200, Y_DD[cell][0], max(xs) + 200, Y_DD[cell][1])
+
+# x1 from the channel into the output column: to the xm5 gates, the
+# pull-ups and the xrz ends. The dummy cell's runs in Metal3 where it
+# crosses the signal cell's.
+Y_X1_LINE = {"sig": (97000, 97400), "dum": (97800, 98200)}
+Y_EXIT = {"sig": Y_P2_DRAIN, "dum": Y_P1_DRAIN}
+for cell in ("sig", "dum"):
+    stack("m2", "m3", X_X1[cell][0], Y_EXIT[cell][0], X_X1[cell][1], Y_EXIT[cell][1])
+rz_top = {"sig": (75130, 75430), "dum": (75900, 76300)}
+box("m3", X_X1["sig"][0], rz_top["sig"][0], X_X1["sig"][1], Y_X1_LINE["sig"][1])
+box("m3", X_X1["dum"][0], rz_top["dum"][0], X_X1["dum"][1], Y_X1_LINE["dum"][1])
+stack("m2", "m3", X_X1["sig"][0], rz_top["sig"][0] - 100, X_X1["sig"][1], rz_top["sig"][1] + 100)
+stack("m2", "m3", X_X1["dum"][0], rz_top["dum"][0], X_X1["dum"][1], rz_top["dum"][1])
+for cell in ("sig", "dum"):
+    hx1, hy1, hx2, hy2 = rz_head[cell]["high"]
+    box("m2", X_X1[cell][0], rz_top[cell][0], hx2, rz_top[cell][1])
+    box("m1", hx1, hy1, hx2, rz_top[cell][1])
+    stack("m1", "m2", hx1, rz_top[cell][0], hx2, rz_top[cell][1])
+
+px1_drain = {cell: unit.frame.x(unit.strip(1)) for cell, unit in px1.items()}
+stack("m2", "m3", X_X1["sig"][0], Y_X1_LINE["sig"][0], X_X1["sig"][1], Y_X1_LINE["sig"][1])
+box("m2", X_X1["sig"][0], Y_X1_LINE["sig"][0], px1_drain["sig"] + 105, Y_X1_LINE["sig"][1])
+box("m3", X_X1["dum"][0], Y_X1_LINE["dum"][0], px1_drain["dum"] + 200, Y_X1_LINE["dum"][1])
+strap = m5["sig"].strap_mid()
+strap_via(strap.x, strap.y)
+box("m2", strap.x - 200, strap.y - 145, strap.x + 200, Y_X1_LINE["sig"][1])
+strap = m5["dum"].strap_mid()
+stack("m1", "m3", strap.x - 320, strap.y - 120, strap.x + 320, strap.y + 120)
+box("m3", strap.x - 200, strap.y - 120, strap.x + 200, Y_X1_LINE["dum"][1])
+
+# pull-ups: drains up to x1, sources over to the ring in Metal2, gates
+# joined and out to pdn_b on the right
+Y_PX1_VDDA = (96350, 96650)
+for cell, unit in px1.items():
+    unit.gate_strap()
+    xs, xd = unit.strip(0), unit.strip(1)
+    unit.frame.box("m1", xs - 105, -500, xs + 105, 0)
+    unit.frame.box("via1", xs - 95, -395, xs + 95, -205)
+    if cell == "sig":
+        unit.frame.box("m1", xd - 105, -1200, xd + 105, 0)
+        unit.frame.box("via1", xd - 95, -1095, xd + 95, -905)
+    else:
+        unit.frame.box("m1", xd - 105, -2000, xd + 105, 0)
+        stack("m1", "m3", xd - 200, -2000, xd + 200, -1600, unit.frame)
+box("m2", px1["sig"].span()[0], Y_PX1_VDDA[0], OUT_WELL[2] - 100, Y_PX1_VDDA[1])
+stack("m1", "m2", OUT_WELL[2] - 900, Y_PX1_VDDA[0], OUT_WELL[2] - 100, Y_PX1_VDDA[1])
+
+X_PDN_B, X_PDN = (169200, 169600), (169900, 170300)
+y_px1 = px1["sig"].strap_mid().y
+box("m1", px1["sig"].span()[0] + 200, y_px1 - 120, X_PDN_B[1], y_px1 + 120)
+stack("m1", "m3", X_PDN_B[0] - 50, y_px1 - 260, X_PDN_B[1] + 50, y_px1 + 260)
+y_pdd = pdd["sig"].strap_mid().y
+box("m1", pdd["sig"].span()[0] + 200, y_pdd - 120, X_PDN[1], y_pdd + 120)
+stack("m1", "m3", X_PDN[0] - 50, y_pdd - 260, X_PDN[1] + 50, y_pdd + 260)
+
+# xm8 drains down the free right part of the xm5 row onto the output buses
+X_OUT_DOWN = {"sig": (160000, 161000), "dum": (163500, 164500)}
+x_end = max(m8["sig"].xs(1)) + 150
+stack("m2", "m3", x_end - 800, Y8 + P_DRAIN[0], x_end, Y8 + P_DRAIN[1])
+box("m3", x_end - 800, Y8 + P_DRAIN[0], X_OUT_DOWN["sig"][1], Y8 + P_DRAIN[1])
+box("m3", X_OUT_DOWN["sig"][0], Y_OUT["sig"][0], X_OUT_DOWN["sig"][1], Y8 + P_DRAIN[1])
+stack("m2", "m3", X_OUT_DOWN["dum"][0], Y8 + P_DRAIN[0], X_OUT_DOWN["dum"][1], Y8 + P_DRAIN[1])
+box("m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y8 + P_DRAIN[1])
+stack("m2", "m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y_OUT["dum"][1])
+
+# pbias: a Metal3 bar over the right side of the quad's ring from the lower
+# load strap up to the xm8 straps
+X_PBIAS = (130600, 131000)
+Y_PBIAS = 113600
+y_low = YP2 - p_bot[2].strap_y()
+y_high = YP1 + p_top[2].strap_y()
+box("m3", X_PBIAS[0], y_low - 200, X_PBIAS[1], Y_PBIAS + 200)
+for y, unit in ((y_low, p_bot[2]), (y_high, p_top[2])):
+    x_strap = unit.frame.x(unit.strap[1]) - 400
+    strap_via(x_strap, y)
+    box("m2", x_strap - 145, y - 200, X_PBIAS[1], y + 200)
+    stack("m2", "m3", X_PBIAS[0], y - 200, X_PBIAS[1], y + 200)
+for unit in m8.values():
+    strap = unit.strap_mid()
+    strap_via(strap.x, strap.y)
+    box("m2", strap.x - 145, strap.y - 145, strap.x + 145, Y_PBIAS + 200)
+box("m2", X_PBIAS[0], Y_PBIAS - 200, m8["dum"].strap_mid().x + 145, Y_PBIAS + 200)
+stack("m2", "m3", X_PBIAS[0], Y_PBIAS - 200, X_PBIAS[1], Y_PBIAS + 200)
+
+# vssa: a Metal4 strap from the port at the left edge over the input core's
+# source bus and the quad, down into the output stages' source bus
+box("m4", 0, VSSA_Y[0], OUT_RING[0] + 1000, VSSA_Y[1])
+box("m4", OUT_RING[0] - 1000, Y_VSSA7[0], OUT_RING[0] + 1000, VSSA_Y[1])
+stack("m1", "m4", 100, VSSA_Y[0] + 100, 900, VSSA_Y[1] - 100)
+stack("m1", "m4", CORE_RING[0] + 100, VSSA_Y[0] + 100, CORE_RING[0] + 900, VSSA_Y[1] - 100)
 
 # feedback resistors, one rsil PCell each (w 1 um, l 144.4 um as in the
 # schematic), side by side between two dummies whose ends are tied to vssa
-OUTER = (-7000, PRING[1] - 4100, 146000, YR["dummy_high"] + 2500)
+XR = 5000
+YR = {"dummy_low": 60000, "sig": 62000, "dum": 64000, "dummy_high": 66000}
 for name, y in YR.items():
     pcell(Frame(pya.Trans(3, False, XR, y)), "rsil", {"w": "1u", "l": "144.4u"})
-    left = (XR - 330, y - 980, XR - 70, y - 20)
-    right = (XR + 144470, y - 980, XR + 144730, y - 20)
     if name.startswith("dummy"):
-        box("m1", OUTER[0] + 30, left[1], left[2], left[3])
-        box("m1", right[0], right[1], OUTER[2] - 30, right[3])
-    else:
-        box("m1", -2400, left[1], left[2], left[3])
-        box("m1", right[0], right[1], right[0] + 1000, right[3])
-        via(1, -2050, y - 500, ny=2)
-        via(1, right[0] + 550, y - 500, ny=2)
-via(2, -2050, YR["dum"] - 500, ny=2)
+        box("m1", 30, y - 980, XR - 70, y - 20)
+        box("m1", XR + 144470, y - 980, W_OUTER - 30, y - 20)
 
-# outer substrate ring, tied to the NMOS guard ring
-ring("ptap1", *OUTER)
-box("m1", 15000, OUTER[1] + 500, 16000, NRING[1] + 500)
+# summing nodes: both run down the left edge in Metal2, sum_sig from the A
+# straps and sum_dum from the joined B straps, past their resistors' ends to
+# the bottom plates of their C_F; sum_dum goes on to the top plate of xcdum
+X_SUM = {"dum": (1200, 1500), "sig": (3300, 3600)}
+Y_SUM_SIG = (69400, 69800)
+Y_SUM_DUM = (68700, 69100)
+for unit in (inputs[0], inputs[3]):
+    strap = unit.strap_mid()
+    strap_via(strap.x, strap.y)
+    box("m2", strap.x - 145, Y_SUM_SIG[0], strap.x + 145, strap.y + 145)
+box("m2", X_SUM["sig"][0], Y_SUM_SIG[0], inputs[3].strap_mid().x + 145, Y_SUM_SIG[1])
+b_left, b_right = inputs[1].strap_mid(), inputs[2].strap_mid()
+box("m1", b_left.x, b_left.y - 120, b_right.x, b_left.y + 120)
+x_b = (b_left.x + b_right.x) / 2
+via("m1", "m3", x_b, b_left.y, nx=2)
+box("m3", x_b - 200, Y_SUM_DUM[0], x_b + 200, b_left.y)
+box("m3", X_SUM["dum"][0], Y_SUM_DUM[0], x_b + 200, Y_SUM_DUM[1])
+stack("m2", "m3", X_SUM["dum"][0], Y_SUM_DUM[0], X_SUM["dum"][1], Y_SUM_DUM[1])
 
-# vssa strap: Metal3 over the NMOS source bus and out over both rings to the
-# port at the left edge, where Metal1 to Metal3 are stacked. It reaches up
-# over the foot of the row for width and keeps 0.6 um off the drain bus below.
-VSSA = (N_SOURCE[0] + 300, 1000)
-x_vssa_end = n_units[4].frame.point(n_units[4].strip(0), 0).x + 300
-box("m3", OUTER[0], VSSA[0], x_vssa_end, VSSA[1])
-box("m2", OUTER[0] + 30, VSSA[0], -100, VSSA[1])
-box("m1", OUTER[0] + 30, N_SOURCE[0], -2170, N_SOURCE[1])
-cuts("via1", OUTER[0] + 2000, VSSA[0] + 50, -200, N_SOURCE[1] - 50)
-cuts("via2", OUTER[0] + 2000, VSSA[0] + 50, -200, VSSA[1] - 50)
+Y_CF = {"sig": 36300, "dum": 17700}
+X_CF = 4600
+Y_CDUM = 4000
+X_CDUM = 26600
+Y_CX1 = 8300
+X_CX1 = {"sig": 77300, "dum": 123700}
+box("m2", X_SUM["sig"][0], 42500, X_SUM["sig"][1], Y_SUM_SIG[1])
+box("m2", X_SUM["dum"][0], 7800, X_SUM["dum"][1], Y_SUM_DUM[1])
+for cell, y in (("sig", YR["sig"]), ("dum", YR["dum"])):
+    box("m1", X_SUM[cell][0] - 50, y - 900, XR - 70, y - 100)
+    stack("m1", "m2", X_SUM[cell][0], y - 900, X_SUM[cell][1], y - 100)
 
-# load bias: mo2, mb1 and mb2 below the NMOS row, sources into the outer ring
-YB = OUTER[1] + 2200
-brow = world.sub(0, YB)
-mo2 = mos_unit(brow, 0, "nmos", 500, 130, 1)
-mb1 = mos_unit(brow, 2000, "nmos", 4000, 4000, 1)
-mb2 = mos_unit(brow, 8000, "nmos", 9000, 4000, 1)
-for unit in (mo2, mb1, mb2):
+# capacitors: C_F of both cells in a column at the left, then xcdum and cx1
+for cell in ("sig", "dum"):
+    pcell(world.sub(X_CF, Y_CF[cell]), "cmim", {"w": "16u", "l": "16u"})
+    pcell(world.sub(X_CX1[cell], Y_CX1), "cmim", {"w": "44u", "l": "44u"})
+pcell(world.sub(X_CDUM, Y_CDUM), "cmim", {"w": "48.3u", "l": "48.3u"})
+
+# C_F bottom plates to the summing nodes
+stack("m2", "m5", X_SUM["sig"][0], Y_CF["sig"] + 6500, X_CF - 300, Y_CF["sig"] + 9500)
+stack("m2", "m5", X_SUM["dum"][0], Y_CF["dum"] + 6500, X_CF - 300, Y_CF["dum"] + 9500)
+
+# xcdum: top plate out to the left onto sum_dum, bottom plate down to the ring
+box("tm1", 21800, 7000, X_CDUM + 3000, 9000)
+stack("m2", "tm1", 21800, 7000, 25400, 9000)
+box("m2", X_SUM["dum"][0], 7800, 21800, 8200)
+stack("m1", "m5", X_CDUM + 3000, 1300, X_CDUM + 45000, Y_CDUM - 500)
+box("m1", X_CDUM + 3000, 500, X_CDUM + 45000, 1300)
+
+# C_F top plates out to the right onto the feedback ends, which come back
+# from the resistors along a channel under them, fb_sig above fb_dum
+Y_FB_TRACK = {"sig": (56000, 57000), "dum": (54000, 55000)}
+X_FB_DOWN = {"sig": (22200, 23000), "dum": (24000, 24800)}
+X_FB_UP = {"sig": (150000, 150800), "dum": (152000, 152800)}
+for cell in ("sig", "dum"):
+    y = Y_CF[cell] + 7000
+    box("tm1", X_CF + 12000, y, 23500, y + 2000)
+    stack("m4", "tm1", 21800, y, 23500, y + 2000)
+    box("m4", X_FB_DOWN[cell][0], y + 500, X_FB_DOWN[cell][1], Y_FB_TRACK[cell][1])
+    box("m4", 23000, y + 500, X_FB_DOWN[cell][1], y + 1500)
+    box("m4", X_FB_DOWN[cell][0], Y_FB_TRACK[cell][0], X_FB_UP[cell][1], Y_FB_TRACK[cell][1])
+    yr = YR[cell]
+    box("m4", X_FB_UP[cell][0], Y_FB_TRACK[cell][0], X_FB_UP[cell][1], yr - 100)
+    box("m1", XR + 144470, yr - 900, X_FB_UP[cell][1], yr - 100)
+    stack("m1", "m4", X_FB_UP[cell][0], yr - 900, X_FB_UP[cell][1], yr - 100)
+    box("m3", X_FB_UP[cell][0], yr - 900, W_OUTER, yr - 100)
+
+# cx1: bottom plates bridged and tied to vdda down the right edge; top plates
+# out at the top in Metal5 to xrz
+box("m5", X_CX1["sig"] + 44000, Y_CX1 - 600, X_CX1["dum"], Y_CX1 + 44600)
+box("m5", X_CX1["dum"] + 43000, Y_CX1 + 43000, 171600, Y_CX1 + 44600)
+box("m5", 169600, Y_CX1 + 43000, 171600, OUT_WELL[1] + 900)
+stack("m1", "m5", OUT_WELL[2] - 980, OUT_WELL[1] + 100, OUT_WELL[2] - 80, OUT_WELL[1] + 900)
+X_XZ = {"sig": (135900, 136900), "dum": (139500, 140500)}
+X_XZ_EXIT = {"sig": (117000, 120000), "dum": (138500, 141500)}
+Y_XZ_EXIT = (Y_CX1 + 44000 + 1200, Y_CX1 + 44000 + 3200)
+for cell in ("sig", "dum"):
+    left, right = X_XZ_EXIT[cell]
+    box("tm1", left, Y_XZ_EXIT[0] - 5000, right, Y_XZ_EXIT[1])
+    stack("m5", "tm1", left, Y_XZ_EXIT[0], right, Y_XZ_EXIT[1])
+    hx1, hy1, hx2, hy2 = rz_head[cell]["low"]
+    stack("m1", "m5", hx1, hy1 - 170, hx2, hy2 + 130)
+    box("m5", X_XZ[cell][0], Y_XZ_EXIT[0], X_XZ[cell][1], hy2 + 130)
+box("m5", X_XZ_EXIT["sig"][0], Y_XZ_EXIT[0], X_XZ["sig"][1], Y_XZ_EXIT[0] + 1000)
+
+# load and cascode bias, with the power-down switches of the bias lines: an
+# NMOS ring and a PMOS ring above the input core. Every terminal is taken up
+# in Metal2 to its own Metal3 line above the rows; pbias, pdn and pdn_b leave
+# on the right, vcas goes down to the cascode strap on the left.
+Y_BIAS = 114200
+B_SOURCE = (-1200, -400)
+LINE = {"pbias": (124100, 124500), "vcas": (124800, 125200), "ib": (125500, 125900),
+        "pdn": (126200, 126600), "pdn_b": (126900, 127300)}
+BIAS_N_RING = ring("ptap1", 1800, 111000, 21250, 128800)
+# the PMOS ring sits over the quad, whose well it joins (NBL.b)
+X_BIAS_P = 40000
+BIAS_P_RING = ring("ntap1", X_BIAS_P, 111000, X_BIAS_P + 17230, 128800)
+for name in ("nwell", "nbulay"):
+    box(name, BIAS_P_RING[0] - 240, QUAD_RING[3] - 240, BIAS_P_RING[2] + 240, BIAS_P_RING[1] + 240)
+brow = world.sub(0, Y_BIAS)
+bias = {
+    "mb4": mos_unit(brow, 4000, "nmos", 500, 200, 1),
+    "mo2": mos_unit(brow, 6380, "nmos", 500, 130, 1),
+    "mb1": mos_unit(brow, 8690, "nmos", 4000, 4000, 1),
+    "mb2": mos_unit(brow, 14370, "nmos", 9000, 4000, 1),
+    "mb3": mos_unit(brow, X_BIAS_P + 2700, "pmos", 18000, 1600, 2),
+    "mb5": mos_unit(brow, X_BIAS_P + 7960, "pmos", 16000, 1600, 2),
+    "mo1": mos_unit(brow, X_BIAS_P + 13720, "pmos", 1000, 130, 1),
+}
+for ring_box in (BIAS_N_RING, BIAS_P_RING):
+    box("m1", ring_box[0] + 500, Y_BIAS + B_SOURCE[0], ring_box[2] - 500, Y_BIAS + B_SOURCE[1])
+stubs = []
+
+
+def stub(x, y, net):
+    # Metal2 from a via at (x, y) up to the net's line
+    box("m2", x - 145, y - 145, x + 145, LINE[net][1])
+    stack("m2", "m3", x - 145, LINE[net][0], x + 145, LINE[net][1])
+    stubs.append((net, x))
+
+
+def gate(unit, net, at=None):
+    # a via on the strap, at its middle or at a given local x
+    x = unit.frame.x(mid(unit.strap) if at is None else at)
+    y = Y_BIAS + unit.strap_y()
+    strap_via(x, y)
+    stub(x, y, net)
+
+
+def drain_up(unit, k, net):
+    x = unit.strip(k)
+    unit.frame.box("m1", x - 105, 0, x + 105, unit.finger)
+    cuts("via1", x - 95, 150, x + 95, unit.finger - 150, unit.frame)
+    stub(unit.frame.x(x), Y_BIAS + 150, net)
+
+
+for name, unit in bias.items():
     unit.gate_strap()
-    unit.source(0, OUTER[1] + 1000 - 100 - YB)
-mb1.up(1)
-mb2.drain(1, 150)
+    for k in range(0, unit.ng + 1, 2):
+        unit.source(k, B_SOURCE[0])
+bias["mb4"].up(1)
+gate(bias["mb4"], "vcas")
+unit = bias["mo2"]
+unit.frame.box("m1", -800, unit.finger + 220, unit.strap[1], unit.finger + 460)
+gate(unit, "pdn", at=-600)
+drain_up(unit, 1, "ib")
+bias["mb1"].up(1)
+gate(bias["mb1"], "ib")
+gate(bias["mb2"], "ib")
+drain_up(bias["mb2"], 1, "pbias")
+bias["mb3"].up(1)
+gate(bias["mb3"], "pbias", at=800)
+gate(bias["mb5"], "pbias", at=800)
+drain_up(bias["mb5"], 1, "vcas")
+unit = bias["mo1"]
+unit.frame.box("m1", -800, unit.finger + 220, unit.strap[1], unit.finger + 460)
+gate(unit, "pdn_b", at=-600)
+drain_up(unit, 1, "pbias")
 
-# pbias: mb2 to the lower load strap, on to the vertical at the right, up to
-# mb3 and the upper load strap
-Y_PBIAS_LOW = YP2 - p_bot[1].strap_y()
-Y_PBIAS_HIGH = YP1 + p_top[1].strap_y()
-x_mb2 = 8000 + mb2.strip(1)
-box("m2", x_mb2 - 100, YB + 150, x_mb2 + 100, Y_PBIAS_LOW)
-box("m2", x_mb2 - 100, Y_PBIAS_LOW - 200, X_PBIAS + 200, Y_PBIAS_LOW + 200)
-for unit in p_bot[1:3]:
-    for fraction in (0.25, 0.75):
-        strap_via(XP + unit.frame.point(unit.strap[0] + fraction * (unit.strap[1] - unit.strap[0]), 0).x - XP, Y_PBIAS_LOW)
-box("m2", X_PBIAS - 200, Y_PBIAS_LOW - 200, X_PBIAS + 200, Y_PBIAS_HIGH + 200)
-x_b_top = p_top[2].frame.point(p_top[2].strap[1], 0).x
-box("m2", x_b_top - 1000, Y_PBIAS_HIGH - 200, X_PBIAS + 200, Y_PBIAS_HIGH + 200)
-strap_via(x_b_top - 600, Y_PBIAS_HIGH)
-x_mb3 = mb3.frame.point(mid(mb3.strap), 0).x
-y_mb3 = YP1 + mb3.strap_y()
-strap_via(x_mb3, y_mb3)
-box("m2", x_mb3 - 145, y_mb3 - 145, X_PBIAS + 200, y_mb3 + 145)
+# lines, and the exits on the right
+X_BIAS_EXIT = {net: (BIAS_P_RING[2] + 400 + 800 * i, BIAS_P_RING[2] + 800 + 800 * i) for i, net in enumerate(("pbias", "pdn", "pdn_b"))}
+Y_LONG = {"pdn": (111200, 111600), "pdn_b": (112000, 112400)}
+for net, span in LINE.items():
+    xs = [x for name, x in stubs if name == net]
+    x_left = X_VCAS - 200 if net == "vcas" else min(xs) - 145
+    x_right = X_BIAS_EXIT[net][1] if net in X_BIAS_EXIT else max(xs) + 145
+    box("m3", x_left, span[0], x_right, span[1])
+box("m3", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_BIAS_EXIT["pbias"][1], LINE["pbias"][1])
+box("m2", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_PBIAS[1], Y_PBIAS + 200)
+stack("m2", "m3", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_BIAS_EXIT["pbias"][1], Y_PBIAS + 200)
+for net, x_down in (("pdn", X_PDN), ("pdn_b", X_PDN_B)):
+    left, right = X_BIAS_EXIT[net]
+    box("m3", left, Y_LONG[net][0], right, LINE[net][1])
+    stack("m3", "m4", left, Y_LONG[net][0], right, Y_LONG[net][1])
+    box("m4", left, Y_LONG[net][0], x_down[1], Y_LONG[net][1])
+    stack("m3", "m4", x_down[0], Y_LONG[net][0], x_down[1], Y_LONG[net][1])
+    y_end = y_pdd if net == "pdn" else y_px1
+    box("m3", x_down[0], y_end, x_down[1], Y_LONG[net][1])
 
-# ib: mo2 drain, mb1 (diode) and the mb2 gate
-x_mo2 = mo2.strip(1)
-box("m1", x_mo2 - 105, YB, x_mo2 + 105, YB + 500)
-box("via1", x_mo2 - 95, YB + 155, x_mo2 + 95, YB + 345)
-box("m2", x_mo2 - 145, YB + 105, 1600, YB + 395)
-X_IB = 1500
-Y_IB = (YB + mb1.strap_y(), YB + mb2.strap_y())
-box("m2", X_IB - 100, YB + 105, X_IB + 100, Y_IB[1] + 145)
-for unit, y in ((mb1, Y_IB[0]), (mb2, Y_IB[1])):
-    xs = unit.frame.point(mid(unit.strap), 0).x
-    strap_via(xs, y)
-    box("m2", X_IB - 100, y - 145, xs + 100, y + 145)
+# vcas down to the cascode strap
+box("m2", X_VCAS - 200, Y_VCAS - 145, X_VCAS + 200, LINE["vcas"][1])
+stack("m2", "m3", X_VCAS - 200, LINE["vcas"][0], X_VCAS + 200, LINE["vcas"][1])
 
-# pdn and pdn_b gates
-x_pdn = mo2.frame.point(mid(mo2.strap), 0).x
-y_pdn = YB + mo2.strap_y()
-strap_via(x_pdn, y_pdn)
-box("m2", -3000, y_pdn - 145, x_pdn + 145, y_pdn + 145)
-x_pdn_b = mo1.frame.point(mid(mo1.strap), 0).x
-y_pdn_b = YP2 - mo1.strap_y()
-strap_via(x_pdn_b, y_pdn_b)
-box("m2", x_pdn_b - 145, y_pdn_b - 1500, x_pdn_b + 145, y_pdn_b + 145)
+# the bias NMOS ring shares vssa with the input core's
+for x in (CORE_RING[0] + 200, 10000, 18000):
+    box("m1", x, CORE_RING[3] - 200, x + 800, BIAS_N_RING[1] + 200)
 
-# the outputs and the feedback ends meet at the right edge, where the level
-# above joins each pair with a short strap
-X_PIN = {"fb_dum": 141000, "tia_ref": 140200, "fb_sig": 143500, "tia_out": 142900}
-via(2, right_x[1] - 100, mid(P1_BUS), ny=3)
-box("m3", right_x[1] - 300, mid(P1_BUS) - 250, X_PIN["tia_ref"], mid(P1_BUS) + 250)
-via(2, right_x[1] - 100, mid(P2_BUS), ny=3)
-box("m3", right_x[1] - 300, mid(P2_BUS) - 250, X_PIN["tia_out"], mid(P2_BUS) + 250)
-for name, end in (("fb_sig", mid(P2_BUS)), ("fb_dum", mid(P1_BUS))):
-    y = YR[name[3:]] - 500
-    x_head = XR + 144470 + 550
-    via(2, x_head, y)
-    box("m3", X_PIN[name] - 200, y - 200, x_head, y + 200)
-    box("m3", X_PIN[name] - 200, end - 200, X_PIN[name] + 200, y + 200)
+# vdda: a Metal5 strap over the top of the block, fed by the quad's bar and
+# tied to the bias PMOS ring and the output stages' ring
+Y_VDDA = (110800, 115400)
+box("m5", BIAS_P_RING[0], Y_VDDA[0], 160000, Y_VDDA[1])
+box("m5", X_VDDA[0], 109000, X_VDDA[1], Y_VDDA[0] + 500)
+stack("m1", "m5", BIAS_P_RING[0] + 600, BIAS_P_RING[1] + 100, BIAS_P_RING[2] - 600, BIAS_P_RING[1] + 900)
+stack("m1", "m5", OUT_WELL[0] + 500, OUT_WELL[3] - 900, 160000, OUT_WELL[3] - 100)
 
-# ports
-label("m3", "vssa", OUTER[0] + 700, mid(VSSA))
-label("m2", "vdda", mid(X_VDDA), mid(Y_VDDA))
-label("m2", "sum_sig", X_SUM_SIG, FINGER + 2000)
-label("m3", "sum_dum", X_SUM_DUM, YR["sig"])
-label("m3", "tia_out", X_PIN["tia_ref"] - 8000, mid(P2_BUS))
-label("m3", "tia_ref", X_PIN["tia_ref"] - 8000, mid(P1_BUS))
-label("m3", "fb_sig", X_PIN["fb_sig"], mid(P2_BUS) + 11000)
-label("m3", "fb_dum", X_PIN["fb_dum"], mid(P1_BUS) + 5000)
-label("m2", "ib", X_IB, YB + 3000)
-label("m2", "pdn", -2500, y_pdn)
-label("m2", "pdn_b", x_pdn_b, y_pdn_b - 1200)
+# outer substrate ring
+H_OUTER = 130400
+OUTER = ring("ptap1", 0, 0, W_OUTER, H_OUTER)
+
+# ports, in the subcircuit's order
+label("m5", "vdda", 60000, mid(Y_VDDA))
+label("m4", "vssa", 500, mid(VSSA_Y))
+label("m3", "pdn", 10000, mid(LINE["pdn"]))
+label("m3", "pdn_b", X_BIAS_P + 16000, mid(LINE["pdn_b"]))
+label("m3", "ib", 10000, mid(LINE["ib"]))
+label("m2", "sum_sig", mid(X_SUM["sig"]), 50000)
+label("m2", "sum_dum", mid(X_SUM["dum"]), 50000)
+label("m3", "tia_out", W_OUTER - 700, mid(Y_OUT["sig"]))
+label("m4", "tia_ref", W_OUTER - 700, mid(Y_OUT["dum"]))
+label("m3", "fb_sig", W_OUTER - 700, YR["sig"] - 500)
+label("m3", "fb_dum", W_OUTER - 700, YR["dum"] - 500)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
