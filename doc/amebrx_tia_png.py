@@ -23,4 +23,4 @@ for node in view.each_layer():
         node.visible = False
 
 view.zoom_fit()
-view.save_image(png, 1200, 470)
+view.save_image(png, 1200, 900)
