@@ -397,11 +397,21 @@ def high_share(time, value, level, begin, end):
     return period_averages(time, high, begin, end - begin, 1)[0]
 
 
-def measure_loop_step(waveforms, step_time, period):
-    time = column(waveforms, "time")
-    shift = [p - n for p, n in zip(column(waveforms, "v(ls_p)"), column(waveforms, "v(ls_n)"))]
-    result = step_response(time, shift, step_time, period)
-    return {"overshoot_pct": result["overshoot_pct"], "settle_ns": result["settle_ns"] * 1e9}
+def measure_loop_step(large, small, step_time, period):
+    """Overshoot and settling of the large and the small test offset step, each from its own
+    record; overshoot_pct is the larger of the two overshoots."""
+    figures, steps = {}, {}
+    for name, waveforms in (("large", large), ("small", small)):
+        time = column(waveforms, "time")
+        shift = [p - n for p, n in zip(column(waveforms, "v(ls_p)"), column(waveforms, "v(ls_n)"))]
+        result = step_response(time, shift, step_time, period)
+        steps[name] = abs(result["step"])
+        figures[f"overshoot_{name}_pct"] = result["overshoot_pct"]
+        figures[f"settle_{name}_ns"] = result["settle_ns"] * 1e9
+    if steps["large"] <= steps["small"]:
+        raise MeasureError("the large step moves the level shift no more than the small one")
+    figures["overshoot_pct"] = max(figures["overshoot_large_pct"], figures["overshoot_small_pct"])
+    return figures
 
 
 def read_run_bits(folder):
@@ -568,7 +578,8 @@ def main(argv):
         elif bench == "off_level":
             figures = measure_off_level(waveforms, float(vdd_text), *read_levels(folder))
         else:
-            figures = measure_loop_step(waveforms, LOOP_STEP_NS * 1e-9, LOOP_PERIOD_NS * 1e-9)
+            small = read_wrdata(pathlib.Path(folder, "loop_step_small.txt"))
+            figures = measure_loop_step(waveforms, small, LOOP_STEP_NS * 1e-9, LOOP_PERIOD_NS * 1e-9)
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
         return 1
@@ -577,7 +588,7 @@ def main(argv):
     return 0
 
 
-LOOP_STEP_NS = 800.0
+LOOP_STEP_NS = 600.0
 LOOP_PERIOD_NS = 2 * stimulus.UNIT_INTERVAL_NS
 
 if __name__ == "__main__":

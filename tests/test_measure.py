@@ -225,6 +225,50 @@ def test_step_response_needs_a_record_after_the_step():
         measure.step_response(time, value, 400e-9, 8e-9)
 
 
+# the loop_step measurement on made-up records
+
+
+def loop_record(size, zeta, stop):
+    time, value = second_order(600e-9, zeta, 2 * math.pi * 5e6, size, stop, ripple=0.25 * size)
+    return {"time": time, "v(ls_p)": [v + 0.6 for v in value], "v(ls_n)": [0.6] * len(time)}
+
+
+def write_loop_record(path, waveforms):
+    rows = zip(waveforms["time"], waveforms["v(ls_p)"], waveforms["v(ls_n)"])
+    path.write_text(" time v(ls_p) v(ls_n)\n" + "".join(f" {t:.6e} {p:.9e} {n:.9e}\n" for t, p, n in rows))
+
+
+@pytest.mark.parametrize("ringing", ["large", "small"])
+def test_loop_step_prints_the_larger_overshoot(ringing):
+    zeta = 0.69
+    expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta * zeta))
+    large = loop_record(0.02, zeta if ringing == "large" else 1.0, 1.4e-6)
+    small = loop_record(0.002, zeta if ringing == "small" else 1.0, 1.08e-6)
+    figures = measure.measure_loop_step(large, small, 600e-9, 8e-9)
+    quiet = "small" if ringing == "large" else "large"
+    assert figures[f"overshoot_{ringing}_pct"] == pytest.approx(expected, abs=0.15)
+    assert figures[f"overshoot_{quiet}_pct"] < 0.05
+    assert figures["overshoot_pct"] == figures[f"overshoot_{ringing}_pct"]
+    # 2% of a critically damped step: natural x t = 5.83
+    assert figures[f"settle_{quiet}_ns"] == pytest.approx(5.83 / (2 * math.pi * 5e6) * 1e9, abs=9)
+
+
+def test_loop_step_records_swapped_fail():
+    large = loop_record(0.02, 1.0, 1.4e-6)
+    small = loop_record(0.002, 1.0, 1.08e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loop_step(small, large, 600e-9, 8e-9)
+
+
+def test_main_fails_without_the_small_step(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_loop_record(tmp_path / "loop_step.txt", loop_record(0.02, 1.0, 1.4e-6))
+    assert measure.main(["measure.py", "loop_step"]) == 1
+    write_loop_record(tmp_path / "loop_step_small.txt", loop_record(0.002, 1.0, 1.08e-6))
+    assert measure.main(["measure.py", "loop_step"]) == 0
+
+
 # waveform files
 
 
