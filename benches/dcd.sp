@@ -20,8 +20,8 @@ cdout dout 0 50f
 * sequencer inputs
 vclk clk 0 pulse(0 {vdd} 8n 100p 100p 7.9n 16n)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-ven en 0 pwl(0 0 50n 0 50.1n {vdd} 1040n {vdd} 1040.1n 0 1088n 0 1088.1n {vdd})
-* a trim_force wake at code 16 after the trimmed one
+* a trim_force wake at code 16 after the trimmed one, en low for one clock edge
+ven en 0 pwl(0 0 50n 0 50.1n {vdd} 1040n {vdd} 1040.1n 0 1056n 0 1056.1n {vdd})
 vforce trim_force 0 pwl(0 0 1040n 0 1040.1n {vdd})
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0
@@ -34,9 +34,15 @@ vtrim0 trim0 0 0
 
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole deck because of the sequencer's A devices.
+* The analog part keeps ngspice's default of 7, as in the decks without a sequencer;
+* against a run with a 50 ps step limit that is no less accurate, and about 20% faster.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 100p 1840n
+
+* the second arm ends 80 ns after its ready, past the eighth period (66 ns at every corner)
+tran 100p 1800n
 wrdata dcd.txt v(en) v(ready) v(dout) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
 .end

@@ -31,15 +31,18 @@ PRBS7_PERIOD = 127
 BURST_PHASE = (-BURST_FIRST_COUNTED) % PRBS7_PERIOD
 BURST_STOP_NS = READY_NS + BURST_BITS_AFTER_READY * UNIT_INTERVAL_NS + 6.0
 
-# dcd: a trimmed wake, then a trim_force wake at code 16
+# dcd: a trimmed wake, then a trim_force wake at code 16 after one clock period of en low
 DCD_HIGH_UA = 4.0
 DCD_EN_LOW_NS = 1040.0
-DCD_EN_HIGH_NS = 1088.0
-DCD_FORCED_ACQUIRE_NS = 1400.0
-DCD_FORCED_READY_NS = 1752.0
+DCD_EN_HIGH_NS = 1056.0
+DCD_FORCED_ACQUIRE_NS = 1368.0
+DCD_FORCED_READY_NS = 1720.0
 DCD_PERIODS = 8
+
+# the eighth period after ready ends 66 ns after it at every corner
+DCD_TAIL_NS = (DCD_PERIODS + 2) * 2 * UNIT_INTERVAL_NS
 DCD_FORCED_CODE = 16
-DCD_STOP_NS = DCD_FORCED_READY_NS + (DCD_PERIODS + 3) * 2 * UNIT_INTERVAL_NS
+DCD_STOP_NS = DCD_FORCED_READY_NS + DCD_TAIL_NS
 
 # run_length: a 1010 from the light start to ready, then runs of equal bits
 RUN_1010_BITS = int(round((READY_NS - BURST_LIGHT_NS) / UNIT_INTERVAL_NS))
@@ -52,13 +55,14 @@ def run_length_bits(run_bits, runs=2):
     return [1, 0] * (RUN_1010_BITS // 2) + ([1] * run_bits + [0] * run_bits) * runs
 
 
-# dcd_forced: two trim_force wakes, one code either side of the centre of the 1010
+# dcd_forced: two trim_force wakes, one code either side of the centre of the 1010,
+# with en low for one clock period between them
 FORCED_CODES = (15, 17)
-FORCED_EN_NS = (EN_NS, 864.0)
-FORCED_EN_LOW_NS = 816.0
-FORCED_ACQUIRE_NS = (360.0, 1176.0)
-FORCED_READY_NS = (712.0, 1528.0)
-FORCED_STOP_NS = FORCED_READY_NS[1] + (DCD_PERIODS + 3) * 2 * UNIT_INTERVAL_NS
+FORCED_EN_NS = (EN_NS, 818.0)
+FORCED_EN_LOW_NS = 802.0
+FORCED_ACQUIRE_NS = (360.0, 1128.0)
+FORCED_READY_NS = (712.0, 1480.0)
+FORCED_STOP_NS = FORCED_READY_NS[1] + DCD_TAIL_NS
 
 
 def prbs(order, count, phase=0):
