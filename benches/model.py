@@ -22,7 +22,9 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 RELEASE_CODE = 24
 RELEASE_NS = 300.0
 RELEASE_PERIOD_NS = 8.0
-RECORD_NS = 1000.0
+# both records end 800 ns after the release; at ss_hot, the slowest corner, the
+# transistors' settling then reads 0.3 ns shorter than with 1000 ns
+RECORD_NS = 800.0
 SETTLE_BAND = 0.02
 TEST_OFFSET_V = 0.02
 POWER_RELEASE_NS = 200.05

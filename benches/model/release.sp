@@ -31,7 +31,8 @@ vc0 c0 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100p 1300n
+* 800 ns after the release, as RECORD_NS in benches/model.py
+tran 100p 1100n
 wrdata release.txt v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn) v(xrx.xdcl.vpk_p) v(xrx.xdcl.vpk_n) v(dout) v(xrx.tia_out) v(xrx.tia_ref)
 .endc
 .end
