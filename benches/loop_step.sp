@@ -3,7 +3,7 @@ amebrx offset loop step testbench
 .include $ROOT/ip/amebrx.spice
 
 * the large step first, then alterparam sets the small one
-.param light=30u code=20 offset=20m step_at=600n
+.param light=30u code=20 offset=20m step_at=800n
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
@@ -28,7 +28,8 @@ vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vc0 c0 0 {vdd*(code - 2*floor(code/2))}
 
-* the specification's test offset, stepped 300 ns after the release, once the loop has settled
+* The specification's test offset, stepped 500 ns after the release, once the loop
+* has settled. A step 300 ns after the release settled 8 ns sooner at tt.
 voffset lim_inn ls_n pwl(0 0 {step_at} 0 {step_at + 0.2n} {offset})
 
 .save v(ls_p) v(ls_n)
@@ -40,7 +41,7 @@ set wr_vecnames
 
 * 20 mV with the 30 uA 1010, which overdrives the limiter. The final level is the
 * mean of the last four periods, and the large step at ss_hot needs the whole 800 ns.
-tran 100p 1400n
+tran 100p 1600n
 wrdata loop_step.txt v(ls_p) v(ls_n)
 
 * 2 mV with the 4 uA 1010, the small-signal response, which at ss_hot is within 0.1%
@@ -49,7 +50,7 @@ alterparam light=4u
 alterparam code=16
 alterparam offset=2m
 reset
-tran 100p 1080n
+tran 100p 1280n
 wrdata loop_step_small.txt v(ls_p) v(ls_n)
 .endc
 .end

@@ -588,7 +588,7 @@ def main(argv):
     return 0
 
 
-LOOP_STEP_NS = 600.0
+LOOP_STEP_NS = 800.0
 LOOP_PERIOD_NS = 2 * stimulus.UNIT_INTERVAL_NS
 
 if __name__ == "__main__":

@@ -229,7 +229,7 @@ def test_step_response_needs_a_record_after_the_step():
 
 
 def loop_record(size, zeta, stop):
-    time, value = second_order(600e-9, zeta, 2 * math.pi * 5e6, size, stop, ripple=0.25 * size)
+    time, value = second_order(800e-9, zeta, 2 * math.pi * 5e6, size, stop, ripple=0.25 * size)
     return {"time": time, "v(ls_p)": [v + 0.6 for v in value], "v(ls_n)": [0.6] * len(time)}
 
 
@@ -242,9 +242,9 @@ def write_loop_record(path, waveforms):
 def test_loop_step_prints_the_larger_overshoot(ringing):
     zeta = 0.69
     expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta * zeta))
-    large = loop_record(0.02, zeta if ringing == "large" else 1.0, 1.4e-6)
-    small = loop_record(0.002, zeta if ringing == "small" else 1.0, 1.08e-6)
-    figures = measure.measure_loop_step(large, small, 600e-9, 8e-9)
+    large = loop_record(0.02, zeta if ringing == "large" else 1.0, 1.6e-6)
+    small = loop_record(0.002, zeta if ringing == "small" else 1.0, 1.28e-6)
+    figures = measure.measure_loop_step(large, small, 800e-9, 8e-9)
     quiet = "small" if ringing == "large" else "large"
     assert figures[f"overshoot_{ringing}_pct"] == pytest.approx(expected, abs=0.15)
     assert figures[f"overshoot_{quiet}_pct"] < 0.05
@@ -254,18 +254,18 @@ def test_loop_step_prints_the_larger_overshoot(ringing):
 
 
 def test_loop_step_records_swapped_fail():
-    large = loop_record(0.02, 1.0, 1.4e-6)
-    small = loop_record(0.002, 1.0, 1.08e-6)
+    large = loop_record(0.02, 1.0, 1.6e-6)
+    small = loop_record(0.002, 1.0, 1.28e-6)
     with pytest.raises(measure.MeasureError):
-        measure.measure_loop_step(small, large, 600e-9, 8e-9)
+        measure.measure_loop_step(small, large, 800e-9, 8e-9)
 
 
 def test_main_fails_without_the_small_step(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_loop_record(tmp_path / "loop_step.txt", loop_record(0.02, 1.0, 1.4e-6))
+    write_loop_record(tmp_path / "loop_step.txt", loop_record(0.02, 1.0, 1.6e-6))
     assert measure.main(["measure.py", "loop_step"]) == 1
-    write_loop_record(tmp_path / "loop_step_small.txt", loop_record(0.002, 1.0, 1.08e-6))
+    write_loop_record(tmp_path / "loop_step_small.txt", loop_record(0.002, 1.0, 1.28e-6))
     assert measure.main(["measure.py", "loop_step"]) == 0
 
 
