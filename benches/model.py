@@ -15,6 +15,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+MODEL = ROOT / "model"
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
@@ -28,6 +29,19 @@ RECORD_NS = 800.0
 SETTLE_BAND = 0.02
 TEST_OFFSET_V = 0.02
 POWER_RELEASE_NS = 200.05
+
+# every parameter of model/amebrx.sv that the testbench measures; the others are
+# the model's time step and the test offset, which the testbenches set
+MEASURED = (
+    "ZT_OHM", "TIA_BW_HZ", "TIA_OFFSET_V", "DAC_UNIT_A", "LS_GAIN", "LS_OFFSET_V",
+    "STAGE1_GAIN", "STAGE2_GAIN", "STAGE3_GAIN", "STAGE1_LIMIT_V", "STAGE2_LIMIT_V", "STAGE3_LIMIT_V",
+    "STAGE1_SHAPE", "STAGE2_SHAPE", "STAGE3_SHAPE", "STAGE1_BW_HZ", "STAGE2_BW_HZ", "STAGE3_BW_HZ",
+    "LIM_CM_V", "PEAK_R_OHM", "FOLLOWER_VT_V", "FOLLOWER_BODY", "FOLLOWER_NUT_V", "FOLLOWER_IS_A",
+    "SOURCE_C_F", "GATE_C_OFF_F", "GATE_C_SPAN_F", "GATE_C_POWER", "PEAK_C_F", "PEAK_COUPLING_F",
+    "DISCHARGE_A", "RESET_V", "AF_GAIN", "AF_LIMIT_V", "AF_SHAPE", "AF_BW_HZ",
+    "SLICER_OFFSET_V", "SLICER_BAND_V", "SLICER_DELAY_NS", "BIAS_START_NS", "IDD_ACTIVE_A", "IDD_DOWN_A",
+)
+SET_BY_TESTBENCH = ("STEP_NS", "LIM_OFFSET_V")
 
 # Q for a BER of 1e-12, twice for peak to peak
 BER_FACTOR = 14.07
@@ -385,20 +399,36 @@ def write_parameters(parameters, path):
     path.write_text(",\n".join(lines) + "\n")
 
 
+def defaults_text(parameters):
+    """The measured parameters as the model's default macros, for model/amebrx_defaults.svh."""
+    missing = sorted(set(MEASURED) - set(parameters))
+    extra = sorted(set(parameters) - set(MEASURED))
+    if missing or extra:
+        raise BenchError(f"defaults: missing {', '.join(missing) or 'none'}, unknown {', '.join(extra) or 'none'}")
+    lines = ["`ifndef AMEBRX_DEFAULTS_SVH", "`define AMEBRX_DEFAULTS_SVH", ""]
+    for name in sorted(parameters):
+        value = parameters[name]
+        if not math.isfinite(value):
+            raise BenchError(f"defaults: {name} is {value}")
+        lines.append(f"`define AMEBRX_{name} {value:.9g}")
+    lines += ["", "`endif"]
+    return "\n".join(lines) + "\n"
+
+
 def run_model(run, simulator):
-    sources = [ROOT / "rtl" / "amebrx_seq.sv", ROOT / "model" / "amebrx.sv", DECKS / "release_tb.sv"]
+    sources = [ROOT / "rtl" / "amebrx_seq.sv", MODEL / "amebrx.sv", DECKS / "release_tb.sv"]
     record = run.folder / f"release_{simulator}.txt"
     parameters = [f"CODE={RELEASE_CODE}", f"RECORD_NS={RECORD_NS}"]
     if simulator == "icarus":
         binary = run.folder / "release.vvp"
-        command = ["iverilog", "-g2012", "-Wall", "-I", str(run.folder), "-o", str(binary)]
+        command = ["iverilog", "-g2012", "-Wall", "-I", str(run.folder), "-I", str(MODEL), "-o", str(binary)]
         command += [f"-Prelease_tb.{value}" for value in parameters] + [str(path) for path in sources]
         steps = [command, ["vvp", "-n", str(binary), f"+out={record}"]]
     else:
         build = run.folder / "verilator"
         shutil.rmtree(build, ignore_errors=True)
         command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME",
-                   "-Wno-UNUSEDSIGNAL", "--build-jobs", "1", "-I" + str(run.folder),
+                   "-Wno-UNUSEDSIGNAL", "--build-jobs", "1", "-I" + str(run.folder), "-I" + str(MODEL),
                    "--top-module", "release_tb", "-Mdir", str(build)]
         command += [f"-G{value}" for value in parameters] + [str(path) for path in sources]
         steps = [command, [str(build / "Vrelease_tb"), f"+out={record}"]]
@@ -443,6 +473,7 @@ def main():
         parameters.update(slicer(run, parameters["LIM_CM_V"]))
         parameters.update(power(run))
         write_parameters(dict(parameters, LIM_OFFSET_V=TEST_OFFSET_V), run.folder / "amebrx_params.svh")
+        (run.folder / "amebrx_defaults.svh").write_text(defaults_text(parameters))
 
         settle_icarus, residual = run_model(run, "icarus")
         settle_verilator, _ = run_model(run, "verilator")

@@ -92,15 +92,16 @@ def build(simulator, parameters, folder, step_ns):
     folder.mkdir(parents=True, exist_ok=True)
     if simulator == "icarus":
         binary = folder / f"{TOP}.vvp"
-        command = ["iverilog", "-g2012", "-Wall", "-I", str(parameters.parent), "-s", TOP,
-                   f"-P{TOP}.STEP_NS={step_ns}", "-o", str(binary)] + [str(path) for path in SOURCES]
+        command = ["iverilog", "-g2012", "-Wall", "-I", str(parameters.parent), "-I", str(ROOT / "model"),
+                   "-s", TOP, f"-P{TOP}.STEP_NS={step_ns}", "-o", str(binary)] + [str(path) for path in SOURCES]
         run = ["vvp", "-n", str(binary)]
     else:
         build_folder = folder / "verilator"
         shutil.rmtree(build_folder, ignore_errors=True)
         command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
-                   "--build-jobs", "1", "-I" + str(parameters.parent), "--top-module", TOP,
-                   f"-GSTEP_NS={step_ns}", "-Mdir", str(build_folder)] + [str(path) for path in SOURCES]
+                   "--build-jobs", "1", "-I" + str(parameters.parent), "-I" + str(ROOT / "model"),
+                   "--top-module", TOP, f"-GSTEP_NS={step_ns}", "-Mdir", str(build_folder)]
+        command += [str(path) for path in SOURCES]
         run = [str(build_folder / f"V{TOP}")]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "build.log").write_text(shlex.join(command) + "\n" + result.stdout + result.stderr)

@@ -49,7 +49,7 @@ def run_steps(folder, name, steps):
 
 def icarus(folder, name, top, sources):
     binary = folder / f"{name}.vvp"
-    compile_step = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(binary)]
+    compile_step = ["iverilog", "-g2012", "-Wall", "-I", str(MODEL.parent), "-s", top, "-o", str(binary)]
     compile_step += [str(path) for path in sources]
     return run_steps(folder, name, [compile_step, ["vvp", "-n", str(binary)]])
 
@@ -58,7 +58,8 @@ def verilator(folder, name, top, sources):
     build = folder / name
     shutil.rmtree(build, ignore_errors=True)
     compile_step = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME",
-                    "-Wno-UNUSEDSIGNAL", "--build-jobs", "1", "--top-module", top, "-Mdir", str(build)]
+                    "-Wno-UNUSEDSIGNAL", "--build-jobs", "1", "-I" + str(MODEL.parent), "--top-module", top,
+                    "-Mdir", str(build)]
     compile_step += [str(path) for path in sources]
     return run_steps(folder, name, [compile_step, [str(build / f"V{top}")]])
 

@@ -1,64 +1,67 @@
 `timescale 1ns/1ps
 
+// measured defaults, written by make model-defaults; compile with -I model
+`include "amebrx_defaults.svh"
+
 module amebrx #(
     // fixed time step, ns
     parameter real STEP_NS         = 0.01,
 
     // front end
-    parameter real ZT_OHM          = 900.0,     // tia_out - tia_ref per ampere into pd
-    parameter real TIA_BW_HZ       = 300.0e6,
-    parameter real TIA_OFFSET_V    = 0.0,       // tia_out - tia_ref, dark, at the middle of the trim range
-    parameter real DAC_UNIT_A      = 2.27e-6,
-    parameter real LS_GAIN         = 0.6,
-    parameter real LS_OFFSET_V     = 0.0,       // ls_p - ls_n with the detectors in reset and a balanced front end
+    parameter real ZT_OHM          = `AMEBRX_ZT_OHM,          // tia_out - tia_ref per ampere into pd
+    parameter real TIA_BW_HZ       = `AMEBRX_TIA_BW_HZ,
+    parameter real TIA_OFFSET_V    = `AMEBRX_TIA_OFFSET_V,    // tia_out - tia_ref, dark, at the middle of the trim range
+    parameter real DAC_UNIT_A      = `AMEBRX_DAC_UNIT_A,
+    parameter real LS_GAIN         = `AMEBRX_LS_GAIN,
+    parameter real LS_OFFSET_V     = `AMEBRX_LS_OFFSET_V,     // ls_p - ls_n with the detectors in reset and a balanced front end
 
     // limiter, three inverting stages, each g x / (1 + |g x / L|^p)^(1/p)
-    parameter real STAGE1_GAIN     = 3.5,
-    parameter real STAGE2_GAIN     = 3.5,
-    parameter real STAGE3_GAIN     = 3.5,
-    parameter real STAGE1_LIMIT_V  = 0.6,       // limited differential output
-    parameter real STAGE2_LIMIT_V  = 0.6,
-    parameter real STAGE3_LIMIT_V  = 0.6,
-    parameter real STAGE1_SHAPE    = 3.5,
-    parameter real STAGE2_SHAPE    = 3.5,
-    parameter real STAGE3_SHAPE    = 3.5,
-    parameter real STAGE1_BW_HZ    = 1.0e9,
-    parameter real STAGE2_BW_HZ    = 1.0e9,
-    parameter real STAGE3_BW_HZ    = 1.0e9,
-    parameter real LIM_CM_V        = 0.9,       // dark common mode of lim_outp and lim_outn
+    parameter real STAGE1_GAIN     = `AMEBRX_STAGE1_GAIN,
+    parameter real STAGE2_GAIN     = `AMEBRX_STAGE2_GAIN,
+    parameter real STAGE3_GAIN     = `AMEBRX_STAGE3_GAIN,
+    parameter real STAGE1_LIMIT_V  = `AMEBRX_STAGE1_LIMIT_V,  // limited differential output
+    parameter real STAGE2_LIMIT_V  = `AMEBRX_STAGE2_LIMIT_V,
+    parameter real STAGE3_LIMIT_V  = `AMEBRX_STAGE3_LIMIT_V,
+    parameter real STAGE1_SHAPE    = `AMEBRX_STAGE1_SHAPE,
+    parameter real STAGE2_SHAPE    = `AMEBRX_STAGE2_SHAPE,
+    parameter real STAGE3_SHAPE    = `AMEBRX_STAGE3_SHAPE,
+    parameter real STAGE1_BW_HZ    = `AMEBRX_STAGE1_BW_HZ,
+    parameter real STAGE2_BW_HZ    = `AMEBRX_STAGE2_BW_HZ,
+    parameter real STAGE3_BW_HZ    = `AMEBRX_STAGE3_BW_HZ,
+    parameter real LIM_CM_V        = `AMEBRX_LIM_CM_V,        // dark common mode of lim_outp and lim_outn
 
     // peak detectors: each follower's channel as i = IS q^2 into its source node, with
     // q = ln(1 + exp((v_g - (1 + body) v_s - VT) / (2 n Ut))), then R_pk to C_pk; the
     // source couples to the gate through C_off + C_span q^power
-    parameter real PEAK_R_OHM      = 55.0e3,
-    parameter real FOLLOWER_VT_V   = 0.2,
-    parameter real FOLLOWER_BODY   = 0.1,
-    parameter real FOLLOWER_NUT_V  = 0.035,     // n Ut
-    parameter real FOLLOWER_IS_A   = 1.0e-6,
-    parameter real SOURCE_C_F      = 10.0e-15,  // source node to ground
-    parameter real GATE_C_OFF_F    = 5.0e-15,
-    parameter real GATE_C_SPAN_F   = 35.0e-15,
-    parameter real GATE_C_POWER    = 1.5,
-    parameter real PEAK_C_F        = 1.6e-12,   // each detector node to ground
-    parameter real PEAK_COUPLING_F = 0.4e-12,   // between the two, through A_f's gates and tail
-    parameter real DISCHARGE_A     = 0.2e-6,
-    parameter real RESET_V         = 0.7,
+    parameter real PEAK_R_OHM      = `AMEBRX_PEAK_R_OHM,
+    parameter real FOLLOWER_VT_V   = `AMEBRX_FOLLOWER_VT_V,
+    parameter real FOLLOWER_BODY   = `AMEBRX_FOLLOWER_BODY,
+    parameter real FOLLOWER_NUT_V  = `AMEBRX_FOLLOWER_NUT_V,  // n Ut
+    parameter real FOLLOWER_IS_A   = `AMEBRX_FOLLOWER_IS_A,
+    parameter real SOURCE_C_F      = `AMEBRX_SOURCE_C_F,      // source node to ground
+    parameter real GATE_C_OFF_F    = `AMEBRX_GATE_C_OFF_F,
+    parameter real GATE_C_SPAN_F   = `AMEBRX_GATE_C_SPAN_F,
+    parameter real GATE_C_POWER    = `AMEBRX_GATE_C_POWER,
+    parameter real PEAK_C_F        = `AMEBRX_PEAK_C_F,        // each detector node to ground
+    parameter real PEAK_COUPLING_F = `AMEBRX_PEAK_COUPLING_F, // between the two, through A_f's gates and tail
+    parameter real DISCHARGE_A     = `AMEBRX_DISCHARGE_A,
+    parameter real RESET_V         = `AMEBRX_RESET_V,
 
     // A_f, ls shift against vpk_p - vpk_n, limited as a stage
-    parameter real AF_GAIN         = 0.7,
-    parameter real AF_LIMIT_V      = 0.07,
-    parameter real AF_SHAPE        = 3.0,
-    parameter real AF_BW_HZ        = 1.5e9,
+    parameter real AF_GAIN         = `AMEBRX_AF_GAIN,
+    parameter real AF_LIMIT_V      = `AMEBRX_AF_LIMIT_V,
+    parameter real AF_SHAPE        = `AMEBRX_AF_SHAPE,
+    parameter real AF_BW_HZ        = `AMEBRX_AF_BW_HZ,
 
     // slicer
-    parameter real SLICER_OFFSET_V = 0.0,       // at lim_outp - lim_outn
-    parameter real SLICER_BAND_V   = 0.004,     // dead band, both trip points apart
-    parameter real SLICER_DELAY_NS = 0.3,
+    parameter real SLICER_OFFSET_V = `AMEBRX_SLICER_OFFSET_V, // at lim_outp - lim_outn
+    parameter real SLICER_BAND_V   = `AMEBRX_SLICER_BAND_V,   // dead band, both trip points apart
+    parameter real SLICER_DELAY_NS = `AMEBRX_SLICER_DELAY_NS,
 
     // supplies and start-up
-    parameter real BIAS_START_NS   = 100.0,
-    parameter real IDD_ACTIVE_A    = 7.5e-3,
-    parameter real IDD_DOWN_A      = 1.0e-6,
+    parameter real BIAS_START_NS   = `AMEBRX_BIAS_START_NS,
+    parameter real IDD_ACTIVE_A    = `AMEBRX_IDD_ACTIVE_A,
+    parameter real IDD_DOWN_A      = `AMEBRX_IDD_DOWN_A,
 
     // the specification's test offset, in series with the limiter's negative input
     parameter real LIM_OFFSET_V    = 0.0
