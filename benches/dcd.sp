@@ -35,13 +35,14 @@ vtrim0 trim0 0 0
 .control
 set num_threads=1
 * XSPICE lowers trtol to 1 for the whole deck because of the sequencer's A devices.
-* The analog part keeps ngspice's default of 7, as in the decks without a sequencer;
-* against a run with a 50 ps step limit that is no less accurate, and about 20% faster.
+* The analog part keeps ngspice's default of 7, as the decks without a sequencer do.
+* Against a run with a 50 ps step limit this is about as accurate as trtol 1, and
+* about a quarter faster.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
-* the second arm ends 80 ns after its ready, past the eighth period (66 ns at every corner)
+* the second arm ends 80 ns after its ready, and its eighth period ends by 66 ns at every corner
 tran 100p 1800n
 wrdata dcd.txt v(en) v(ready) v(dout) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
