@@ -11,7 +11,7 @@ xm2 x1 pbias vdda vdda sg13_lv_pmos w=520u l=1.6u ng=40  ; 1.3 mA source, long f
 
 * dominant pole
 * The zero of rz near 1 GHz at x1 gives the phase back that the input pole takes.
-cx1 xz vdda cap_cmim w=44u l=44u  ; 2.9 pF, sets the gain-bandwidth near 1.5 GHz
+xcx1 xz vdda cap_cmim w=44u l=44u  ; 2.9 pF, sets the gain-bandwidth near 1.5 GHz
 xrz x1 xz vssa rppd w=2u l=1u  ; about 165 ohm with its heads
 
 * output stage
@@ -29,6 +29,8 @@ xcf fb sum cap_cmim w=16u l=16u  ; 0.38 pF, sets the bandwidth with R_F at the h
 * power-down
 xpx1 x1 pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; m5 off
 xpdd dd pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; m7 off
+* The photodiode's dark current would otherwise lift sum until m1 conducts from x1.
+xpout out pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds out and, through R_F, sum at vssa
 
 .ends amebrx_tia_cell
 
@@ -58,5 +60,6 @@ xmb4 vcas vcas vssa vssa sg13_lv_nmos w=0.5u l=0.2u
 * power-down
 xmo1 pbias pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; turns every load off
 xmo2 ib pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the mirror gate low
+xmo3 vcas pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; cascodes off
 
 .ends amebrx_tia
