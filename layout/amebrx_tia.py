@@ -659,6 +659,19 @@ stack("m2", "m3", X_OUT_DOWN["dum"][0], Y8 + P_DRAIN[0], X_OUT_DOWN["dum"][1], Y
 box("m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y8 + P_DRAIN[1])
 stack("m2", "m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y_OUT["dum"][1])
 
+# out pull-downs, one under each xm8 drop with its drain stacked up into the
+# drop, so both outputs take the same load. Their gate straps lie on the pdn
+# line of the xpdd straps.
+pout = {cell: mos_unit(row7, X_OUT_DOWN[cell][0] - 160, "nmos", 500, 130, 1) for cell in ("sig", "dum")}
+for unit in pout.values():
+    unit.gate_strap()
+    unit.source(0, N7_SOURCE[0])
+    x = unit.strip(1)
+    unit.frame.box("m1", x - 105, 0, x + 105, unit.finger)
+    unit.frame.box("via1", x - 95, 155, x + 95, 345)
+    stack("m2", "m3", x - 200, 0, x + 200, unit.finger, unit.frame)
+box("m1", pdd["dum"].span()[1] - 200, Y7 + N7_SOURCE[0], pout["dum"].span()[1], Y7 + N7_SOURCE[1])
+
 # pbias: a Metal3 bar over the right side of the quad's ring from the lower
 # load strap up to the xm8 straps
 X_PBIAS = (130600, 131000)
@@ -787,7 +800,7 @@ Y_BIAS = 114200
 B_SOURCE = (-1200, -400)
 LINE = {"pbias": (124100, 124500), "vcas": (124800, 125200), "ib": (125500, 125900),
         "pdn": (126200, 126600), "pdn_b": (126900, 127300)}
-BIAS_N_RING = ring("ptap1", 1800, 111000, 21250, 128800)
+BIAS_N_RING = ring("ptap1", 1800, 111000, 23560, 128800)
 # the PMOS ring sits over the quad, whose well it joins (NBL.b)
 X_BIAS_P = 40000
 BIAS_P_RING = ring("ntap1", X_BIAS_P, 111000, X_BIAS_P + 17230, 128800)
@@ -799,6 +812,7 @@ bias = {
     "mo2": mos_unit(brow, 6380, "nmos", 500, 130, 1),
     "mb1": mos_unit(brow, 8690, "nmos", 4000, 4000, 1),
     "mb2": mos_unit(brow, 14370, "nmos", 9000, 4000, 1),
+    "mo3": mos_unit(brow, 20550, "nmos", 500, 130, 1),
     "mb3": mos_unit(brow, X_BIAS_P + 2700, "pmos", 18000, 1600, 2),
     "mb5": mos_unit(brow, X_BIAS_P + 7960, "pmos", 16000, 1600, 2),
     "mo1": mos_unit(brow, X_BIAS_P + 13720, "pmos", 1000, 130, 1),
@@ -844,6 +858,10 @@ bias["mb1"].up(1)
 gate(bias["mb1"], "ib")
 gate(bias["mb2"], "ib")
 drain_up(bias["mb2"], 1, "pbias")
+unit = bias["mo3"]
+unit.frame.box("m1", -800, unit.finger + 220, unit.strap[1], unit.finger + 460)
+gate(unit, "pdn", at=-600)
+drain_up(unit, 1, "vcas")
 bias["mb3"].up(1)
 gate(bias["mb3"], "pbias", at=800)
 gate(bias["mb5"], "pbias", at=800)
