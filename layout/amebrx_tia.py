@@ -537,7 +537,7 @@ box("m4", out_x0["dum"], Y_OUT["dum"][0], W_OUTER, Y_OUT["dum"][1])
 for cell in ("sig", "dum"):
     stack("m2", "m4" if cell == "dum" else "m3", W_OUTER - 1500, Y_OUT[cell][0], W_OUTER, Y_OUT[cell][1])
 
-# xrs between out and dd, xrz between x1 and cx1
+# xrs between out and dd, xrz between x1 and xcx1
 X_RS = {"sig": 148500, "dum": 150400}
 X_RZ = {"sig": 135400, "dum": 138300}
 Y_RS, Y_RZ = 70400, 74000
@@ -739,7 +739,7 @@ for cell, y in (("sig", YR["sig"]), ("dum", YR["dum"])):
     box("m1", X_SUM[cell][0] - 50, y - 900, XR - 70, y - 100)
     stack("m1", "m2", X_SUM[cell][0], y - 900, X_SUM[cell][1], y - 100)
 
-# capacitors: C_F of both cells in a column at the left, then xcdum and cx1
+# capacitors: C_F of both cells in a column at the left, then xcdum and xcx1
 for cell in ("sig", "dum"):
     pcell(world.sub(X_CF, Y_CF[cell]), "cmim", {"w": "16u", "l": "16u"})
     pcell(world.sub(X_CX1[cell], Y_CX1), "cmim", {"w": "44u", "l": "44u"})
@@ -774,7 +774,7 @@ for cell in ("sig", "dum"):
     stack("m1", "m4", X_FB_UP[cell][0], yr - 900, X_FB_UP[cell][1], yr - 100)
     box("m3", X_FB_UP[cell][0], yr - 900, W_OUTER, yr - 100)
 
-# cx1: bottom plates bridged and tied to vdda down the right edge; top plates
+# xcx1: bottom plates bridged and tied to vdda down the right edge; top plates
 # out at the top in Metal5 to xrz
 box("m5", X_CX1["sig"] + 44000, Y_CX1 - 600, X_CX1["dum"], Y_CX1 + 44600)
 box("m5", X_CX1["dum"] + 43000, Y_CX1 + 43000, 171600, Y_CX1 + 44600)
