@@ -10,12 +10,10 @@ vvssd vssd 0 0
 ven en 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
 xen pdn_in en vddd vssd sg13g2_inv_1
 
-* control buffers as in amebrx_core, detectors in reset and the first search code 10000
-xpdn_buf pdn pdn_in vddd vssd sg13g2_buf_2
-xpdn_inv pdn_b pdn_in vddd vssd sg13g2_inv_2
+* control inputs as in amebrx_core, detectors in reset and the first search code 10000
+xpdn_shift vdda vssa vddd vssd pdn_in pdn pdn_b amebrx_vdda_shifter
 vrst pk_rst_in 0 {vdd}
-xrst_buf pk_rst pk_rst_in vddd vssd sg13g2_buf_1
-xrst_inv pk_rst_b pk_rst_in vddd vssd sg13g2_inv_1
+xrst_shift vdda vssa vddd vssd pk_rst_in pk_rst pk_rst_b amebrx_vdda_shifter
 vc4 c4_in 0 {vdd}
 vc3 c3_in 0 0
 vc2 c2_in 0 0
@@ -37,7 +35,7 @@ cpd pd 0 3.5p
 idark 0 pd 10n
 
 * channel as joined in amebrx_core, with an ammeter in every bias line and dac output
-xbias vdda vssa pdn pdn_b b_tia b_lim b_dcl b_slc b_dac amebrx_bias
+xbias vdda vssa pdn pdn_b pdn b_tia b_lim b_dcl b_slc b_dac bias_pg bias_z amebrx_bias
 vm_tia b_tia ib_tia 0
 vm_lim b_lim ib_lim 0
 vm_dcl b_dcl ib_dcl 0
@@ -49,7 +47,7 @@ vm_dum sum_dum dac_dum 0
 xtia vdda vssa pdn pdn_b ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
 xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
 xlim vdda vssa pdn pdn_b ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
-xslicer vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
+xslicer vdda vssa vddd vssd pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
 cdout dout 0 50f
 
 * estimated wire loads, as in amebrx_core

@@ -9,7 +9,7 @@ vpdn pdn 0 0
 vpdn_b pdn_b 0 {vdd}
 
 * reference from the bias block, the other outputs held at their loads' gate level
-xbias vdda vssa pdn pdn_b ib_tia ib_lim ib_dcl ib_slc ib amebrx_bias
+xbias vdda vssa pdn pdn_b pdn ib_tia ib_lim ib_dcl ib_slc ib bias_pg bias_z amebrx_bias
 vtia ib_tia 0 0.5
 vlim ib_lim 0 0.5
 vdcl ib_dcl 0 0.5

@@ -26,7 +26,7 @@ vc0 c0 0 0
 * own, so both held peaks are at the highest level that a burst can leave on C_pk.
 cpd_b pd_b 0 3.5p
 ilight_b 0 pd_b 50u
-xbias_b vdda vssa off on ib_tia_b ib_lim_b ib_dcl_b ib_spare_b ib_dac_b amebrx_bias
+xbias_b vdda vssa off on off ib_tia_b ib_lim_b ib_dcl_b ib_spare_b ib_dac_b bias_pg_b bias_z_b amebrx_bias
 xdac_b vdda vssa off on ib_dac_b pd_b sum_dum_b on off off off off off on on on on amebrx_dac
 xtia_b vdda vssa off on ib_tia_b pd_b sum_dum_b tia_out_b tia_ref_b tia_out_b tia_ref_b amebrx_tia
 xdcl_b vdda vssa off on off on ib_dcl_b tia_out_b tia_ref_b ls_p_b ls_n_b high_p high_n amebrx_dcl

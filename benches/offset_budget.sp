@@ -11,7 +11,7 @@ von on 0 {vdd}
 * together at their common mode. A perfect loop then has equal A_f currents.
 cpd pd 0 3.5p
 idark 0 pd 10n
-xbias vdda vssa off on ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
+xbias vdda vssa off on off ib_tia ib_lim ib_dcl ib_slc ib_dac bias_pg bias_z amebrx_bias
 xdac vdda vssa off on ib_dac pd sum_dum on off off off off off on on on on amebrx_dac
 xtia vdda vssa off on ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
 xdcl vdda vssa off on off on ib_dcl tia_out tia_ref ls_p ls_n lim_out lim_out amebrx_dcl
@@ -19,7 +19,7 @@ xlim vdda vssa off on ib_lim ls_p ls_n lim_out lim_out amebrx_lim
 
 * Slicer fed through the limiter's load resistance from a swept differential input.
 * Its threshold is where both complementary outputs carry the same current.
-xslicer vdda vssa off on ib_slc in_p in_n dout amebrx_slicer
+xslicer vdda vssa vdda vssa off on ib_slc in_p in_n dout amebrx_slicer
 cdout dout 0 50f
 xsrc_p slc_p in_p vssa rppd w=2u l=4.12u
 xsrc_n slc_n in_n vssa rppd w=2u l=4.12u

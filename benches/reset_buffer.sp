@@ -10,12 +10,12 @@ cpd pd 0 3.5p
 idark 0 pd 10n
 
 * channel with the detectors held in reset
-xbias vdda vssa off on ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
+xbias vdda vssa off on off ib_tia ib_lim ib_dcl ib_slc ib_dac bias_pg bias_z amebrx_bias
 xdac vdda vssa off on ib_dac pd sum_dum on off off off off off on on on on amebrx_dac
 xtia vdda vssa off on ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_tia
 xdcl vdda vssa off on on off ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
 xlim vdda vssa off on ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
-xslicer vdda vssa off on ib_slc lim_outp lim_outn dout amebrx_slicer
+xslicer vdda vssa vdda vssa off on ib_slc lim_outp lim_outn dout amebrx_slicer
 cdout dout 0 50f
 cw_tia_out tia_out 0 15f
 cw_tia_ref tia_ref 0 15f

@@ -29,9 +29,9 @@ vmr vdd vddr 0
 ib50 vdd ib50 20u
 ib300 vdd ib300 20u
 ibr vdd ibr 20u
-x50 vdd50 0 pdn pdn_b ib50 inp50 inn50 dout50 amebrx_slicer
-x300 vdd300 0 pdn pdn_b ib300 inp300 inn300 dout300 amebrx_slicer
-xr vddr 0 pdn pdn_b ibr inpr innr doutr amebrx_slicer
+x50 vdd50 0 vdd50 0 pdn pdn_b ib50 inp50 inn50 dout50 amebrx_slicer
+x300 vdd300 0 vdd300 0 pdn pdn_b ib300 inp300 inn300 dout300 amebrx_slicer
+xr vddr 0 vddr 0 pdn pdn_b ibr inpr innr doutr amebrx_slicer
 
 * 50 fF wire and a gate
 c50 dout50 0 50f

@@ -5,7 +5,7 @@ vss vssa 0 0
 vpdn pdn 0 0
 vpdn_b pdn_b 0 {vdd}
 
-xbias vdda vssa pdn pdn_b ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
+xbias vdda vssa pdn pdn_b pdn ib_tia ib_lim ib_dcl ib_slc ib_dac bias_pg bias_z amebrx_bias
 
 * photodiode
 cpd sum_sig 0 3.5p
@@ -37,7 +37,7 @@ vrst pk_rst 0 {vdd}
 vrst_b pk_rst_b 0 0
 xdcl vdda vssa pdn pdn_b pk_rst pk_rst_b ib_dcl tia_out tia_ref ls_p ls_n lim_outp lim_outn amebrx_dcl
 xlim vdda vssa pdn pdn_b ib_lim ls_p ls_n lim_outp lim_outn amebrx_lim
-xslicer vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
+xslicer vdda vssa vdda vssa pdn pdn_b ib_slc lim_outp lim_outn dout amebrx_slicer
 cdout dout 0 50f
 
 .control

@@ -1,4 +1,4 @@
-.subckt amebrx_slicer vdda vssa pdn pdn_b ib inp inn dout
+.subckt amebrx_slicer vdda vssa vddd vssd pdn pdn_b ib inp inn dout
 
 * bias
 xnb ib ib sb vssa sg13_lv_nmos w=4u l=1u ng=2  ; 20 uA diode, unit of the tails
@@ -63,10 +63,20 @@ xc4 bb pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; nmos gates to vssa
 xc5 o pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; set released
 xc6 ob pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; reset asserted
 
-* output buffer
-xi3n d q vssa vssa sg13_lv_nmos w=1u l=0.13u  ; light load on q
-xi3p d q vdda vdda sg13_lv_pmos w=2u l=0.13u  ; 2:1 for equal edges
-xi4n dout d vssa vssa sg13_lv_nmos w=3u l=0.13u  ; fanout 3 into 50 fF and a gate
-xi4p dout d vdda vdda sg13_lv_pmos w=6u l=0.13u  ; 2:1 for equal edges
+* crossing onto vddd
+* q and qb switch a cross-coupled pair on vddd, so dout leaves the input devices'
+* rails and no static current flows with either supply the higher one.
+xl1 x_b q vssd vssd sg13_lv_nmos w=1u l=0.13u  ; as light on q as the buffer it replaces
+xl2 x qb vssd vssd sg13_lv_nmos w=1u l=0.13u  ; matched to l1, the same load on qb
+xl3 x_b x vddd vddd sg13_lv_pmos w=0.5u l=0.13u  ; 0.5:1 to l1, which flips it with vdda at 1.08 V and vddd at 1.32 V
+xl4 x x_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u  ; matched to l3
+
+* output buffer on vddd
+* On a rising q, x rises only after x_b has fallen, about 100 ps after x falls on a
+* falling q. i3 trips low and i4 high, which takes that back within 10 ps at every corner.
+xi3n d x vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; strong nmos, early on the slow rise of x
+xi3p d x vddd vddd sg13_lv_pmos w=1u l=0.13u  ; weak pmos, late on the fast fall of x
+xi4n dout d vssd vssd sg13_lv_nmos w=3u l=0.13u  ; fanout 3 into 50 fF and a gate
+xi4p dout d vddd vddd sg13_lv_pmos w=9u l=0.13u ng=2  ; 3:1, trips high on d
 
 .ends

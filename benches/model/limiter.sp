@@ -17,7 +17,7 @@ cdout dout 0 50f
 vdiff diff 0 dc 0
 binp lim_inp 0 v = 0.5*(v(ls_p) + v(ls_n)) + 0.5*v(diff)
 binn lim_inn 0 v = 0.5*(v(ls_p) + v(ls_n)) - 0.5*v(diff)
-xbias_load vdda vssa 0 vdda ib_tia_load ib_lim_load ib_dcl_load ib_slc_load ib_dac_load amebrx_bias
+xbias_load vdda vssa 0 vdda 0 ib_tia_load ib_lim_load ib_dcl_load ib_slc_load ib_dac_load bias_pg_load bias_z_load amebrx_bias
 xlim_load vdda vssa 0 vdda ib_lim_load ls_p ls_n load_p load_n amebrx_lim
 vpdn pdn 0 0
 vrst pk_rst 0 0

@@ -2,8 +2,8 @@ amebrx model parameters, slicer trip points and delay
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
 
-xbias vdda vssa 0 vdda ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias
-xslicer vdda vssa 0 vdda ib_slc inp inn dout amebrx_slicer
+xbias vdda vssa 0 vdda 0 ib_tia ib_lim ib_dcl ib_slc ib_dac bias_pg bias_z amebrx_bias
+xslicer vdda vssa vdda vssa 0 vdda ib_slc inp inn dout amebrx_slicer
 cdout dout 0 50f
 
 * slow triangle for the trip points, then a fast step for the delay
