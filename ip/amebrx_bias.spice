@@ -6,8 +6,8 @@
 * process and moves by about 2% over temperature at one process corner.
 xmp1 pg pg sp1 vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA diode, 1 uA a finger like the outputs
 xmp2 ng pg sp2 vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA, copy of the diode
-xep1 sp1 pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; as a lane's source switch, 0.5 um a uA
-xep2 sp2 pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; matched to ep1
+xep1 sp1 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as a lane's source switch, 2 um a uA
+xep2 sp2 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; matched to ep1
 xmn1 ng ng s1 vssa sg13_lv_nmos w=20u l=2u ng=4  ; moderate inversion at 20 uA
 xmn2 pg ng rs vssa sg13_lv_nmos w=160u l=2u ng=32  ; 8 x n1
 xr1 rs s2 vssa rsil w=1u l=760u  ; 5.3 kohm, same width as R_F, sets 20 uA at tt
@@ -30,13 +30,13 @@ xpd2 ng pdn vssa vssa sg13_lv_nmos w=1u l=0.13u  ; core nmos gates to vssa
 * the core, and vgs(n1) rises at the slow and cold corner, so the sum over rsil like R_F
 * keeps the trim range at the limiter input within 7% over the corners (trim_search).
 xoa ya pg spa vdda sg13_lv_pmos w=5u l=1u ng=5  ; 5 uA
-xepa spa pdn vdda vdda sg13_lv_pmos w=2.5u l=0.13u  ; 0.5 um a uA as ep1
+xepa spa pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; 2 um a uA as ep1
 xma ya x vssa vssa sg13_lv_nmos w=5u l=2u ng=1  ; one finger of n1 at its current density, same vgs
 xmb z ya x vssa sg13_lv_nmos w=20u l=1u ng=4  ; follower, 55 mV above vdsat at ss_cold
 xrc x rcs vssa rsil w=1u l=1760u  ; 11.8 kohm, same width as R_F and r1, 25 uA at tt
 xsc rcs pdn_b vssa vssa sg13_lv_nmos w=10u l=0.13u ng=2  ; 2 mV drop, cuts mb's leakage in power-down
 xpz z z spz vdda sg13_lv_pmos w=24u l=1u ng=24  ; 25 uA diode, low vsg for mb's drain
-xepz spz pdn vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2  ; 0.5 um a uA as ep1
+xepz spz pdn vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8  ; 2 um a uA as ep1
 xpd3 ya pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; follower off in power-down
 xpd4 z pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; mirror gates to vdda
 
@@ -64,11 +64,11 @@ xo5 ib_dac pg s5 vdda sg13_lv_pmos w=12u l=1u ng=12  ; 12 uA, the ptat part of t
 xoz ib_dac z sz vdda sg13_lv_pmos w=24u l=1u ng=24  ; 1:1 from the 25 uA diode into the dac reference
 
 * lane switches
-xe1 s1 pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; 0.5 um a uA, 4 mV at ss_cold
-xe2 s2 pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; as e1
-xe3 s3 pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; as e1
-xe4 s4 pdn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2  ; as e1
-xe5 s5 pdn vdda vdda sg13_lv_pmos w=6u l=0.13u  ; 0.5 um a uA
-xez sz pdn vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2  ; 0.5 um a uA
+xe1 s1 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; 2 um a uA, 1 mV at ss_cold, where 4 mV cost every line 0.3%
+xe2 s2 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
+xe3 s3 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
+xe4 s4 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
+xe5 s5 pdn vdda vdda sg13_lv_pmos w=24u l=0.13u ng=4  ; 2 um a uA
+xez sz pdn vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8  ; 2 um a uA
 
 .ends amebrx_bias_lane

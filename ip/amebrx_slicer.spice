@@ -63,20 +63,30 @@ xc4 bb pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; nmos gates to vssa
 xc5 o pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; set released
 xc6 ob pdn_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; reset asserted
 
+* output buffer
+* q keeps the inverter that it drove when dout was on vdda, and qb stays unloaded, so the
+* latch answers slow and small inputs as before. Loading qb as well moved dcd_forced.
+xa1n d_a q vssa vssa sg13_lv_nmos w=1u l=0.13u  ; light load on q
+xa1p d_a q vdda vdda sg13_lv_pmos w=2u l=0.13u  ; 2:1 for equal edges
+xa2n e_a d_a vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; drives one 1 um gate
+xa2p e_a d_a vdda vdda sg13_lv_pmos w=1u l=0.13u  ; 2:1 for equal edges
+
 * crossing onto vddd
-* q and qb switch a cross-coupled pair on vddd, so dout leaves the input devices'
-* rails and no static current flows with either supply the higher one.
-xl1 x_b q vssd vssd sg13_lv_nmos w=1u l=0.13u  ; as light on q as the buffer it replaces
-xl2 x qb vssd vssd sg13_lv_nmos w=1u l=0.13u  ; matched to l1, the same load on qb
-xl3 x_b x vddd vddd sg13_lv_pmos w=0.5u l=0.13u  ; 0.5:1 to l1, which flips it with vdda at 1.08 V and vddd at 1.32 V
+* A cross-coupled pair on vddd takes dout off the input devices' rails, and no static
+* current flows with either supply the higher one.
+xl1 x_b e_a vssd vssd sg13_lv_nmos w=1u l=0.13u  ; 2:1 to l3
+xl2 x d_a vssd vssd sg13_lv_nmos w=1u l=0.13u  ; matched to l1
+xl3 x_b x vddd vddd sg13_lv_pmos w=0.5u l=0.13u  ; weak, l1 flips it with vdda at 1.08 V and vddd at 1.32 V
 xl4 x x_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u  ; matched to l3
 
-* output buffer on vddd
+* driver on vddd
 * On a rising q, x rises only after x_b has fallen, about 100 ps after x falls on a
-* falling q. i3 trips low and i4 high, which takes that back within 10 ps at every corner.
+* falling q. i3 trips low and i4 high, which takes that back. The rising edge is left
+* 2 ps (tt) to 7 ps (ss_hot) late, which holds the channel's duty cycle at the forced
+* codes where it was with the driver on vdda (dcd_forced at ss_hot).
 xi3n d x vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; strong nmos, early on the slow rise of x
 xi3p d x vddd vddd sg13_lv_pmos w=1u l=0.13u  ; weak pmos, late on the fast fall of x
 xi4n dout d vssd vssd sg13_lv_nmos w=3u l=0.13u  ; fanout 3 into 50 fF and a gate
-xi4p dout d vddd vddd sg13_lv_pmos w=9u l=0.13u ng=2  ; 3:1, trips high on d
+xi4p dout d vddd vddd sg13_lv_pmos w=8.6u l=0.13u ng=2  ; about 3:1, trips high on d
 
 .ends
