@@ -14,7 +14,7 @@ xp1 x_b x vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; weak, loses to n1 at any supp
 xp2 x x_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u  ; matched to p1
 
 * output inverters on vdda
-xon out x_b vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=2  ; as the kit's inv_2, some 0.5 pF of switch gates on pdn_b
+xon out x_b vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=2  ; as the kit's inv_2, for 30 to 80 um2 of switch gate on pdn and pdn_b
 xop out x_b vdda vdda sg13_lv_pmos w=2.2u l=0.13u ng=2  ; 1.5:1 as inv_2
 xobn out_b x vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=2  ; as xon
 xobp out_b x vdda vdda sg13_lv_pmos w=2.2u l=0.13u ng=2  ; as xop
