@@ -52,7 +52,7 @@ idark_a 0 a_pd 10n
 xdac_a vdda_a vssa a_pdn a_pdn_b a_ib_dac a_pd a_sum_dum c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b amebrx_dac
 xtia_a vdda_a vssa a_pdn a_pdn_b a_ib_tia a_pd a_sum_dum a_tia_out a_tia_ref a_tia_out a_tia_ref amebrx_tia
 xdcl_a vdda_a vssa a_pdn a_pdn_b a_pk_rst a_pk_rst_b a_ib_dcl a_tia_out a_tia_ref a_ls_p a_ls_n
-+ a_lim_outp a_lim_outn amebrx_dcl
++ a_lim_outp a_lim_outn a_rbus a_rbus amebrx_dcl
 xlim_a vdda_a vssa a_pdn a_pdn_b a_ib_lim a_ls_p a_ls_n a_lim_outp a_lim_outn amebrx_lim
 xslicer_a vdda_a vssa vddd_a vssd a_pdn a_pdn_b a_ib_slc a_lim_outp a_lim_outn a_dout amebrx_slicer
 cdout_a a_dout 0 50f
@@ -76,7 +76,7 @@ idark_b 0 b_pd 10n
 xdac_b vdda_b vssa b_pdn b_pdn_b b_ib_dac b_pd b_sum_dum c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b amebrx_dac
 xtia_b vdda_b vssa b_pdn b_pdn_b b_ib_tia b_pd b_sum_dum b_tia_out b_tia_ref b_tia_out b_tia_ref amebrx_tia
 xdcl_b vdda_b vssa b_pdn b_pdn_b b_pk_rst b_pk_rst_b b_ib_dcl b_tia_out b_tia_ref b_ls_p b_ls_n
-+ b_lim_outp b_lim_outn amebrx_dcl
++ b_lim_outp b_lim_outn b_rbus b_rbus amebrx_dcl
 xlim_b vdda_b vssa b_pdn b_pdn_b b_ib_lim b_ls_p b_ls_n b_lim_outp b_lim_outn amebrx_lim
 xslicer_b vdda_b vssa vddd_b vssd b_pdn b_pdn_b b_ib_slc b_lim_outp b_lim_outn b_dout amebrx_slicer
 cdout_b b_dout 0 50f
