@@ -23,6 +23,11 @@ xsu4 kick pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; keeps the kick off in pow
 * power-down clamps
 xpd1 pg pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; every pmos gate to vdda
 xpd2 ng pdn vssa vssa sg13_lv_nmos w=1u l=0.13u  ; core nmos gates to vssa
+* Each source node between an open switch and an off device would float on leakage
+* alone, which at the slow and cold corners stalls ngspice's time step, so each is tied
+* to its device's drain.
+xsp1 sp1 pdn_b pg vdda sg13_lv_pmos w=0.5u l=0.13u  ; to pg, at vdda
+xsp2 sp2 pdn ng vssa sg13_lv_nmos w=0.5u l=0.13u  ; to ng, at vssa
 
 * dac reference
 * The core's difference falls from 133 mV at ff_hot to 80 mV at ss_cold, while the test
@@ -39,11 +44,13 @@ xpz z z spz vdda sg13_lv_pmos w=24u l=1u ng=24  ; 25 uA diode, low vsg for mb's 
 xepz spz pdn vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8  ; 2 um a uA as ep1
 xpd3 ya pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; follower off in power-down
 xpd4 z pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; mirror gates to vdda
+xspa spa pdn ya vssa sg13_lv_nmos w=0.5u l=0.13u  ; to ya, at vssa
+xspz spz pdn_b z vdda sg13_lv_pmos w=0.5u l=0.13u  ; to z, at vdda
 
 * first lane
 * Further lanes take an amebrx_bias_lane each on pg and z. The core must run while any
 * lane does, and each lane's lines follow its own lane_pdn.
-xlane vdda lane_pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias_lane
+xlane vdda vssa lane_pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias_lane
 
 .ends amebrx_bias
 
@@ -53,7 +60,7 @@ xlane vdda lane_pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias_lane
 * lanes keep running, and the blocks keep their clamps. The switch sits in the source,
 * where it has the whole vdda as gate drive, and every pmos leg of the core has the same
 * switch at the same current density, so the drops cancel in the mirror ratio.
-.subckt amebrx_bias_lane vdda pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac
+.subckt amebrx_bias_lane vdda vssa pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac
 
 * outputs
 xo1 ib_tia pg s1 vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA, saturated down to 0.33 V at ss_cold
@@ -70,5 +77,14 @@ xe3 s3 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
 xe4 s4 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
 xe5 s5 pdn vdda vdda sg13_lv_pmos w=24u l=0.13u ng=4  ; 2 um a uA
 xez sz pdn vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8  ; 2 um a uA
+
+* A sleeping lane's source nodes are tied to their lines, which every block holds at
+* vssa, so none floats on leakage.
+xt1 s1 pdn ib_tia vssa sg13_lv_nmos w=0.5u l=0.13u
+xt2 s2 pdn ib_lim vssa sg13_lv_nmos w=0.5u l=0.13u
+xt3 s3 pdn ib_dcl vssa sg13_lv_nmos w=0.5u l=0.13u
+xt4 s4 pdn ib_slc vssa sg13_lv_nmos w=0.5u l=0.13u
+xt5 s5 pdn ib_dac vssa sg13_lv_nmos w=0.5u l=0.13u
+xtz sz pdn ib_dac vssa sg13_lv_nmos w=0.5u l=0.13u
 
 .ends amebrx_bias_lane
