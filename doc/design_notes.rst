@@ -161,6 +161,21 @@ above it at ss_cold. A dark input at the top trim codes lifts the output by
 up to 60 mV and lowers x1 by less, because the output stage has a gain of
 about two.
 
+The first drawing of the two-stage cell drew 285 uA in ``power_down`` at
+ss_cold_bcs (commit 4f309e1). The input device's gate, sum, had no path to
+ground in power-down, and the photodiode's dark current lifted it until the
+input device conducted from x1, which the power-down switch holds at vdda.
+An NMOS switch now holds each output, and through R_F its summing node, at
+vssa in power-down, and another holds the cascode gate there. ``power_down``
+then gave 0.018 uA at ss_cold_bcs and 2.0 uA at ff_hot on the schematic
+(commit 92c48c2), and the same on the redrawn pair (0b8f0e3). Even so, the
+power-down stretch of a transient on the extracted pair takes 15 to 20 Newton
+iterations a time point at the ss corners, against 5 on the schematic. The
+200 ns of power-down at the start of the model's power deck took 5 min at
+ss_cold_bcs on the drawing before the switches. The cause was not found
+(removing the wiring capacitance of the cascode gate alone made it fast once,
+but the effect of each net was erratic).
+
 Power rose with the second stage. The first cut of attempt 4 drew 11.18 mW at
 tt in ``burst``. The input stage then went from 1.5 mA to 1.3 mA, the output
 stage's source from 0.3 mA to 0.2 mA and the shunt resistor from 1 kohm to
@@ -530,6 +545,37 @@ Channel
 
 TIA layout
 ----------
+
+The pair was redrawn for the two-stage cell (commits 93bcdc2 and 0b8f0e3).
+From the bottom up the block holds the capacitors (both C_F in a column,
+xcdum, both xcx1), a channel for the feedback ends, the four rsil resistors,
+and the devices. The input devices keep their common-centroid row D A B B A D,
+now of 5-finger halves of 12 um fingers, with the cascodes in a row A B B A
+above, each half over its own input half. The loads are a cross-coupled quad
+of 20-finger units, and the output stages of both cells sit side by side in
+the same orientation, with dd running straight down from xm5 to xm7. The
+block is 174.0 um by 130.4 um (22708 um2), 2.6 times the first drawing,
+mostly the 7.7 pF of new capacitors. The failures met and fixed:
+
+- The kit's ntap1 PCell draws nBuLay with its n-well, and the front-end deck's
+  NBL.b asks same-net nBuLay shapes to be 1.5 um apart or merged. Two n-well
+  tie rings closer than that failed. The wells are joined by n-well and nBuLay
+  bridges.
+- Spacing and enclosure slips (M2.c at the cascode drain rails, M2.b and M3.b
+  at the xm7 rails under the gate strap's via, Sal.b between the rppd pairs,
+  V1.c1, M5.b at the xcdum plate tab, M2.d on small pads, NW.f and pSD.d at
+  the bias rings) were each fixed where they were drawn.
+- LVS shorted fb_sig and fb_dum, where a box was drawn with its x ends
+  swapped, and a check of the bounding box found stacks at the origin drawn
+  without their unit's frame.
+
+On the extraction the phase margin is about 2 degrees lower than on the
+schematic and the bandwidth 1 to 2% higher (456.0 MHz and 51.4 degrees at
+ss_cold_bcs, 221.2 MHz at ss_hot). Leaving out one group of wiring
+capacitance at a time in the ss_cold_bcs deck showed dd as the costliest net
+for its capacitance (1.1 degrees for 15 fF), and it already takes the
+shortest path the floorplan allows. The text below describes the first
+drawing, of the one-stage cell.
 
 ``layout/amebrx_tia.py`` draws the TIA pair from the kit's PCells, and
 ``signoff run signoff/amebrx_tia.toml`` signs it off on its own. The input
@@ -1363,6 +1409,101 @@ three unannotated drivers. They were the clock tree's dummy loads
 requires parasitics on every driven net only. ``make flow`` on commit 018695a
 gave 0 routing and antenna violations, a setup slack of 1.717 ns (slow) and a
 hold slack of 0.105 ns (fast), with 279 cells and 3730 um2, in 81 s.
+
+Power-down across the supplies and a shared bias
+------------------------------------------------
+
+The figures below come from ``signoff sim signoff/amebrx.toml BENCH
+--corner CORNER`` on commit ffce8c6, before the TIA's second stage.
+
+- With vdda at 1.32 V and vddd at 1.08 V, ``power_down`` on the netlists of
+  11b8c8d gave 42.85 uA at ff_hot, against 1.50 uA with vddd at 1.32 V. The
+  PMOS switches on vdda took their gates from kit buffers on vddd. pdn and
+  pk_rst now pass through two copies of amebrx_vdda_shifter, and the channel
+  gives 1.53 uA with vddd at vdda, at 1.08 V and at 1.32 V. The trim code
+  stays on vddd, because it drives NMOS switches only. With vddd away from
+  vdda the DAC's switch gates follow vddd, and its currents at code 10000
+  moved by -0.6% (ff_hot, vddd 1.08 V) and +1.2% (ss_cold, vddd 1.32 V),
+  which the search takes up.
+- A PMOS switch in the drain of each bias output dropped 110 to 184 mV at
+  ss_cold, because the lines sit at 0.45 to 0.70 V. The switch moved to the
+  source, and every PMOS leg of the core has the same switch, so the drops
+  cancel in the mirror ratio. At 0.5 um of switch a microampere every line
+  still lost 0.3%, which raised ``dcd_forced`` below the eye at ss_hot by
+  0.08 points. At 2 um a microampere the lines are within 0.1% of 11b8c8d.
+- The first crossing of dout onto vddd loaded the latch's q and qb, and
+  ``dcd_forced`` below the eye at ss_hot rose from 7.88% to 8.13%. q now
+  drives its old inverter alone and the crossing follows that inverter, and
+  the last PMOS of the driver went from 9 um to 8.6 um, which gives 7.88% and
+  7.01% at ss_hot again. That row moves by 0.08 points between a 100 ps and a
+  20 ps time step on 11b8c8d as well, so its margin is at the size of the
+  solver's error.
+- ``power_down`` no longer co-simulates the sequencer. With three channels
+  awake in the initial operating point every gmin and source step failed at
+  ss_cold, and the run had not finished after 10 minutes. The channels start
+  in power-down instead, are woken from 20 ns to 220 ns by the testbench's
+  pdn, and then sleep.
+- ``shared_bias`` feeds two channels from one amebrx_bias and one
+  amebrx_bias_lane. With lane b asleep, lane a's line currents move by 0.003%
+  to 0.041% over the corners, and the sleeping lane draws 0.026 to 1.87 uA.
+  With lane b's switches forced on (a copy, at ff_hot) it read 142.7 uA.
+
+Reset buffer and the dummy's input
+----------------------------------
+
+- ``reset_buffer`` read the loop gain as H/(1 - H) with ib_lim excited, which
+  also moves the cascode gates and the followers, and overstated the gain by
+  8 to 12 dB. With the loop broken at xbin2's gate by double injection the
+  margin is 68.3 degrees (ff_hot) to 117.7 degrees (ss_cold) on commit
+  15b58f3, against 76.2 to 127.3 degrees before. At ss_cold the reset gates
+  are weak at the 0.56 V reset level (6.3 kohm a gate), which puts a zero near
+  20 MHz, so the phase comes back to about -60 degrees and the gain stays flat
+  above the crossover. The buffer was not changed.
+- A voltage behind the photodiode's capacitance reads at the input as
+  omega C_pd, 2.75 uA per mV at 125 MHz, and so did vssa, because the summing
+  node follows vssa. A matched cap_cmim on the dummy's input was tried on
+  commit 15b58f3. With its bottom plate on the photodiode's return the residue
+  is 0.004 uA per mV at tt and 0.22 to 0.26 uA per mV at the other corners,
+  where the MIM is 10% off, and it added 0.1 to 1.8 nA of noise. It was first
+  left out, because the noise row was missed at ss_cold_bcs then. The TIA's
+  second stage made it necessary for another reason (its lead zero needs both
+  loops alike, see "TIA loop gain"), and with the noise now 174 nA at
+  ss_cold_bcs it is kept, with its bottom plate on vssa, since a macro pin for
+  the photodiode's return would only serve a photodiode returned apart from
+  vssa. ``rejection`` on commit 9321a32 then reads 2.75 uA per mV from the
+  return alone, 2.74 to 2.76 uA per mV from vssa alone, and 0.002 to 0.014 uA
+  per mV with the photodiode returned to vssa. The datasheet therefore asks for
+  the photodiode to be returned to the lane's vssa.
+
+CI time
+-------
+
+The CI run of 048e1a0 took 217 CPU-min on the machine of that run. The same
+configuration at five corners took 136 CPU-min here (/work/base, under load),
+most of it in ``dcd`` (15 runs, 59 min), the model testbench (24 min),
+``dcd_forced`` (20 min), ``loop_step`` (14 min) and ``burst`` (10 min). A
+``dcd`` run spends most of its time in 2 to 10 ps steps after each edge of
+dout, because XSPICE lowers trtol to 1 for a deck with a co-simulated
+sequencer.
+
+- ``dcd`` and ``dcd_forced`` hold en low for one clock edge between their two
+  wakes instead of three, and end 80 ns after the last ready, where the eighth
+  measured period ends 65 ns after ready in every earlier run. Both set
+  xtrtol=7, ngspice's default, which the decks without a sequencer already
+  use. ``burst`` sets the same and a 400 ps step limit.
+- A 400 ps limit in ``dcd`` was tried and dropped. It added 0.013% of jitter
+  to dcd_change_pct, and with trtol 7 took the DCD at tt to 0.19%.
+- The model's transistor release and records end 800 ns after the release
+  instead of 1000 ns, and the slicer's delay has a short transient of its own.
+- ``loop_step`` also runs the 2 mV step with the 4 uA p-p 1010 at code 16, in a
+  second transient. A step 300 ns after the release, tried first, made the
+  large step settle 8 ns sooner at tt, so both stay 500 ns after it.
+- Against the benches before (export of 11b8c8d, same load): ``dcd`` 225 s to
+  159 s at tt, ``dcd_forced`` 225 s to 170 s, ``burst`` 160 s to 85 s, the
+  model 272 s to 206 s, and ``loop_step`` 181 s to 309 s for its two steps.
+  ``dcd`` moved by 0.02 to 0.05 points (0.313% to 0.338% at tt), which is the
+  old deck's own error against a 50 ps step (0.334%), and ten mismatch samples
+  ended on the same codes within 0.04 points.
 
 Open observations
 -----------------

@@ -119,9 +119,11 @@ corner stays in ``signoff/pending``.
        shift averaged over each data period.
      - ``loop_step`` (row loop_overshoot); ``tests/test_measure.py``
 
-One case is known to miss and stays outside CI. At ff with bcs passives and
--20 C, R_F is 734 ohm, so Zt can't reach 57 dBohm at any gain. It is run with
-the crossings and listed in ``signoff/pending``.
+The plan held one case outside CI as out of reach: at bcs passives and
+-20 C, R_F is about 736 ohm, and Zt was said to be unable to reach 57 dBohm
+at any gain. That was wrong, because Zt = R_F A/(1 + A) reaches 57 dBohm once
+the loop gain A is 25 or more. The case is now the locked corner ss_cold_bcs
+(finding 22 below).
 
 Review of the first cut
 -----------------------
@@ -223,3 +225,86 @@ every corner, on the channel with the extracted TIA.
      - ``make run-length`` steps the run length of a burst at tt outside CI.
        The result is recorded in the design notes.
      - the recorded sweep
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that ended SIGNOFF PASS at four corners was reviewed from its
+netlists, testbenches, layout script, model and documents, with short runs on
+a copy. The locked limits gained the corner ss_cold_bcs from the first finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 22
+     - At ss with bcs passives and -20 C the core's loop gain was 6.3, so Zt
+       was 55.98 dBohm, the noise 204.6 nA and the stage ratio 1.90.
+     - serious
+     - A second stage with a shunt-feedback output, so the feedback current
+       no longer flows into the input device, C_F and a lead zero for the
+       bandwidth and margin, a matched capacitance on the dummy's input, and
+       limiter stage 3 at 1.16 mA. Four attempts are recorded in the design
+       notes.
+     - ``tia_ac``, ``tia_noise`` and ``chain_ac`` at ss_cold_bcs (rows
+       tia_zt, tia_bw, tia_pm, noise, lim_stage_bw); ``make crossings``
+   * - 23
+     - PMOS switches on vdda took their gates from vddd buffers. With vdda at
+       1.32 V and vddd at 1.08 V power-down drew 42.8 uA at ff_hot.
+     - serious
+     - pdn and pk_rst are shifted onto vdda by the macro's own level shifter.
+     - ``power_down`` with vddd at vdda, at 1.08 V and at 1.32 V (row
+       pd_current at the worst of the three)
+   * - 24
+     - Each block clamped its bias line to vssa in power-down, so a shared
+       bias would lose about 105 uA into each sleeping lane.
+     - serious
+     - Each lane's bias outputs are switched off at the bias by its own pdn,
+       and further lanes take an amebrx_bias_lane on the core.
+     - ``shared_bias`` (rows shared_bias_shift, shared_bias_sleep_current)
+   * - 25
+     - The dummy's input had no capacitance like the photodiode's, so 1 mV at
+       125 MHz on the return or on vssa read as 2.6 to 2.75 uA. dout switched
+       on vdda and vssa.
+     - moderate
+     - dout's driver is on vddd and vssd. The dummy's input carries a 3.5 pF
+       MIM to vssa, and the photodiode must be returned to vssa.
+     - ``rejection`` (run by hand, figures in the datasheet); ``tia_ac``
+       (both loops)
+   * - 26
+     - reset_buffer_pm read H/(1 - H) with the excitation on ib_lim, which
+       also moves the cascode gates, and read 127 degrees at ss_cold.
+     - moderate
+     - The loop is broken at xbin2's gate, which is a port tied to rbus one
+       level up, and measured by double injection.
+     - ``reset_buffer`` (row reset_buffer_pm)
+   * - 27
+     - loop_step's 20 mV step overdrives the limiter, so it showed only the
+       large-signal response.
+     - moderate
+     - A second step of 2 mV with the 4 uA p-p 1010, and the larger
+       overshoot of the two is the figure.
+     - ``loop_step`` (row loop_overshoot)
+   * - 28
+     - The model's defaults were typed in and differed from the measured
+       values.
+     - moderate
+     - model/amebrx_defaults.svh is written by ``make model-defaults`` from
+       the model testbench's tt parameter file, and the model takes every
+       measured default from it.
+     - ``tests/test_model_defaults.py``; the model testbench (row
+       model_settle)
+   * - 29
+     - CI took 217 CPU-min at four corners, close to the 120-minute limit
+       on two cores, before the fifth corner.
+     - serious
+     - Shorter runs of ``dcd``, ``dcd_forced``, ``burst`` and the model
+       testbench with the same windows and light, and ngspice's default
+       trtol in the decks with a co-simulated sequencer.
+     - the CI log's CPU time (``.ci/run`` prints each configuration's), in
+       the README
