@@ -65,7 +65,7 @@ cw_a_dout a_dout vssd 10f
 * lane b, the same
 xpdn_b vdda_b vssa vddd_b vssd b_pdn_in b_pdn b_pdn_b amebrx_vdda_shifter
 xrst_b vdda_b vssa vddd_b vssd pk_rst_in b_pk_rst b_pk_rst_b amebrx_vdda_shifter
-xlane_b vdda vssa b_pdn pg z b_tia b_lim b_dcl b_slc b_dac amebrx_bias_lane
+xlane_b vdda b_pdn pg z b_tia b_lim b_dcl b_slc b_dac amebrx_bias_lane
 vm_b_tia b_tia b_ib_tia 0
 vm_b_lim b_lim b_ib_lim 0
 vm_b_dcl b_dcl b_ib_dcl 0

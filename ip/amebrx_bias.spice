@@ -50,7 +50,7 @@ xspz spz pdn_b z vdda sg13_lv_pmos w=0.5u l=0.13u  ; to z, at vdda
 * first lane
 * Further lanes take an amebrx_bias_lane each on pg and z. The core must run while any
 * lane does, and each lane's lines follow its own lane_pdn.
-xlane vdda vssa lane_pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias_lane
+xlane vdda lane_pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias_lane
 
 .ends amebrx_bias
 
@@ -60,7 +60,7 @@ xlane vdda vssa lane_pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac amebrx_bias_lan
 * lanes keep running, and the blocks keep their clamps. The switch sits in the source,
 * where it has the whole vdda as gate drive, and every pmos leg of the core has the same
 * switch at the same current density, so the drops cancel in the mirror ratio.
-.subckt amebrx_bias_lane vdda vssa pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac
+.subckt amebrx_bias_lane vdda pdn pg z ib_tia ib_lim ib_dcl ib_slc ib_dac
 
 * outputs
 xo1 ib_tia pg s1 vdda sg13_lv_pmos w=20u l=1u ng=20  ; 20 uA, saturated down to 0.33 V at ss_cold
@@ -77,14 +77,5 @@ xe3 s3 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
 xe4 s4 pdn vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8  ; as e1
 xe5 s5 pdn vdda vdda sg13_lv_pmos w=24u l=0.13u ng=4  ; 2 um a uA
 xez sz pdn vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8  ; 2 um a uA
-
-* A sleeping lane's source nodes are tied to their lines, which every block holds at
-* vssa, so none floats on leakage.
-xt1 s1 pdn ib_tia vssa sg13_lv_nmos w=0.5u l=0.13u
-xt2 s2 pdn ib_lim vssa sg13_lv_nmos w=0.5u l=0.13u
-xt3 s3 pdn ib_dcl vssa sg13_lv_nmos w=0.5u l=0.13u
-xt4 s4 pdn ib_slc vssa sg13_lv_nmos w=0.5u l=0.13u
-xt5 s5 pdn ib_dac vssa sg13_lv_nmos w=0.5u l=0.13u
-xtz sz pdn ib_dac vssa sg13_lv_nmos w=0.5u l=0.13u
 
 .ends amebrx_bias_lane
