@@ -245,21 +245,22 @@ def ring(kind, x1, y1, x2, y2, width=1000):
 # input capacitance and the two dominant-pole capacitors), a channel for the
 # feedback ends, the four rsil resistors with their summing ends on the left,
 # and the devices: the NMOS input core on the left, the PMOS loads as a
-# cross-coupled quad in the middle and the output stages on the right. The
-# load and cascode bias sits above the input core.
+# cross-coupled quad, the load and cascode bias, and the output stages on the
+# right.
 
 W_OUTER = 174000
+H_OUTER = 134700
 
 # input core: the input row D A B B A D under the cascode row A B B A, where
 # A is the signal cell and B the dummy cell. Each input device is two
-# 5-finger halves and each cascode two 8-finger halves, every half mirrored
+# 5-finger halves and each cascode two 4-finger halves, every half mirrored
 # right of centre, so both rows are common-centroid along x. Each input half
 # sits under its own cascode half, and x1s joins them locally between the
 # rows; the two signal columns are tied once across the centre in Metal3.
 
 X_CORE = 6810
 COLUMN = 5940
-IN_FINGER, CAS_FINGER = 12000, 15000
+IN_FINGER, CAS_FINGER = 12000, 30000
 Y_IN = 83000            # top of the input fingers
 Y_C = 88500             # bottom of the cascode fingers
 ROLES = ["sig", "dum", "dum", "sig"]
@@ -278,11 +279,11 @@ edge = [mos_unit(irow, centres[0] - 1500 - 2940 - 840, "nmos", IN_FINGER, 160, 1
 
 cascodes = []
 for i in range(4):
-    unit = mos_unit(crow, X_CORE + i * COLUMN, "nmos", 8 * CAS_FINGER, 200, 8, mirror=i >= 2)
+    unit = mos_unit(crow, centres[i] - 1310, "nmos", 4 * CAS_FINGER, 200, 4, mirror=i >= 2)
     unit.role = ROLES[i]
     cascodes.append(unit)
 
-CORE_RING = ring("ptap1", 1800, 67600, 34580, 110400)
+CORE_RING = ring("ptap1", 1800, 67600, 34580, 125400)
 
 # input row, bus side up: the vssa bus in Metal1, then the x1s plates.
 # A strip carries two fingers, up to 0.4 mA at ff_hot, so each has Metal2
@@ -312,8 +313,8 @@ box("m1", CORE_RING[0] + 500, Y_IN - N_BUS[1], CORE_RING[2] - 500, Y_IN - N_BUS[
 
 # cascode row: sources down onto the x1s plates, drains up over the vcas
 # strap to the x1 buses
-X1_DUM = (16000, 17800)
-X1_SIG = (18300, 20100)
+X1_DUM = (CAS_FINGER + 1000, CAS_FINGER + 2800)
+X1_SIG = (CAS_FINGER + 3300, CAS_FINGER + 5100)
 
 for unit in cascodes:
     unit.gate_strap()
@@ -354,15 +355,19 @@ box("m1", 3000, Y_VCAS - 120, cascodes[3].span()[1] - 100, Y_VCAS + 120)
 X_VCAS = 3200
 strap_via(X_VCAS, Y_VCAS)
 
-# PMOS loads: two rows of D A B D and D B A D, 20 fingers a unit, so each
-# load sits on one diagonal of a cross-coupled quad. The rows face each other
-# across a channel that holds their drain buses and the vdda straps.
+# PMOS loads: two rows of D A B D and D B A D, 10 fingers of 26 um a unit, so
+# each load sits on one diagonal of a cross-coupled quad. The rows face each
+# other across a channel that holds their drain buses and the vdda straps.
+# xmb3, one finger of the same size, ends the upper row past its dummy.
 XP = 41500
-YP1, YP2 = 93200, 84800
-P_FINGER = 13000
+YP2 = 96100
+YP1 = YP2 + 8400
+P_FINGER = 26000
 P_SOURCE = (-1700, -500)
 P_DRAIN = (-3300, -2000)
-QUAD_RING = ring("ntap1", 38800, 67600, 131560, 110400)
+ROW_END = XP + 3 * (1980 + 300) + 2 * (10 * 1980 + 300) + 4 * 1000    # upper row, with xmb3
+X_VDDA = (ROW_END + 40, ROW_END + 1340)
+QUAD_RING = ring("ntap1", 38800, 67600, X_VDDA[1] + 1360, YP1 + P_FINGER + 2500)
 
 prow1 = world.sub(XP, YP1)
 prow2 = world.sub(XP, YP2, mirror_y=True)
@@ -372,10 +377,10 @@ def pmos_row(row, roles):
     units = []
     x = 0
     for role in roles:
-        if role == "dummy":
+        if role in ("dummy", "mb3"):
             unit = mos_unit(row, x, "pmos", P_FINGER, 1600, 1)
         else:
-            unit = mos_unit(row, x, "pmos", 20 * P_FINGER, 1600, 20)
+            unit = mos_unit(row, x, "pmos", 10 * P_FINGER, 1600, 10)
         unit.role = role
         units.append(unit)
         x += unit.width + 1000
@@ -389,6 +394,8 @@ def pmos_row(row, roles):
             if k % 2 == 0:
                 unit.source(k, P_SOURCE[1], half=150)
                 stack("m1", "m3", unit.strip(k) - 200, P_SOURCE[0] + 50, unit.strip(k) + 200, P_SOURCE[1] - 50, unit.frame)
+            elif unit.role == "mb3":
+                unit.up(k)
             else:
                 unit.drain(k, P_DRAIN[0])
         if unit.role == "dummy":
@@ -401,21 +408,21 @@ def pmos_row(row, roles):
     return units
 
 
-p_top = pmos_row(prow1, ["dummy", "sig", "dum", "dummy"])
+p_top = pmos_row(prow1, ["dummy", "sig", "dum", "dummy", "mb3"])
 p_bot = pmos_row(prow2, ["dummy", "dum", "sig", "dummy"])
 
 # vdda: Metal3 over each source bus, out to a Metal3 to Metal5 bar at the
 # right end of the quad. Each bus carries half of both loads, 2 mA at ff_hot.
-X_VDDA = (128900, 130200)
+Y_VDDA = (QUAD_RING[3] - 5600, QUAD_RING[3] - 1000)
 Y_P1_SOURCE = (YP1 + P_SOURCE[0], YP1 + P_SOURCE[1])
 Y_P2_SOURCE = (YP2 - P_SOURCE[1], YP2 - P_SOURCE[0])
 for span in (Y_P1_SOURCE, Y_P2_SOURCE):
     box("m3", p_top[1].span()[0], span[0], X_VDDA[1], span[1])
-stack("m3", "m5", X_VDDA[0], Y_P2_SOURCE[0] + 300, X_VDDA[1], 110000)
+stack("m3", "m5", X_VDDA[0], Y_P2_SOURCE[0] + 300, X_VDDA[1], Y_VDDA[1])
 # both loads, 4 mA at ff_hot, come down the bar, so its Metal4 and Metal5
-# also cover the right dummies
+# also cover xmb3
 for name in ("m4", "m5"):
-    box(name, X_VDDA[0] - 1700, Y_P2_SOURCE[0] + 300, X_VDDA[1], 110000)
+    box(name, X_VDDA[0] - 1700, Y_P2_SOURCE[0] + 300, X_VDDA[1], Y_VDDA[1])
 
 # x1 in the channel: the upper left and lower right buses are the signal
 # cell's, joined in Metal2 at the centre; the dummy cell's cross there once
@@ -440,6 +447,11 @@ box("m3", X_CORE_X1["dum"][0], Y_P2_DRAIN[0], max(bot_dum) - 1200, Y_P2_DRAIN[1]
 cuts("via2", X_CORE_X1["sig"][1] + 500, Y_P1_DRAIN[0] + 50, x_centre - 650, Y_P1_DRAIN[1] - 50)
 cuts("via2", X_CORE_X1["dum"][1] + 500, Y_P2_DRAIN[0] + 50, max(bot_dum) - 1700, Y_P2_DRAIN[1] - 50)
 Y_JUMP = mid((Y_P2_DRAIN[1], Y_P1_DRAIN[0]))
+
+# a well tie across the channel under the jumps: with 26 um fingers the
+# middle of each row is otherwise more than 20 um from the ring (LU.a)
+pcell(world.sub(QUAD_RING[0] + 1000, Y_JUMP - 400), "ntap1", {"w": f"{(QUAD_RING[2] - QUAD_RING[0] - 2000) / 1000:g}u", "l": "0.8u"})
+box("m1", QUAD_RING[0] + 30, Y_JUMP - 370, QUAD_RING[2] - 30, Y_JUMP + 370)
 x_jump = (min(top_dum) + 600, max(bot_dum) - 600)
 stack("m2", "m3", x_jump[0] - 600, Y_P1_DRAIN[0], x_jump[0] + 600, Y_P1_DRAIN[1])
 stack("m2", "m3", x_jump[1] - 600, Y_P2_DRAIN[0], x_jump[1] + 600, Y_P2_DRAIN[1])
@@ -458,27 +470,21 @@ box("m3", X_CORE_X1["sig"][0], Y_P1_DRAIN[0], X_CORE_X1["sig"][1], Y_X1_SIG[1])
 stack("m2", "m3", X_CORE_X1["sig"][0], Y_P1_DRAIN[0], X_CORE_X1["sig"][1], Y_P1_DRAIN[1])
 
 # output stages. The NMOS part (xm7, xrs, the power-down pull-downs and xrz)
-# sits in its own guard ring under the PMOS part (xm5 with the x1 pull-ups,
-# then xm8), so dd runs straight down from xm5 to xm7.
+# sits in its own guard ring under the PMOS row (xm5, the x1 pull-ups and
+# xm8), so dd runs straight down from xm5 to xm7 and out from xm8 to xm7.
 OUT_RING = ring("ptap1", 133000, 67600, 171680, 79600)
-OUT_WELL = ring("ntap1", 133000, 80200, 171680, 115500)
+Y5 = 80200 + 1000 + 1700 - P_DRAIN[0]
+OUT_WELL = ring("ntap1", 133000, 80200, 171680, Y5 + P_FINGER + 2500)
 
-# The kit's n-well ties draw nBuLay, and two of one net closer than 1.5 um
-# fail NBL.b, so the wells of the quad and the output stages are one.
-for name in ("nwell", "nbulay"):
-    box(name, QUAD_RING[2] - 240, OUT_WELL[1] - 240, OUT_WELL[0] + 240, QUAD_RING[3] + 240)
-
-Y5 = OUT_WELL[1] + 1000 + 1700 - P_DRAIN[0]
-Y8 = 102300
 Y7 = 73200
 row5 = world.sub(0, Y5)
-row8 = world.sub(0, Y8)
 row7 = world.sub(0, Y7)
-m5 = {"sig": mos_unit(row5, 135700, "pmos", 80000, 200, 8), "dum": mos_unit(row5, 141640, "pmos", 80000, 200, 8)}
-m8 = {"sig": mos_unit(row8, 135700, "pmos", 80000, 1600, 8), "dum": mos_unit(row8, 152840, "pmos", 80000, 1600, 8)}
+m5 = {"sig": mos_unit(row5, 135700, "pmos", 80000, 200, 4), "dum": mos_unit(row5, 141640, "pmos", 80000, 200, 4)}
+m8 = {"sig": mos_unit(row5, 155000, "pmos", 78000, 1600, 3), "dum": mos_unit(row5, 162240, "pmos", 78000, 1600, 3)}
 m7 = {"sig": mos_unit(row7, 141600, "nmos", 12000, 130, 4), "dum": mos_unit(row7, 144940, "nmos", 12000, 130, 4)}
 pdd = {"sig": mos_unit(row7, 152600, "nmos", 500, 130, 1), "dum": mos_unit(row7, 154410, "nmos", 500, 130, 1)}
-px1_row = world.sub(0, 96200, mirror_y=True)
+Y_PX1 = Y5 + 20200
+px1_row = world.sub(0, Y_PX1, mirror_y=True)
 px1 = {"sig": mos_unit(px1_row, 147580, "pmos", 500, 130, 1), "dum": mos_unit(px1_row, 149390, "pmos", 500, 130, 1)}
 
 for unit in list(m5.values()) + list(m8.values()):
@@ -489,8 +495,7 @@ for unit in list(m5.values()) + list(m8.values()):
             unit.source(k, P_SOURCE[1], half=130)
         else:
             unit.drain(k, P_DRAIN[0])
-for row in (row5, row8):
-    row.box("m1", OUT_WELL[0] + 500, P_SOURCE[0], OUT_WELL[2] - 500, P_SOURCE[1])
+row5.box("m1", OUT_WELL[0] + 500, P_SOURCE[0], OUT_WELL[2] - 500, P_SOURCE[1])
 
 # xm7 sinks up to 1.3 mA at ff_hot, 0.65 mA in a drain strip, so every strip
 # has Metal2 and Metal3 over it. The two outputs leave on separate buses: the
@@ -563,7 +568,7 @@ for unit in m5.values():
     box("m2", min(xs) - 150, Y5 + P_DRAIN[0], max(xs) + 150, Y5 + P_DRAIN[1])
 for unit in m8.values():
     xs = unit.xs(1)
-    box("m2", min(xs) - 150, Y8 + P_DRAIN[0], max(xs) + 150, Y8 + P_DRAIN[1])
+    box("m2", min(xs) - 150, Y5 + P_DRAIN[0], max(xs) + 150, Y5 + P_DRAIN[1])
 
 x_dd = {"sig": m5["sig"].xs(1)[1], "dum": m5["dum"].xs(1)[1]}
 stack("m2", "m3", x_dd["sig"] - 200, Y5 + P_DRAIN[0], x_dd["sig"] + 200, Y5 + P_DRAIN[0] + 700)
@@ -598,7 +603,7 @@ for cell in ("sig", "dum"):
 # x1 from the channel into the output column: to the xm5 gates, the
 # pull-ups and the xrz ends. The dummy cell's runs in Metal3 where it
 # crosses the signal cell's.
-Y_X1_LINE = {"sig": (97000, 97400), "dum": (97800, 98200)}
+Y_X1_LINE = {"sig": (Y_PX1 + 800, Y_PX1 + 1200), "dum": (Y_PX1 + 1600, Y_PX1 + 2000)}
 Y_EXIT = {"sig": Y_P2_DRAIN, "dum": Y_P1_DRAIN}
 for cell in ("sig", "dum"):
     stack("m2", "m3", X_X1[cell][0], Y_EXIT[cell][0], X_X1[cell][1], Y_EXIT[cell][1])
@@ -625,8 +630,8 @@ stack("m1", "m3", strap.x - 320, strap.y - 120, strap.x + 320, strap.y + 120)
 box("m3", strap.x - 200, strap.y - 120, strap.x + 200, Y_X1_LINE["dum"][1])
 
 # pull-ups: drains up to x1, sources over to the ring in Metal2, gates
-# joined and out to pdn_b on the right
-Y_PX1_VDDA = (96350, 96650)
+# joined and out to pdn_b on the right in Metal2 over xm8
+Y_PX1_VDDA = (Y_PX1 + 150, Y_PX1 + 450)
 for cell, unit in px1.items():
     unit.gate_strap()
     xs, xd = unit.strip(0), unit.strip(1)
@@ -643,20 +648,21 @@ stack("m1", "m2", OUT_WELL[2] - 900, Y_PX1_VDDA[0], OUT_WELL[2] - 100, Y_PX1_VDD
 
 X_PDN_B, X_PDN = (169200, 169600), (169900, 170300)
 y_px1 = px1["sig"].strap_mid().y
-box("m1", px1["sig"].span()[0] + 200, y_px1 - 120, X_PDN_B[1], y_px1 + 120)
-stack("m1", "m3", X_PDN_B[0] - 50, y_px1 - 260, X_PDN_B[1] + 50, y_px1 + 260)
+x_px1_gate = px1["dum"].span()[1] + 600
+box("m1", px1["sig"].span()[0] + 200, y_px1 - 120, x_px1_gate + 200, y_px1 + 120)
+strap_via(x_px1_gate, y_px1)
+box("m2", x_px1_gate - 200, y_px1 - 200, X_PDN_B[1] + 50, y_px1 + 200)
+stack("m2", "m3", X_PDN_B[0] - 50, y_px1 - 260, X_PDN_B[1] + 50, y_px1 + 260)
 y_pdd = pdd["sig"].strap_mid().y
 box("m1", pdd["sig"].span()[0] + 200, y_pdd - 120, X_PDN[1], y_pdd + 120)
 stack("m1", "m3", X_PDN[0] - 50, y_pdd - 260, X_PDN[1] + 50, y_pdd + 260)
 
-# xm8 drains down the free right part of the xm5 row onto the output buses
-X_OUT_DOWN = {"sig": (160000, 161000), "dum": (163500, 164500)}
-x_end = max(m8["sig"].xs(1)) + 150
-stack("m2", "m3", x_end - 800, Y8 + P_DRAIN[0], x_end, Y8 + P_DRAIN[1])
-box("m3", x_end - 800, Y8 + P_DRAIN[0], X_OUT_DOWN["sig"][1], Y8 + P_DRAIN[1])
-box("m3", X_OUT_DOWN["sig"][0], Y_OUT["sig"][0], X_OUT_DOWN["sig"][1], Y8 + P_DRAIN[1])
-stack("m2", "m3", X_OUT_DOWN["dum"][0], Y8 + P_DRAIN[0], X_OUT_DOWN["dum"][1], Y8 + P_DRAIN[1])
-box("m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y8 + P_DRAIN[1])
+# xm8 drains straight down from their buses onto the output buses
+X_OUT_DOWN = {"sig": (160000, 161000), "dum": (164300, 165300)}
+stack("m2", "m3", X_OUT_DOWN["sig"][0], Y5 + P_DRAIN[0], X_OUT_DOWN["sig"][1], Y5 + P_DRAIN[1])
+box("m3", X_OUT_DOWN["sig"][0], Y_OUT["sig"][0], X_OUT_DOWN["sig"][1], Y5 + P_DRAIN[1])
+stack("m2", "m3", X_OUT_DOWN["dum"][0], Y5 + P_DRAIN[0], X_OUT_DOWN["dum"][1], Y5 + P_DRAIN[1])
+box("m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y5 + P_DRAIN[1])
 stack("m2", "m3", X_OUT_DOWN["dum"][0], Y_OUT["dum"][0], X_OUT_DOWN["dum"][1], Y_OUT["dum"][1])
 
 # out pull-downs, one under each xm8 drop with its drain stacked up into the
@@ -672,24 +678,18 @@ for unit in pout.values():
     stack("m2", "m3", x - 200, 0, x + 200, unit.finger, unit.frame)
 box("m1", pdd["dum"].span()[1] - 200, Y7 + N7_SOURCE[0], pout["dum"].span()[1], Y7 + N7_SOURCE[1])
 
-# pbias: a Metal3 bar over the right side of the quad's ring from the lower
-# load strap up to the xm8 straps
-X_PBIAS = (130600, 131000)
-Y_PBIAS = 113600
+# pbias: a Metal3 bar over the right side of the quad's ring joins the lower
+# and upper load straps; xmb3's strap sits under the upper one's Metal2
+X_PBIAS = (X_VDDA[1] + 400, X_VDDA[1] + 800)
 y_low = YP2 - p_bot[2].strap_y()
 y_high = YP1 + p_top[2].strap_y()
-box("m3", X_PBIAS[0], y_low - 200, X_PBIAS[1], Y_PBIAS + 200)
+box("m3", X_PBIAS[0], y_low - 200, X_PBIAS[1], y_high + 200)
 for y, unit in ((y_low, p_bot[2]), (y_high, p_top[2])):
     x_strap = unit.frame.x(unit.strap[1]) - 400
     strap_via(x_strap, y)
     box("m2", x_strap - 145, y - 200, X_PBIAS[1], y + 200)
     stack("m2", "m3", X_PBIAS[0], y - 200, X_PBIAS[1], y + 200)
-for unit in m8.values():
-    strap = unit.strap_mid()
-    strap_via(strap.x, strap.y)
-    box("m2", strap.x - 145, strap.y - 145, strap.x + 145, Y_PBIAS + 200)
-box("m2", X_PBIAS[0], Y_PBIAS - 200, m8["dum"].strap_mid().x + 145, Y_PBIAS + 200)
-stack("m2", "m3", X_PBIAS[0], Y_PBIAS - 200, X_PBIAS[1], Y_PBIAS + 200)
+strap_via(p_top[4].strap_mid().x, y_high)
 
 # vssa: a Metal4 strap from the port at the left edge over the input core's
 # source bus and the quad, down into the output stages' source bus
@@ -793,29 +793,26 @@ for cell in ("sig", "dum"):
 box("m5", X_XZ_EXIT["sig"][0], Y_XZ_EXIT[0], X_XZ["sig"][1], Y_XZ_EXIT[0] + 1000)
 
 # load and cascode bias, with the power-down switches of the bias lines: an
-# NMOS ring and a PMOS ring above the input core. Every terminal is taken up
-# in Metal2 to its own Metal3 line above the rows; pbias, pdn and pdn_b leave
-# on the right, vcas goes down to the cascode strap on the left.
-Y_BIAS = 114200
+# NMOS ring and a PMOS ring between the quad and the output stages. Every
+# terminal is taken up in Metal2 to its own Metal3 line above the rows; pbias
+# joins the quad's bar on the left and leaves on the right with pdn and pdn_b,
+# and vcas goes on in Metal2 over the quad to the cascode strap.
+Y_BIAS = QUAD_RING[3] - 19600
 B_SOURCE = (-1200, -400)
-LINE = {"pbias": (124100, 124500), "vcas": (124800, 125200), "ib": (125500, 125900),
-        "pdn": (126200, 126600), "pdn_b": (126900, 127300)}
-BIAS_N_RING = ring("ptap1", 1800, 111000, 23560, 128800)
-# the PMOS ring sits over the quad, whose well it joins (NBL.b)
-X_BIAS_P = 40000
-BIAS_P_RING = ring("ntap1", X_BIAS_P, 111000, X_BIAS_P + 17230, 128800)
-for name in ("nwell", "nbulay"):
-    box(name, BIAS_P_RING[0] - 240, QUAD_RING[3] - 240, BIAS_P_RING[2] + 240, BIAS_P_RING[1] + 240)
+LINE = {net: (Y_BIAS + 13900 + 700 * i, Y_BIAS + 14300 + 700 * i) for i, net in enumerate(("pbias", "vcas", "ib", "pdn", "pdn_b"))}
+X_BIAS_N = QUAD_RING[2] + 1500
+BIAS_N_RING = ring("ptap1", X_BIAS_N, Y_BIAS - 3200, X_BIAS_N + 21760, Y_BIAS + 18600)
+X_BIAS_P = BIAS_N_RING[2] + 1440
+BIAS_P_RING = ring("ntap1", X_BIAS_P, Y_BIAS - 3200, X_BIAS_P + 10000, Y_BIAS + 18600)
 brow = world.sub(0, Y_BIAS)
 bias = {
-    "mb4": mos_unit(brow, 4000, "nmos", 500, 200, 1),
-    "mo2": mos_unit(brow, 6380, "nmos", 500, 130, 1),
-    "mb1": mos_unit(brow, 8690, "nmos", 4000, 4000, 1),
-    "mb2": mos_unit(brow, 14370, "nmos", 9000, 4000, 1),
-    "mo3": mos_unit(brow, 20550, "nmos", 500, 130, 1),
-    "mb3": mos_unit(brow, X_BIAS_P + 2700, "pmos", 18000, 1600, 2),
-    "mb5": mos_unit(brow, X_BIAS_P + 7960, "pmos", 16000, 1600, 2),
-    "mo1": mos_unit(brow, X_BIAS_P + 13720, "pmos", 1000, 130, 1),
+    "mb4": mos_unit(brow, X_BIAS_N + 2200, "nmos", 800, 200, 1),
+    "mo2": mos_unit(brow, X_BIAS_N + 4580, "nmos", 500, 130, 1),
+    "mb1": mos_unit(brow, X_BIAS_N + 6890, "nmos", 4000, 4000, 1),
+    "mb2": mos_unit(brow, X_BIAS_N + 12570, "nmos", 12000, 4000, 1),
+    "mo3": mos_unit(brow, X_BIAS_N + 18750, "nmos", 500, 130, 1),
+    "mb5": mos_unit(brow, X_BIAS_P + 2700, "pmos", 13000, 1600, 1),
+    "mo1": mos_unit(brow, X_BIAS_P + 6480, "pmos", 1000, 130, 1),
 }
 for ring_box in (BIAS_N_RING, BIAS_P_RING):
     box("m1", ring_box[0] + 500, Y_BIAS + B_SOURCE[0], ring_box[2] - 500, Y_BIAS + B_SOURCE[1])
@@ -862,8 +859,6 @@ unit = bias["mo3"]
 unit.frame.box("m1", -800, unit.finger + 220, unit.strap[1], unit.finger + 460)
 gate(unit, "pdn", at=-600)
 drain_up(unit, 1, "vcas")
-bias["mb3"].up(1)
-gate(bias["mb3"], "pbias", at=800)
 gate(bias["mb5"], "pbias", at=800)
 drain_up(bias["mb5"], 1, "vcas")
 unit = bias["mo1"]
@@ -873,15 +868,12 @@ drain_up(unit, 1, "pbias")
 
 # lines, and the exits on the right
 X_BIAS_EXIT = {net: (BIAS_P_RING[2] + 400 + 800 * i, BIAS_P_RING[2] + 800 + 800 * i) for i, net in enumerate(("pbias", "pdn", "pdn_b"))}
-Y_LONG = {"pdn": (111200, 111600), "pdn_b": (112000, 112400)}
+Y_LONG = {"pdn": (OUT_WELL[3] + 900, OUT_WELL[3] + 1300), "pdn_b": (OUT_WELL[3] + 1700, OUT_WELL[3] + 2100)}
 for net, span in LINE.items():
     xs = [x for name, x in stubs if name == net]
-    x_left = X_VCAS - 200 if net == "vcas" else min(xs) - 145
+    x_left = X_PBIAS[0] if net == "pbias" else min(xs) - 145
     x_right = X_BIAS_EXIT[net][1] if net in X_BIAS_EXIT else max(xs) + 145
     box("m3", x_left, span[0], x_right, span[1])
-box("m3", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_BIAS_EXIT["pbias"][1], LINE["pbias"][1])
-box("m2", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_PBIAS[1], Y_PBIAS + 200)
-stack("m2", "m3", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_BIAS_EXIT["pbias"][1], Y_PBIAS + 200)
 for net, x_down in (("pdn", X_PDN), ("pdn_b", X_PDN_B)):
     left, right = X_BIAS_EXIT[net]
     box("m3", left, Y_LONG[net][0], right, LINE[net][1])
@@ -891,32 +883,40 @@ for net, x_down in (("pdn", X_PDN), ("pdn_b", X_PDN_B)):
     y_end = y_pdd if net == "pdn" else y_px1
     box("m3", x_down[0], y_end, x_down[1], Y_LONG[net][1])
 
-# vcas down to the cascode strap
-box("m2", X_VCAS - 200, Y_VCAS - 145, X_VCAS + 200, LINE["vcas"][1])
-stack("m2", "m3", X_VCAS - 200, LINE["vcas"][0], X_VCAS + 200, LINE["vcas"][1])
+# pbias down to the xm8 straps
+Y_PBIAS = m8["sig"].strap_mid().y
+for unit in m8.values():
+    strap = unit.strap_mid()
+    strap_via(strap.x, strap.y)
+box("m3", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_BIAS_EXIT["pbias"][1], LINE["pbias"][1])
+stack("m2", "m3", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, X_BIAS_EXIT["pbias"][1], Y_PBIAS + 200)
+box("m2", X_BIAS_EXIT["pbias"][0], Y_PBIAS - 200, m8["dum"].strap_mid().x + 200, Y_PBIAS + 200)
 
-# the bias NMOS ring shares vssa with the input core's
-for x in (CORE_RING[0] + 200, 10000, 18000):
-    box("m1", x, CORE_RING[3] - 200, x + 800, BIAS_N_RING[1] + 200)
+# vcas from xmb4's stub in Metal2 over the quad and down to the cascode strap
+x_mb4 = min(x for name, x in stubs if name == "vcas")
+box("m2", X_VCAS - 200, LINE["vcas"][0], x_mb4, LINE["vcas"][1])
+box("m2", X_VCAS - 200, Y_VCAS - 145, X_VCAS + 200, LINE["vcas"][1])
+
+# the bias NMOS ring takes vssa from the outer ring above it
+for dx in (1000, 10000, 19000):
+    box("m1", X_BIAS_N + dx, BIAS_N_RING[3] - 200, X_BIAS_N + dx + 800, H_OUTER - 800)
 
 # vdda: a Metal5 strap over the top of the block, fed by the quad's bar and
 # tied to the bias PMOS ring and the output stages' ring
-Y_VDDA = (110800, 115400)
-box("m5", BIAS_P_RING[0], Y_VDDA[0], 160000, Y_VDDA[1])
-box("m5", X_VDDA[0], 109000, X_VDDA[1], Y_VDDA[0] + 500)
-stack("m1", "m5", BIAS_P_RING[0] + 600, BIAS_P_RING[1] + 100, BIAS_P_RING[2] - 600, BIAS_P_RING[1] + 900)
+box("m5", QUAD_RING[0], Y_VDDA[0], 160000, Y_VDDA[1])
+box("m5", OUT_WELL[0] + 500, OUT_WELL[3] - 900, 160000, Y_VDDA[1])
+stack("m1", "m5", BIAS_P_RING[0] + 600, BIAS_P_RING[3] - 900, BIAS_P_RING[2] - 600, BIAS_P_RING[3] - 100)
 stack("m1", "m5", OUT_WELL[0] + 500, OUT_WELL[3] - 900, 160000, OUT_WELL[3] - 100)
 
 # outer substrate ring
-H_OUTER = 130400
 OUTER = ring("ptap1", 0, 0, W_OUTER, H_OUTER)
 
 # ports, in the subcircuit's order
 label("m5", "vdda", 60000, mid(Y_VDDA))
 label("m4", "vssa", 500, mid(VSSA_Y))
-label("m3", "pdn", 10000, mid(LINE["pdn"]))
-label("m3", "pdn_b", X_BIAS_P + 16000, mid(LINE["pdn_b"]))
-label("m3", "ib", 10000, mid(LINE["ib"]))
+label("m3", "pdn", X_BIAS_N + 10000, mid(LINE["pdn"]))
+label("m3", "pdn_b", X_BIAS_P + 8000, mid(LINE["pdn_b"]))
+label("m3", "ib", X_BIAS_N + 10000, mid(LINE["ib"]))
 label("m2", "sum_sig", mid(X_SUM["sig"]), 50000)
 label("m2", "sum_dum", mid(X_SUM["dum"]), 50000)
 label("m3", "tia_out", W_OUTER - 700, mid(Y_OUT["sig"]))
