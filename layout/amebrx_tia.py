@@ -679,7 +679,7 @@ for unit in pout.values():
 box("m1", pdd["dum"].span()[1] - 200, Y7 + N7_SOURCE[0], pout["dum"].span()[1], Y7 + N7_SOURCE[1])
 
 # pbias: a Metal3 bar over the right side of the quad's ring joins the lower
-# and upper load straps; xmb3's strap sits under the upper one's Metal2
+# and upper load straps. xmb3's strap sits under the upper one's Metal2.
 X_PBIAS = (X_VDDA[1] + 400, X_VDDA[1] + 800)
 y_low = YP2 - p_bot[2].strap_y()
 y_high = YP1 + p_top[2].strap_y()
