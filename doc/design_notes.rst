@@ -574,8 +574,30 @@ schematic and the bandwidth 1 to 2% higher (456.0 MHz and 51.4 degrees at
 ss_cold_bcs, 221.2 MHz at ss_hot). Leaving out one group of wiring
 capacitance at a time in the ss_cold_bcs deck showed dd as the costliest net
 for its capacitance (1.1 degrees for 15 fF), and it already takes the
-shortest path the floorplan allows. The text below describes the first
-drawing, of the one-stage cell.
+shortest path the floorplan allows.
+
+That drawing extracted to 194 MOS devices, about 41% of the channel's, and
+the full ``signoff run signoff/amebrx.toml`` took 220 CPU-min, over the
+200 that CI may take. Commit 1c6f811 gave the loads, the cascodes and the
+output devices fewer and wider fingers (xm2 20 of 26 um, xm1c 8 of 30 um,
+xm5 4 of 20 um, xm8 3 of 26 um). The kit's PMOS draws about a third more
+current a micrometre with 13 um fingers than with 26 um fingers at the same
+gate voltage, so the load mirror's reference xmb3 is one 26 um finger, the
+width of a load finger, and xmb2, xmb4 and xmb5 were resized to keep the bias
+voltages. The redrawn pair (94cd748) keeps the quad of loads, now 10 fingers
+of 26 um a unit, puts xmb3 at the right end of the quad's upper row, the bias
+block between the quad and the output stages, and xm5, the x1 pull-ups and
+xm8 of both cells in one PMOS row. It extracts to 118 MOS devices and is
+174.0 um by 134.7 um (23456 um2). The quad's 26 um rows left its middle more
+than 20 um from an n-well tie (LU.a), so an ntap bar crosses the channel
+between the drain buses. Note that xmb3, as a single finger, has the
+diffusion of an end finger of a load unit, not of an inner one, which the
+extraction does not carry. On the redrawn pair ``tia_ac`` gives 435.4 MHz
+and 49.9 degrees at ss_cold_bcs and 214.5 MHz at ss_hot, 1.1 to 1.5 degrees
+below the schematic, ``chain_ac`` a stage ratio of 2.21 at ss_cold_bcs, and
+``tia_noise`` 173.6 nA there.
+
+The text below describes the first drawing, of the one-stage cell.
 
 ``layout/amebrx_tia.py`` draws the TIA pair from the kit's PCells, and
 ``signoff run signoff/amebrx_tia.toml`` signs it off on its own. The input
