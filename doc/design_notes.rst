@@ -1537,6 +1537,19 @@ sequencer.
   ``dcd`` moved by 0.02 to 0.05 points (0.313% to 0.338% at tt), which is the
   old deck's own error against a 50 ps step (0.334%), and ten mismatch samples
   ended on the same codes within 0.04 points.
+- The two-stage TIA took the full run to 220 CPU-min (``signoff run
+  signoff/amebrx.toml`` before 1c6f811, 8 runs at a time), with ``dcd`` at
+  280 s a run and ``loop_step`` at 620 s. The wider fingers of the drawn pair
+  (194 to 118 extracted MOS devices) were the first step.
+- At ss_hot ``loop_step`` gave an overshoot of 0.02319% and 0.02320% for the
+  small step and 408 ns and 272 ns of settling at both reltol 1e-4 and 1e-3,
+  in 461 s and 276 s, so the deck sets 1e-3. The model's transistor release
+  at 1e-3 settled in 343.04 ns against 342.89 ns (settling error 8.98%
+  against 8.94%), in 238 s against 305 s, and sets it too.
+- reltol 1e-3 was tried and dropped in two more decks. ``dcd`` at tt gave
+  0.336% against 0.265% and a period-to-period change of 0.013% against
+  0.0005%, so its edges need the tighter tolerance. ``burst`` stopped at
+  ss_hot with a time step too small 1.17 us into the run.
 
 Open observations
 -----------------
