@@ -44,7 +44,7 @@ Pins
        pin.
    * - dout
      - out
-     - CMOS data, high for light
+     - CMOS data on vddd and vssd, high for light
    * - clk
      - in
      - Sequencer clock, 62.5 MHz
@@ -60,19 +60,22 @@ Pins
      - Apply trim_in in place of the search. Hold them while en is high.
    * - acquire
      - out
-     - High from the release of the peak detectors
+     - High from the release of the peak detectors. The burst's light must
+       start between its rise and one clock period after it.
    * - ready
      - out
      - High once the loop has acquired the burst and dout is valid
    * - trim[4:0]
      - out
-     - Trim code readback
+     - The code applied to the trim DAC. It shows each trial code during the
+       search and reads 0 in power-down.
    * - vdda, vssa
      - supply
-     - Analog supply
+     - Analog supply. The photodiode's cathode must be decoupled to this
+       lane's vssa (see Photodiode return).
    * - vddd, vssd
      - supply
-     - Sequencer supply
+     - Sequencer and dout supply. It must be present whenever vdda is.
 
 Operating conditions
 --------------------
@@ -116,11 +119,12 @@ Operating conditions
      -
      - fF
 
-The characteristics below hold at the four corners of the specification: tt
+The characteristics below hold at the five corners of the specification: tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot
 (1.32 V, 85 C), with the passives at their worst case for the slow corners and
-their best case for the fast one. Other pairs that the ranges allow are listed
-under Crossings.
+their best case for the fast one, and ss_cold_bcs (1.08 V, -20 C, slow
+transistors with best-case passives), where R_F and so the transimpedance are
+lowest. Other pairs that the ranges allow are listed under Crossings.
 
 Wake-up
 -------
@@ -159,13 +163,13 @@ returns to power-down from any state within three clock edges.
 
 With en rising 10 ns after a clock edge, ready rises 902 ns after en.
 
-**Light-start contract.** The burst's light must start no later than one
-clock period after acquire rises, and must stay present until ready and
-beyond. The detectors are reset to a level a few millivolts above the
-limiter's dark output (the reset margin below), so a burst that starts
-after ready is acquired only after ready, and its first bits are not valid.
-The testbenches start the light one clock period after acquire, the latest
-start allowed.
+**Light-start contract.** The burst's light must start between the rise of
+acquire and one clock period after it, and must stay present until ready and
+beyond. Light before acquire falls into the search, which needs a dark input.
+The detectors are reset to a level a few millivolts above the limiter's dark
+output (the reset margin below), so a burst that starts after ready is
+acquired only after ready, and its first bits are not valid. The testbenches
+start the light one clock period after acquire, the latest start allowed.
 
 Electrical characteristics
 --------------------------

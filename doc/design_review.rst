@@ -304,7 +304,16 @@ a copy. The locked limits gained the corner ss_cold_bcs from the first finding.
        on two cores, before the fifth corner.
      - serious
      - Shorter runs of ``dcd``, ``dcd_forced``, ``burst`` and the model
-       testbench with the same windows and light, and ngspice's default
-       trtol in the decks with a co-simulated sequencer.
+       testbench with the same windows and light, ngspice's default trtol in
+       the decks with a co-simulated sequencer, a reltol of 1e-3 in
+       ``loop_step`` and the model's transistor release, whose figures it
+       leaves unchanged, and wider fingers in the drawn TIA pair (118
+       extracted devices instead of 194).
      - the CI log's CPU time (``.ci/run`` prints each configuration's), in
        the README
+
+Two smaller findings were mended in the documents and comments. The datasheet
+gives the light start as between the rise of acquire and one clock period
+after it, says what trim[4:0] shows during the search and in power-down, and
+names the supplies of dout. The comments of amebrx_dcl give the detectors'
+discharge current as the 0.2 uA that the netlist sets.

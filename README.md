@@ -17,6 +17,8 @@ A pseudo-differential shunt-feedback TIA, whose reference comes from an identica
   [ bias ] feeds every analog block and is off in power-down
 ```
 
+pdn and pk_rst cross from vddd to vdda inside the macro, so the two supplies may sit anywhere in their range independently, and dout is driven from vddd. The bias core can serve several lanes: each further lane takes an `amebrx_bias_lane` on the core's mirror gates, whose outputs are switched off while that lane sleeps, so a sleeping lane draws nothing from a core that other lanes keep running.
+
 ## Views
 
 | View | Where | Made or checked by |
@@ -31,16 +33,16 @@ A pseudo-differential shunt-feedback TIA, whose reference comes from an identica
 | Pin | Direction | Description |
 |---|---|---|
 | pd | analog in | Photodiode anode at the TIA summing node. Photocurrent flows into the pin. |
-| dout | out | CMOS data, high for light |
+| dout | out | CMOS data on vddd and vssd, high for light |
 | clk | in | 62.5 MHz sequencer clock |
 | rst_n | in | Sequencer reset, active low, asserted at any time and released synchronously to clk |
 | en | in | Wake request. Low powers down every analog block. |
 | trim_force, trim_in[4:0] | in | Apply trim_in in place of the search. Hold them while en is high. |
-| acquire | out | High from the release of the peak detectors. The burst's light must start within one clock period of its rise. |
+| acquire | out | High from the release of the peak detectors. The burst's light must start between its rise and one clock period after it. |
 | ready | out | High once the loop has acquired the burst and dout is valid |
-| trim[4:0] | out | Trim code readback |
-| vdda, vssa | supply | Analog 1.2 V (1.08 to 1.32 V) |
-| vddd, vssd | supply | Sequencer 1.2 V, same range |
+| trim[4:0] | out | The code applied to the trim DAC: each trial code during the search, 0 in power-down |
+| vdda, vssa | supply | Analog 1.2 V (1.08 to 1.32 V). The photodiode's cathode must be decoupled to this lane's vssa. |
+| vddd, vssd | supply | Sequencer and dout, 1.2 V, same range and independent of vdda, present whenever vdda is |
 
 ## Wake-up
 
@@ -91,7 +93,7 @@ The offset instances take 0.5 ns steps, because the search only needs the dark D
 
 ## Layout
 
-The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places the kit's PCells one at a time and draws its own wires. The input devices of the signal and dummy cells share one common-centroid row (D A B B A D, each device in two halves of five 15 um fingers), the two R_F lie side by side between dummy resistors, and the PMOS loads form a cross-coupled quad. The block is 153 um by 58 um. `make layout` writes `build/layout/amebrx_tia.gds`, which is not kept in the repository. The picture below is made from it by `make layout-png`.
+The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places the kit's PCells one at a time and draws its own wires. Each cell of the pair is two stages: a cascoded NMOS input device with a long PMOS load, and a shunt-feedback output stage. From the bottom up the block holds the capacitors (both C_F, the dummy's 3.5 pF input capacitor and both x1 capacitors), the four rsil resistors, both R_F between two dummies, and the devices. The input devices of the signal and dummy cells share one common-centroid row (D A B B A D, each device in two halves of five 12 um fingers) with their cascodes in a row A B B A above. The PMOS loads form a cross-coupled quad of 10-finger units with dummies, and the output stages of both cells sit in one row in the same orientation. The block is 174.0 um by 134.7 um. `make layout` writes `build/layout/amebrx_tia.gds`, which is not kept in the repository. The picture below is made from it by `make layout-png`.
 
 ![TIA pair](doc/amebrx_tia.png)
 
@@ -150,6 +152,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 |---|---|
 | `make layout` | Writes the TIA pair's GDS to `build/layout/amebrx_tia.gds` |
 | `make layout-png` | Redraws `doc/amebrx_tia.png` from that GDS |
+| `make model-defaults` | Runs the `model` testbench at tt and writes its parameters into `model/amebrx_defaults.svh`, the model's defaults |
 | `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
 | `make test` | Runs the tests of the measurement code, the model testbench's fits, the stimulus generator, the model records and the plot script (`python3 -m pytest -q tests`) |
 | `make sequencer` | Runs the sequencer's testbench in Icarus and Verilator and its reset test in Icarus, in `build/sequencer` and `build/sequencer_reset` |
