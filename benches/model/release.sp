@@ -31,9 +31,6 @@ vc0 c0 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* At ss_hot a reltol of 1e-3 moved the settling by 0.15 ns of 343 ns against the
-* configuration's 1e-4, in 0.8 of the time.
-option reltol=1e-3
 * 800 ns after the release, as RECORD_NS in benches/model.py
 tran 100p 1100n
 wrdata release.txt v(ls_p) v(ls_n) v(xrx.lim_outp) v(xrx.lim_outn) v(xrx.xdcl.vpk_p) v(xrx.xdcl.vpk_n) v(dout) v(xrx.tia_out) v(xrx.tia_ref)
