@@ -1543,13 +1543,18 @@ sequencer.
   (194 to 118 extracted MOS devices) were the first step.
 - At ss_hot ``loop_step`` gave an overshoot of 0.02319% and 0.02320% for the
   small step and 408 ns and 272 ns of settling at both reltol 1e-4 and 1e-3,
-  in 461 s and 276 s, so the deck sets 1e-3. The model's transistor release
-  at 1e-3 settled in 343.04 ns against 342.89 ns (settling error 8.98%
-  against 8.94%), in 238 s against 305 s, and sets it too.
-- reltol 1e-3 was tried and dropped in two more decks. ``dcd`` at tt gave
+  in 461 s and 276 s, so the deck sets 1e-3. It ran at the five corners of
+  the CI run of 2b13774 and at the six crossings.
+- reltol 1e-3 was tried and dropped in three more decks. ``dcd`` at tt gave
   0.336% against 0.265% and a period-to-period change of 0.013% against
   0.0005%, so its edges need the tighter tolerance. ``burst`` stopped at
-  ss_hot with a time step too small 1.17 us into the run.
+  ss_hot with a time step too small 1.17 us into the run. The model's
+  transistor release settled in 343.04 ns against 342.89 ns at ss_hot, in
+  238 s against 305 s, but in the CI run of 2b13774 its time step collapsed
+  at ff_hot 678 ns into the run, at the internal node of the pdn level
+  shifter, and the model row gave no value there. Should ``loop_step`` stop
+  the same way after a change, its deck goes back to 1e-4 (about 16 CPU-min
+  more over the five corners).
 
 Open observations
 -----------------
