@@ -306,8 +306,7 @@ a copy. The locked limits gained the corner ss_cold_bcs from the first finding.
      - Shorter runs of ``dcd``, ``dcd_forced``, ``burst`` and the model
        testbench with the same windows and light, ngspice's default trtol in
        the decks with a co-simulated sequencer, a reltol of 1e-3 in
-       ``loop_step`` and the model's transistor release, whose figures it
-       leaves unchanged, and wider fingers in the drawn TIA pair (118
+       ``loop_step``, whose figures it leaves unchanged, and wider fingers in the drawn TIA pair (118
        extracted devices instead of 194).
      - the CI log's CPU time (``.ci/run`` prints each configuration's), in
        the README
