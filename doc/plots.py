@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_cold_bcs", "ss_hot", "ff_hot")
 LIMITS = ROOT / "signoff" / "amebrx.limits.toml"
 SIZE_IN = (6.0, 4.0)
 DPI = 100

@@ -31,7 +31,7 @@ def make_run(tmp_path, cells=EXTRACTED):
     shutil.copy(CASE, spec / "values.csv")
 
     # one-pole transimpedance curves
-    for corner, pole in zip(plots.CORNERS, (330e6, 350e6, 230e6, 300e6)):
+    for corner, pole in zip(plots.CORNERS, (330e6, 350e6, 430e6, 230e6, 300e6), strict=True):
         folder = spec / "tia_ac" / corner
         folder.mkdir(parents=True)
         frequencies = [1e5 * 10 ** (k / 10) for k in range(54)]
@@ -151,8 +151,8 @@ def test_a_sample_row_without_a_sample_fails():
 
 def test_corner_values_come_in_corner_order():
     rows = plots.read_values(CASE)
-    assert plots.at_corners(rows, "tia_bw") == [330.0, 350.0, 230.0, 300.0]
-    assert plots.at_corners(list(reversed(rows)), "tia_bw") == [330.0, 350.0, 230.0, 300.0]
+    assert plots.at_corners(rows, "tia_bw") == [330.0, 350.0, 430.0, 230.0, 300.0]
+    assert plots.at_corners(list(reversed(rows)), "tia_bw") == [330.0, 350.0, 430.0, 230.0, 300.0]
 
 
 def test_netlist_is_read_from_the_runs(tmp_path):
