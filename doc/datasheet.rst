@@ -175,9 +175,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise the figures come from one run of ``bash .ci/run``
-on a clean clone of commit 06b4bcb on 2026-12-22, in which ``signoff run
+on a clean clone of commit 7854ed3 on 2026-12-23, in which ``signoff run
 signoff/amebrx.toml`` and ``signoff run signoff/amebrx_tia.toml`` both ended
-SIGNOFF PASS. Min and max are over the four corners, typ is tt, and mismatch
+SIGNOFF PASS. Min and max are over the five corners, typ is tt, and mismatch
 rows are over ten fixed-seed samples at tt. The source column gives what was
 simulated: T is the transistors, with the TIA pair from its extracted layout
 and every other block from its schematic, M is the real-number model with its
@@ -200,49 +200,49 @@ transient.
      - Src
    * - Transimpedance, tia_out - tia_ref
      - 3.5 pF photodiode, 1 MHz
-     - 58.4
-     - 58.8
-     - 61.3
+     - 57.29
+     - 59.95
+     - 62.51
      - dBohm
      - >= 57
      - T
    * - TIA bandwidth (-3 dB)
      - 3.5 pF photodiode
-     - 228
-     - 329
-     - 357
+     - 214.5
+     - 333.0
+     - 435.4
      - MHz
      - >= 200
      - T
    * - TIA phase margin, smaller of signal and dummy loops
      -
-     - 79.9
-     - 81.8
-     - 83.9
+     - 49.9
+     - 59.6
+     - 59.6
      - deg
      - >= 45
      - T
    * - Narrowest limiter stage over TIA bandwidth
      - each stage loaded by the next
-     - 2.09
-     - 2.54
-     - 3.47
-     - 
+     - 2.21
+     - 2.76
+     - 4.07
+     -
      - >= 1.96
      - T
    * - Input-referred noise, 175 MHz
      - code 16, detectors in reset
-     - 158.7
-     - 170.8
-     - 170.8
+     - 148.5
+     - 148.9
+     - 173.6
      - nA rms
      - <= 200
      - T
    * - Input-referred noise at the searched code
-     - corners; mismatch 172.2 to 176.7
-     - 161.7
-     - 174.1
-     - 174.2
+     - corners; mismatch 149.3 to 151.9
+     - 150.2
+     - 150.2
+     - 174.8
      - nA rms
      - <= 200
      - T
@@ -256,95 +256,95 @@ transient.
      - T
    * - Wake-up, en to ready and the first correct bit
      - en 10 ns after a clock edge
-     - 905.7
-     - 905.8
-     - 906.3
+     - 905.9
+     - 906.1
+     - 906.9
      - ns
      - <= 1000
      - T
    * - Offset loop step overshoot
-     - 20 mV step of the limiter offset
-     - 0.000003
-     - 0.000003
-     - 0.0015
+     - 20 mV step with the 30 uA 1010 and 2 mV step with the 4 uA 1010, the larger
+     - 0.00072
+     - 0.0013
+     - 0.023
      - %
      - <= 0.5
      - T
    * - Offset loop settling after release
      - 1010 of 20 to 50 uA, code 24, 20 mV offset, 2% of the excursion
-     - 116.0
-     - 116.0
-     - 309.2
+     - 74.8
+     - 125.5
+     - 342.9
      - ns
      -
      - T
    * - Model against transistors, settling after release
      - same case, Icarus and Verilator
-     - 1.2
-     - 3.5
-     - 9.5
+     - 0.52
+     - 3.74
+     - 8.94
      - %
      - <= 10
      - M
    * - Duty-cycle distortion after trim
      - 4 uA p-p 1010, corners
+     - 0.06
      - 0.27
-     - 0.31
-     - 0.38
+     - 0.68
      - %
      - <= 8
      - T
    * - Duty-cycle distortion after trim
      - 4 uA p-p 1010, mismatch
-     - 0.15
+     - 0.11
      -
-     - 2.91
+     - 3.40
      - %
      - <= 8
      - T
    * - Duty-cycle distortion before trim
      - 4 uA p-p 1010, code 16, mismatch
-     - 0.66
+     - 1.62
      -
-     - 8.73
+     - 9.92
      - %
      - printed
      - T
    * - Duty-cycle distortion at a forced code one step off the eye
      - codes 15 and 17
-     - 3.32
-     - 4.01
-     - 7.88
+     - 2.30
+     - 3.53
+     - 6.30
      - %
      - <= 8
      - T
    * - Trim code of the search
-     - 20 mV offset, dark; mismatch 23 to 25
+     - 20 mV offset, dark; mismatch 21 to 26
+     - 23
+     - 23
      - 24
-     - 24
-     - 25
      -
      - 1 to 30
      - T
    * - Trim range beyond the test offset
      - at the limiter input
-     - 11.3
-     - 14.0
-     - 14.0
+     - 15.4
+     - 18.7
+     - 18.9
      - mV
      - >= 10.5
      - T
    * - Trim DAC unit
      - model parameter
      - 1.67
-     - 2.25
-     - 2.32
+     - 2.24
+     - 3.13
      - uA
      -
      - T
    * - Slicer dead band at lim_outp - lim_outn
      - model parameter
-     - 2.2
+     - 1.3
      - 6.5
      - 11.9
      - mV
@@ -354,39 +354,39 @@ transient.
      -
      - 6.4
      - 8.6
-     - 11.3
+     - 11.2
      - mV
      - 4 to 12
      - T
    * - A_f above V_DSAT at the highest held peak
      -
      - 122
-     - 283
-     - 433
+     - 285
+     - 438
      - mV
      - >= 50
      - T
    * - Reset buffer phase margin
-     - driving both C_pk
-     - 76.2
-     - 79.6
-     - 127
+     - loop broken at the buffer's input, driving both C_pk
+     - 68.3
+     - 72.7
+     - 117.8
      - deg
      - >= 45
      - T
    * - Bias start-up into the real blocks
      - en to 95% of the currents
-     - 70.2
-     - 70.2
-     - 99.7
+     - 76.8
+     - 113.8
+     - 151.5
      - ns
      - <= 200
      - T
    * - Sensitivity at a BER of 1e-12 (estimate)
      - 14.07 i_n from .noise, plus twice the loop's residual and the dead band, at the input
-     - 5.68
-     - 5.78
-     - 8.15
+     - 4.56
+     - 5.32
+     - 7.94
      - uA p-p
      - <= 3 (stretch)
      - M
@@ -423,9 +423,9 @@ transient.
      - >= 0
      - G
 
-The typical sensitivity estimate misses the stretch goal of 3 uA p-p. Its
-noise part alone is 2.2 to 2.4 uA, and the larger part is the offset loop's
-proportional residual, 1.5 to 2.8 uA at the input and counted twice.
+The sensitivity estimate misses the stretch goal of 3 uA p-p at every corner
+(4.56 to 7.94 uA p-p). The larger part is the offset loop's proportional
+residual, 1.02 to 2.77 uA at the input and counted twice.
 
 Power
 -----
@@ -436,29 +436,124 @@ Power
    * - Parameter
      - tt
      - ss_cold
+     - ss_cold_bcs
      - ss_hot
      - ff_hot
      - Unit
      - Limit
    * - Active power during the burst (vdda and vddd)
-     - 9.25
-     - 6.23
-     - 6.43
-     - 13.46
+     - 10.11
+     - 6.87
+     - 9.20
+     - 7.06
+     - 14.59
      - mW
      - <= 12 at tt
-   * - Power-down current of the analog blocks
-     - 0.08
-     - 0.02
-     - 0.11
-     - 1.50
+   * - Power-down current of the analog blocks (vdda), worst of vddd at vdda,
+       1.08 V and 1.32 V
+     - 0.0926
+     - 0.0195
+     - 0.0192
+     - 0.124
+     - 2.18
      - uA
      - <= 3 at ff_hot
+   * - Power-down current of vddd, worst of the three
+     - 0.0022
+     - 0.00024
+     - 0.00024
+     - 0.0018
+     - 0.086
+     - uA
+     -
 
-Both from the CI run of 06b4bcb (T). The specification sets active power at
-typical only, and at ff_hot the burst takes 13.5 mW, because A_f's 800 uA and
+All from the CI run of 7854ed3 (T). The specification sets active power at
+typical only, and at ff_hot the burst takes 14.59 mW, because A_f's 800 uA and
 every other tail follow the bias current, which is 45% above its typical
 value there.
+
+Supplies and power-down
+-----------------------
+
+vdda and vddd may each sit anywhere from 1.08 V to 1.32 V, independently.
+pdn and pk_rst are moved from vddd onto vdda by two level shifters inside the
+macro, so every PMOS switch on vdda is held off at the full vdda whichever
+supply is higher. vddd must be present whenever vdda is, because the level
+shifters' state is undefined without it. ``power_down`` runs three channels at
+each corner, with vddd at vdda, at 1.08 V and at 1.32 V, and takes the worst
+vdda current of the three.
+
+At every corner the vdda current in power-down differs by less than 0.1 nA
+between the three vddd settings.
+
+Sharing the bias across lanes
+-----------------------------
+
+amebrx_bias holds the reference core and the bias lines of one lane. Further
+lanes take one amebrx_bias_lane each on the core's pg and z, with their own
+pdn from the vdda domain. A lane's lines are switched off at the bias while it
+sleeps, so a sleeping lane takes nothing from the core, and the blocks keep
+their own power-down clamps. The core must be powered while any lane is awake.
+With one lane asleep, the other lane's bias currents move by at most 0.041%
+(ss_hot) and the sleeping lane draws at most 2.35 uA (ff_hot), against 1% and
+3 uA (``shared_bias``, CI run of 7854ed3). Note that a lane waking disturbs
+the other lanes' bias currents, by up to 38% and for about 75 ns at ff_hot (``shared_bias`` waveform on commit
+ffce8c6, read from a copy of its deck), so lanes should be woken outside the
+bursts of their neighbours or the neighbours' first 75 ns accepted as lost.
+
+dout
+----
+
+dout is driven from vddd and vssd, away from the rails of the TIA's input
+devices. The latch stays on vdda and crosses to vddd through a level shifter
+that draws no static current. dout's threshold for timing is vddd/2.
+
+Photodiode return
+-----------------
+
+A voltage on the far side of the photodiode's capacitance reaches the summing
+node as a current of omega C_pd, 2.75 uA per mV at 125 MHz for 3.5 pF. The
+dummy's input carries a matched 3.5 pF cap_cmim to vssa, so a disturbance
+common to the photodiode's return and vssa cancels between the two cells. The
+photodiode's cathode must therefore be decoupled to the lane's own vssa.
+
+Input-referred current per mV of disturbance at 125 MHz, at code 10000 with
+the detectors in reset (``signoff sim signoff/amebrx.toml rejection`` at the
+five corners on commit 7854ed3, T):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Return alone (uA/mV)
+     - vssa alone (uA/mV)
+     - vdda (uA/mV)
+     - Return and vssa together (uA/mV)
+   * - tt
+     - 2.75
+     - 2.75
+     - 0.002
+     - 0.002
+   * - ss_cold
+     - 2.75
+     - 2.74
+     - 0.014
+     - 0.013
+   * - ss_cold_bcs
+     - 2.75
+     - 2.76
+     - 0.009
+     - 0.014
+   * - ss_hot
+     - 2.75
+     - 2.73
+     - 0.016
+     - 0.015
+   * - ff_hot
+     - 2.75
+     - 2.76
+     - 0.011
+     - 0.011
 
 Longest run of equal bits
 -------------------------
@@ -514,44 +609,25 @@ doc/design_notes.rst.
 Crossings
 ---------
 
-Each block's shortest testbench was run once at seven crossings of the
+Each block's shortest testbench was run once at six crossings of the
 specification's ranges outside the locked corners (``make crossings`` on
-commit 5ad3ab7, T, doc/crossings.rst). Everything holds except at the bcs
-passives with -20 C, where R_F falls to about 734 ohm:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss, bcs, -20 C
-     - ff, bcs, -20 C
-     - Limit
-   * - Transimpedance (dBohm)
-     - 55.98
-     - 56.23
-     - >= 57
-   * - Input-referred noise (nA rms)
-     - 204.6 at code 16, 208.2 searched
-     -
-     - <= 200
-   * - Narrowest limiter stage over TIA bandwidth
-     - 1.90
-     - 1.80
-     - >= 1.96
-
-Zt cannot exceed R_F at any amplifier gain, so these cases are listed and not
-mended.
+commit f04534b, T, doc/crossings.rst). Every figure holds its limit there.
+The tightest are the transimpedance at ff with bcs passives at -20 C,
+57.30 dBohm, and the TIA's phase margin at ss with bcs passives at 85 C,
+48.4 degrees.
 
 Layout
 ------
 
 The TIA pair is drawn by ``layout/amebrx_tia.py``. The input devices of the
-signal and dummy cells share one common-centroid row (D A B B A D), the two
-R_F lie side by side between dummy resistors, and the PMOS loads form a
-cross-coupled quad inside guard rings. The block is 153 um by 58 um, clean in
-DRC and LVS, and every channel testbench simulates it from its capacitance
-extraction. The other blocks are schematics with estimated wire loads and are
-not drawn. The sequencer routes to 279 cells and 3730 um2 of sg13g2_stdcell.
+signal and dummy cells share one common-centroid row (D A B B A D) with their
+cascodes above, the two R_F lie side by side between dummy resistors, the
+PMOS loads form a cross-coupled quad with dummies, and the output stages of
+both cells share one row in the same orientation. The block is 174.0 um by
+134.7 um, clean in DRC and LVS, and every channel testbench simulates it from
+its capacitance extraction. The other blocks are schematics with estimated
+wire loads and are not drawn. The sequencer routes to 279 cells and 3730 um2
+of sg13g2_stdcell.
 
 .. image:: amebrx_tia.png
 
@@ -576,7 +652,7 @@ Views
 Curves
 ------
 
-The plots are made by ``doc/plots.py`` from the CI run of commit 06b4bcb (T).
+The plots are made by ``doc/plots.py`` from the CI run of commit 7854ed3 (T).
 
 .. image:: amebrx_tia_zt.png
 

@@ -1559,32 +1559,46 @@ sequencer.
 Open observations
 -----------------
 
-The figures below come from the CI run of commit f395315 unless another run
+The figures below come from the CI run of commit 7854ed3 unless another run
 is named.
 
-- ``tia_noise`` gives 158.7 to 170.8 nA over the corners with the extracted
-  TIA, and ``trim_search`` 161.7 to 174.2 nA at the searched code, against the
-  plan's 145 nA. In a split by device at tt on the first cut (``signoff
-  sim``, outside CI) the largest terms were the two R_F (54 and 56 nA), the
-  limiter's first pair (57 nA a device), the level shifter's resistors and A_f
-  (about 40 nA a device each), and the reset switches (60 nA each), which hold
-  C_pk in this testbench. With the detectors released instead, the loop
-  closed and the followers linearised at their discharge current, ``.noise``
-  gave 233 nA at tt on the first cut, most of the increase below 1 MHz. A
-  released, linearised detector is not a state of a burst, in which each
-  detector recharges C_pk at every peak and holds it in between, so the
-  testbench holds the detectors in reset, whose kT/C on C_pk stands for the
-  sampled noise of a held peak.
-- Limiter stage 3 reaches about 840 MHz at tt with the slicer, the detectors
-  and the averaging resistors as its load, below the 1 GHz aim, because the
-  slicer's input is 282 fF a side with its Miller capacitance. The stage ratio
-  is 2.09 at ss_cold, the lowest of the locked corners.
-- The offset loop is slowest at ss_hot. ``loop_step`` comes within 2% of the
-  step in 328 ns there, against 136 to 160 ns at the other corners, and
-  ``dcd_forced`` gives 7.88% at code 15 there, 0.12% inside its limit.
-- The burst's power at ff_hot is 13.5 mW (row power_corners, printed), up from
-  12.4 mW on the first cut, because A_f's 800 uA follow the bias current,
-  which is 45% above its typical value there.
+- ``tia_noise`` gives 148.5 to 173.6 nA over the corners with the extracted
+  TIA, and ``trim_search`` 150.2 to 174.8 nA at the searched code, the
+  highest at ss_cold_bcs, where R_F's current noise is largest. In a split by
+  device at tt on the first cut (``signoff sim``, outside CI) the largest terms
+  were the two R_F (54 and 56 nA), the limiter's first pair (57 nA a device),
+  the level shifter's resistors and A_f (about 40 nA a device each), and the
+  reset switches (60 nA each), which hold C_pk in this testbench. With the
+  detectors released instead, the loop closed and the followers linearised at
+  their discharge current, ``.noise`` gave 233 nA at tt on the first cut, most
+  of the increase below 1 MHz. A released, linearised detector is not a state
+  of a burst, in which each detector recharges C_pk at every peak and holds it
+  in between, so the testbench holds the detectors in reset, whose kT/C on
+  C_pk stands for the sampled noise of a held peak.
+- The transimpedance peaks by 1.6 to 2.6 dB before it rolls off (1.71 dB at
+  168 MHz at tt, 2.64 dB at 224 MHz at ss_cold_bcs, 1.90 dB at 112 MHz at
+  ss_hot, read from ``tia_ac``'s curves), which goes with the loop's phase
+  margin of 49.9 to 59.6 degrees. The burst and the DCD rows hold with it,
+  and no row of the specification bounds it.
+- The stage ratio is lowest at ss_cold_bcs (2.21), where R_F is lowest and the
+  TIA widest (435 MHz), and the bandwidth lowest at ss_hot (214.5 MHz), so
+  the one spread leaves 7 to 13% of margin on each side.
+- The offset loop is slowest at ss_hot. ``loop_step`` settles in 408 ns for
+  the large step and 272 ns for the small one there, against 56 to 208 ns at
+  the other corners, and ``dcd_forced`` gives 6.30% at code 15 there. That
+  row moved by 0.08 points between a 100 ps and a 20 ps time step on 11b8c8d,
+  so its figure carries the solver's error of that size.
+- The burst's power at ff_hot is 14.59 mW (row power_corners, printed),
+  because A_f's 800 uA and every tail follow the bias current, which is 45%
+  above its typical value there.
+- A lane that wakes while another runs kicks the shared mirror gate, and the
+  running lane's bias currents move by up to 38% for about 75 ns at ff_hot
+  (``shared_bias`` waveform on ffce8c6, read from a copy of its deck).
+  ``shared_bias`` takes settled currents only.
+- In power-down the extracted pair made the transient stiff at the ss
+  corners, and ``power_down`` and ``shared_bias`` stalled until the absolute
+  current tolerance went from 1 pA to 10 pA (``[spice]`` in the
+  configurations).
 - At ss_cold the operating point of ``detector_op`` with the detectors
   released converges only through ngspice's transient fallback, after gmin
   and source stepping fail, and signoff notes it. A 1 Tohm shunt at every

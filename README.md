@@ -89,7 +89,7 @@ The offset instances take 0.5 ns steps, because the search only needs the dark D
 | Slicer | dout follows lim_outp - lim_outn past SLICER_OFFSET_V plus or minus half the dead band, after a delay | SLICER_OFFSET_V, SLICER_BAND_V, SLICER_DELAY_NS |
 | Power | pdn holds every state at rest, dout is low until BIAS_START_NS after pdn falls, idd is the active or power-down current | BIAS_START_NS, IDD_ACTIVE_A, IDD_DOWN_A |
 
-`LIM_OFFSET_V` is an offset in series with the limiter's negative input, the specification's test offset in the testbenches. The testbench `model` (`benches/model.py`) takes every parameter from short block decks at the corner it runs at, through the configuration's netlists, writes them into its run folder as `amebrx_params.svh`, and then compares the release of the offset loop in the model, under Icarus and Verilator, with the same release on the transistors. Over the four corners the model's settling is 1.2 to 9.5% from the transistors', against the specification's 10% (doc/design_notes.rst, "Real-number model"). `make model-records` runs the records too long for a transistor run on the model (a PRBS15 burst, the run length and the off level) from a parameter file that the testbench wrote.
+`LIM_OFFSET_V` is an offset in series with the limiter's negative input, the specification's test offset in the testbenches. The testbench `model` (`benches/model.py`) takes every parameter from short block decks at the corner it runs at, through the configuration's netlists, writes them into its run folder as `amebrx_params.svh`, and then compares the release of the offset loop in the model, under Icarus and Verilator, with the same release on the transistors. Over the five corners the model's settling is 0.5 to 8.9% from the transistors', against the specification's 10% (doc/design_notes.rst, "Real-number model"). `make model-records` runs the records too long for a transistor run on the model (a PRBS15 burst, the run length and the off level) from a parameter file that the testbench wrote.
 
 ## Layout
 
@@ -101,46 +101,48 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit 06b4bcb on 2026-12-22. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
+The figures come from one run of `bash .ci/run` on a clean clone of commit 7854ed3 on 2026-12-23. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
-|---|---|---|---|---|---|---|---|
-| TIA transimpedance (dBohm) | >= 57 | 58.8 | 58.4 | 61.3 | 58.9 | met | transistors |
-| TIA bandwidth (MHz) | >= 200 | 329 | 357 | 228 | 307 | met | transistors |
-| TIA phase margin, smaller loop (deg) | >= 45 | 81.8 | 79.9 | 83.4 | 83.9 | met | transistors |
-| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.54 | 2.09 | 3.47 | 3.05 | met | transistors |
-| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 170.8 | 168.6 | 158.7 | 170.3 | met | transistors, .noise |
-| Input-referred noise at the searched code (nA rms) | <= 200 | 174.1 | 171.9 | 161.7 | 174.2 | met, 172 to 177 over mismatch | transistors, .noise |
-| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | met | transistors |
-| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | met | transistors |
-| Wake-up, en to ready and first bit (ns) | <= 1000 | 905.8 | 906.1 | 906.3 | 905.7 | met | transistors |
-| Offset loop step overshoot (%) | <= 0.5 | 0.000003 | 0.00001 | 0.0015 | 0.00007 | met | transistors |
-| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.31 | 0.27 | 0.36 | 0.38 | met | transistors |
-| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.15 to 2.91 | | | | met | transistors |
-| DCD before trim, ten mismatch samples at tt (%) | printed | 0.66 to 8.73 | | | | printed | transistors |
-| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.37 | 3.32 | 7.88 | 3.93 | met | transistors |
-| DCD at forced code 17, one step above the eye (%) | <= 8 | 4.01 | 3.79 | 6.98 | 4.71 | met | transistors |
-| Active power during the burst (mW) | <= 12 at tt | 9.25 | 6.23 | 6.43 | 13.46 | met at tt | transistors |
-| Power-down current of the analog blocks (uA) | <= 3 at ff_hot | 0.08 | 0.02 | 0.11 | 1.50 | met | transistors |
-| Bias start-up into the real blocks (ns) | <= 200 | 70.2 | 79.0 | 99.7 | 72.0 | met | transistors |
-| Final trim code of the burst | 1 to 30 | 24 | 24 | 25 | 25 | met | transistors |
-| Trim code of the search over operating points | 1 to 30 | 24 | 24 | 25 | 25 | met, 23 to 25 over mismatch | transistors |
-| Spare trim range beyond the test offset (mV) | >= 10.5 | 14.0 | 11.3 | 13.8 | 13.6 | met | transistors |
-| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 283 | 433 | 245 | 122 | met | transistors |
-| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 6.7 | 11.3 | met | transistors |
-| Reset buffer phase margin (deg) | >= 45 | 79.6 | 127 | 85.6 | 76.2 | met | transistors |
-| Offset loop settling after release, transistors (ns) | | 116.0 | 122.5 | 309.2 | 127.2 | | transistors |
-| Same, model in Icarus and Verilator (ns) | | 112.0 | 124.0 | 281.4 | 115.0 | | model |
-| Model settling against transistors (%) | <= 10 | 3.5 | 1.2 | 9.0 | 9.5 | met | model |
-| Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.78 | 5.68 | 8.15 | 6.40 | printed, missed | model, .noise |
-| Sequencer testbench failures | 0 | 0 | | | | met | RTL, Icarus and Verilator |
-| Sequencer outputs unknown after reset | 0 | 0 | | | | met | RTL, Icarus |
-| Sequencer routing and antenna violations | 0 | 0 | | | | met | routed gates |
-| Sequencer setup and hold slack, slow and fast, 5% derate (ns) | >= 0 | 1.717 and 0.105 | | | | met | routed gates |
+| Row | Limit | tt | ss_cold | ss_cold_bcs | ss_hot | ff_hot | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| TIA transimpedance (dBohm) | >= 57 | 59.95 | 59.72 | 57.29 | 62.51 | 60.07 | met | transistors |
+| TIA bandwidth (MHz) | >= 200 | 333.0 | 309.0 | 435.4 | 214.5 | 349.9 | met | transistors |
+| TIA phase margin, smaller loop (deg) | >= 45 | 59.6 | 58.5 | 49.9 | 55.9 | 56.6 | met | transistors |
+| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.76 | 2.65 | 2.21 | 4.07 | 2.93 | met | transistors |
+| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 148.9 | 150.2 | 173.6 | 148.5 | 149.2 | met | transistors, .noise |
+| Input-referred noise at the searched code (nA rms) | <= 200 | 150.2 | 151.3 | 174.8 | 150.8 | 151.3 | met, 149.3 to 151.9 over mismatch | transistors, .noise |
+| PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | 0 | met | transistors |
+| Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | 131 | met | transistors |
+| Wake-up, en to ready and first bit (ns) | <= 1000 | 906.1 | 906.5 | 906.1 | 906.9 | 905.9 | met | transistors |
+| Offset loop step overshoot, larger of the two steps (%) | <= 0.5 | 0.0013 | 0.0025 | 0.001 | 0.023 | 0.00072 | met | transistors |
+| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.27 | 0.42 | 0.68 | 0.06 | 0.17 | met | transistors |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.11 to 3.40 | | | | | met | transistors |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 1.62 to 9.92 | | | | | printed | transistors |
+| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.02 | 2.91 | 2.30 | 6.30 | 3.30 | met | transistors |
+| DCD at forced code 17, one step above the eye (%) | <= 8 | 3.53 | 3.71 | 3.52 | 6.00 | 3.68 | met | transistors |
+| Active power during the burst (mW) | <= 12 at tt | 10.11 | 6.87 | 9.20 | 7.06 | 14.59 | met at tt | transistors |
+| Power-down current of the analog blocks, worst vddd (uA) | <= 3 at ff_hot | 0.0926 | 0.0195 | 0.0192 | 0.124 | 2.18 | met | transistors |
+| Other lane's bias currents when one lane sleeps, change (%) | < 1 | 0.029 | 0.036 | 0.026 | 0.041 | 0.003 | met | transistors |
+| Sleeping lane on a shared bias (uA) | <= 3 | 0.0975 | 0.0263 | 0.0263 | 0.134 | 2.35 | met | transistors |
+| Bias start-up into the real blocks (ns) | <= 200 | 113.8 | 82.0 | 76.8 | 151.5 | 109.0 | met | transistors |
+| Final trim code of the burst | 1 to 30 | 23 | 23 | 23 | 23 | 23 | met | transistors |
+| Trim code of the search over operating points | 1 to 30 | 23 | 23 | 23 | 23 | 24 | met, 21 to 26 over mismatch | transistors |
+| Spare trim range beyond the test offset (mV) | >= 10.5 | 18.7 | 15.4 | 17.0 | 18.9 | 18.3 | met | transistors |
+| A_f above V_DSAT at the highest held peak (mV) | >= 50 | 285 | 436 | 438 | 247 | 122 | met | transistors |
+| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 8.0 | 6.6 | 11.2 | met | transistors |
+| Reset buffer phase margin (deg) | >= 45 | 72.7 | 117.8 | 105.2 | 79.9 | 68.3 | met | transistors |
+| Offset loop settling after release, transistors (ns) |  | 125.5 | 144.0 | 74.8 | 342.9 | 134.3 |  | transistors |
+| Same, model in Icarus and Verilator (ns) |  | 120.8 | 135.2 | 75.2 | 312.2 | 122.7 |  | model |
+| Model settling against transistors (%) | <= 10 | 3.74 | 6.11 | 0.52 | 8.94 | 8.62 | met | model |
+| Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.32 | 5.43 | 4.56 | 7.94 | 5.86 | printed, missed | model, .noise |
+| Sequencer testbench failures | 0 | 0 | | | | | met | RTL, Icarus and Verilator |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | | met | RTL, Icarus |
+| Sequencer routing and antenna violations | 0 | 0 | | | | | met | routed gates |
+| Sequencer setup and hold slack, slow and fast, 5% derate (ns) | >= 0 | 1.717 and 0.105 | | | | | met | routed gates |
 
-The extracted TIA pair alone (`signoff/amebrx_tia.toml`) gives 329, 357, 228 and 307 MHz at tt, ss_cold, ss_hot and ff_hot, with zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (13.5 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
+The extracted TIA pair alone (`signoff/amebrx_tia.toml`) has zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (14.59 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run took 15 min 46 s on 8 cores and 113 min of CPU (user and system, from /usr/bin/time). Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at seven crossings of the specification's ranges) and in the design notes (the longest run of equal bits, 36 at tt, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run took 22 min 33 s on 8 cores and 167.7 min of CPU (10059 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 166.4 min and `signoff/amebrx_tia.toml` 1.0 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
