@@ -145,6 +145,13 @@ about 60 mS, three times the input device's gm at its current.
    ss_cold_bcs, a stage ratio of 2.15 at ss_cold_bcs and 174.3 nA of noise at
    ss_cold_bcs.
 
+The wider fingers of commit 1c6f811 (see "TIA layout") moved these figures a
+little. On the schematic they give 431.2 MHz and 51.3 degrees at ss_cold_bcs
+and 213.7 MHz and 57.0 degrees at ss_hot. On the redrawn pair the CI run of
+7854ed3 gives Zt 57.29 and 62.51 dBohm, 435.4 and 214.5 MHz, 49.9 and
+55.9 degrees, noise 173.6 and 148.5 nA, and a stage ratio of 2.21 at
+ss_cold_bcs.
+
 The bandwidth is now 2.0 times wider at ss_cold_bcs than at ss_hot. R_F
 alone accounts for 1.83 of it, and the bias current, which follows 1/R_F,
 raises the gain-bandwidth at ss_cold_bcs for the rest. This spread is what
@@ -912,9 +919,9 @@ excursion from its final value.
 
 Both simulators give the same figures to the last digit. With its parameters
 from the same corner the model settles within 10% of the transistors at every
-corner (``signoff sim signoff/amebrx.toml model --corner
-tt,ss_cold,ss_hot,ff_hot`` on commit 0c955ab). The margin is thin at ss_hot
-and ff_hot, where the model is faster:
+corner (the CI run of 7854ed3, on the two-stage TIA; the attempts below ran on
+commit 0c955ab, with the first TIA). The margin is thinnest at ss_hot and
+ff_hot, where the model is faster:
 
 .. list-table::
    :header-rows: 1
@@ -924,23 +931,28 @@ and ff_hot, where the model is faster:
      - Model (ns)
      - Error (%)
    * - tt
-     - 116.0
-     - 112.0
-     - 3.5
+     - 125.5
+     - 120.8
+     - 3.7
    * - ss_cold
-     - 122.5
-     - 124.0
-     - 1.2
+     - 144.0
+     - 135.2
+     - 6.1
+   * - ss_cold_bcs
+     - 74.8
+     - 75.2
+     - 0.5
    * - ss_hot
-     - 309.2
-     - 281.4
-     - 9.0
+     - 342.9
+     - 312.2
+     - 8.9
    * - ff_hot
-     - 127.2
-     - 115.0
-     - 9.5
+     - 134.3
+     - 122.7
+     - 8.6
 
-The attempts, each run at tt against the same transistor release (116.0 ns):
+The attempts, each run at tt on commit 0c955ab against the same transistor
+release (116.0 ns):
 
 1. tanh limiter stages, one follower law of the gate-to-C_pk voltage, and one
    C_pk per detector: 89 ns (23%). The detectors of the transistors rose
@@ -983,11 +995,11 @@ Two traps of the simulators were met. Verilator passes ``$realtime`` to
 stamps. A comment that begins with the word Verilator is read by Verilator
 as a directive, and an unknown one is an error.
 
-The sensitivity estimate, a stretch row, is 5.7 to 8.2 uA p-p over the
-corners against 3 uA. Its noise part alone, 14.07 times 158.7 to 170.8 nA,
-is 2.2 to 2.4 uA, and the loop's residual offset at the limiter input, 1.5
-to 2.8 uA referred to the input and counted twice, is the larger part. The
-dead band adds 0.1 to 0.6 uA.
+The sensitivity estimate, a stretch row, is 4.6 to 7.9 uA p-p over the
+corners against 3 uA (CI run of 7854ed3). Its noise part alone, 14.07 times
+148.5 to 173.6 nA, is 2.1 to 2.4 uA, and the loop's residual offset at the
+limiter input, 1.0 to 2.8 uA referred to the input and counted twice, is
+the larger part. The dead band adds 0.07 to 0.57 uA.
 
 Records on the model
 --------------------

@@ -76,7 +76,7 @@ The offset instances take 0.5 ns steps, because the search only needs the dark D
 
 ## Real-number model
 
-`model/amebrx.sv` is one module with the macro's pins, the photocurrent `pd` in amperes and the supplies as real inputs, for chip simulation in Icarus and Verilator. It contains the sequencer RTL unchanged and steps the channel every 10 ps (`STEP_NS`), half a step off the testbench's time grid so that no step coincides with a clock edge. Each block is written as its equations, and every parameter has a typical default.
+`model/amebrx.sv` is one module with the macro's pins, the photocurrent `pd` in amperes and the supplies as real inputs, for chip simulation in Icarus and Verilator. It contains the sequencer RTL unchanged and steps the channel every 10 ps (`STEP_NS`), half a step off the testbench's time grid so that no step coincides with a clock edge. Each block is written as its equations, and every parameter has a typical default, taken from `model/amebrx_defaults.svh`, which `make model-defaults` writes from the `model` testbench's parameter file at tt.
 
 | Block | Equation | Parameters |
 |---|---|---|
