@@ -25,15 +25,14 @@ BURST_AMP_UA = 30.0
 PRBS15_BITS = 2 ** 15 - 1
 TRANSISTOR_BURST_BITS = 131
 
-# transistor records at tt (doc/design_notes.rst): run length on commit 5ad3ab7, off level
-# on 73d1ccf and 466f1de
-TRANSISTOR_RUN_ERRORS = {8: 0, 16: 0, 32: 0, 36: 0, 40: 8, 44: 18, 48: 28, 64: 66, 96: 138, 128: 206}
+# transistor records at tt on commit 7854ed3 (doc/design_notes.rst)
+TRANSISTOR_RUN_ERRORS = {32: 0, 36: 0, 40: 0, 44: 0, 48: 4}
 TRANSISTOR_OFF_ERRORS = {
     (0, 4): 0, (0, 8): 0, (0, 16): 0, (0, 30): 0,
     (20, 4): 0, (20, 8): 0, (20, 16): 0, (20, 30): 0,
-    (50, 4): 54, (50, 8): 3, (50, 16): 0, (50, 30): 0,
-    (100, 4): 63, (100, 8): 63, (100, 16): 0, (100, 30): 0,
-    (150, 30): 63, (200, 16): 63, (200, 30): 63, (300, 30): 63, (400, 30): 63,
+    (50, 4): 49, (50, 8): 3, (50, 16): 0, (50, 30): 0,
+    (100, 4): 63, (100, 8): 63, (100, 16): 6, (100, 30): 0,
+    (150, 4): 63, (150, 8): 63, (150, 16): 63, (150, 30): 63,
 }
 TRANSISTOR_BURST_ERRORS = 0
 

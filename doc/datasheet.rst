@@ -559,13 +559,14 @@ Longest run of equal bits
 -------------------------
 
 With the burst's levels and the 20 mV offset, a 1010 until ready and then runs
-of N ones and N zeros give no error up to N = 36 on the transistors at tt and
-8 errors at N = 40 (``make run-length`` on commit 5ad3ab7, T). The model gives
-no error up to 32 bits and 1 error at 36 (``make model-records`` on commit
-cdab107, M). A long run lets the detectors droop at their discharge current,
-which moves the threshold toward the run's level. A line code or scrambler
-that bounds the run length to 32 bits keeps the link inside both records.
-The model gives no error in a PRBS15 burst of 32767 bits after ready (M).
+of N ones and N zeros give no error up to N = 44 on the transistors at tt and
+4 errors at N = 48 (``make run-length`` on commit 7854ed3, T). The model gives
+no error up to 40 bits and 7 errors at 44 (``make model-records`` with the tt
+parameter file of the CI run of 7854ed3, M). A long run lets the detectors
+droop at their discharge current, which moves the threshold toward the run's
+level. A line code or scrambler that bounds the run length to 40 bits keeps
+the link inside both records. The model gives no error in a PRBS15 burst of
+32767 bits after ready (M).
 
 Offset loop against the off level
 ---------------------------------
@@ -582,29 +583,28 @@ a given off level. PRBS7 bursts at tt, 131 bits compared after ready:
      - 20
      - 50
      - 100
-     - 120
+     - 110
      - 150
    * - Smallest amplitude with no error, transistors (uA)
      - 4 or less
      - 4 or less
      - 16
-     - 16
+     - 30
      - \-
      - none to 30
    * - Smallest amplitude with no error, model (uA)
      - 2
      - 4
      - 12
-     - 16
      - 30
      - none to 30
+     - none to 30
 
-The transistor points come from ``make off-level`` on commits 73d1ccf and
-466f1de (amplitudes 4, 8, 16 and 30 uA only, T), the model's from ``make
-model-records`` on commit cdab107 (M). At 30 uA the transistors give no error
-up to 100 uA off and fail at 150 uA, and the model fails from 130 uA, where
-the shift it needs passes the end of A_f's range. The full tables are in
-doc/design_notes.rst.
+The transistor points come from ``make off-level`` at tt on commit 7854ed3
+(amplitudes 4, 8, 16 and 30 uA only, T), the model's from ``make
+model-records`` with the tt parameter file of the CI run of 7854ed3 (M). At
+30 uA both give no error up to 100 uA off. The transistors fail at 150 uA and
+the model from 110 uA. The full tables are in doc/design_notes.rst.
 
 Crossings
 ---------

@@ -386,8 +386,10 @@ Longest run of equal bits
 ``make run-length`` runs a burst at the specification's levels (20 uA off,
 30 uA amplitude, 20 mV added limiter offset) whose light is a 1010 from one
 clock after acquire to ready and then two runs of N ones and two of N zeros,
-and counts errors after ready. On commit 5ad3ab7 at tt (``signoff sim
-signoff/amebrx.toml run_length --corner tt --samples 0 --at run_bits=...``):
+and counts errors after ready. The first row ran at tt on commit 7854ed3
+(``signoff sim signoff/amebrx.toml run_length --corner tt --samples 0 --at
+run_bits=32,36,40,44,48 -j 5``), the second on commit 5ad3ab7, with the first
+TIA, and a dash marks a point not run there.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +405,18 @@ signoff/amebrx.toml run_length --corner tt --samples 0 --at run_bits=...``):
      - 64
      - 96
      - 128
-   * - Errors
+   * - Errors, 7854ed3
+     - \-
+     - \-
+     - 0
+     - 0
+     - 0
+     - 0
+     - 4
+     - \-
+     - \-
+     - \-
+   * - Errors, 5ad3ab7
      - 0
      - 0
      - 0
@@ -426,10 +439,10 @@ signoff/amebrx.toml run_length --corner tt --samples 0 --at run_bits=...``):
      - 384
      - 512
 
-The channel takes runs of up to 36 equal bits at tt with no error, against
-seven in PRBS7. In a run, the detector of the output that stays low droops at
-0.2 uA on about 2.2 pF, which is the expected cause of the errors at 40 bits
-and more; those waveforms were not examined.
+The channel takes runs of up to 44 equal bits at tt with no error, against
+seven in PRBS7 (36 with the first TIA). In a run, the detector of the output
+that stays low droops at 0.2 uA on about 2.2 pF, which is the expected cause
+of the errors at longer runs; those waveforms were not examined.
 
 Off level and amplitude
 -----------------------
@@ -437,15 +450,12 @@ Off level and amplitude
 ``make off-level`` runs the burst of ``burst`` (sequencer, 20 mV test offset,
 the same PRBS7 from one clock after acquire with 200 ps edges, errors counted
 from ready) in the testbench ``off_level``, whose off level and amplitude are
-deck parameters. The grid ran on commit 73d1ccf (``signoff sim
+deck parameters. The grid below ran at tt on commit 7854ed3 (``signoff sim
 signoff/amebrx.toml off_level --corner tt --samples 0 --at
-off_ua=0,20,50,100 --at amp_ua=4,8,16,30 -j 3``). The points above 100 uA ran
-on commit 466f1de, whose testbench, measurement and circuit are those of
-73d1ccf (the same command with ``--at off_ua=200,300,400 --at amp_ua=30``,
-then ``--at off_ua=200 --at amp_ua=16`` and ``--at off_ua=150 --at
-amp_ua=30``). Every run compared 131 bits after ready, and every search ended
-at code 24. The table gives the bit errors at each off level (rows) and
-amplitude (columns), and a dash marks a point that was not run.
+off_ua=0,20,50,100,150 --at amp_ua=4,8,16,30 -j 5``). Every run compared 131
+bits after ready (132 at 50 uA off and 4 uA), and every search ended at code
+23. The table gives the bit errors at each off level (rows) and amplitude
+(columns).
 
 .. list-table::
    :header-rows: 1
@@ -466,43 +476,30 @@ amplitude (columns), and a dash marks a point that was not run.
      - 0
      - 0
    * - 50
-     - 54
+     - 49
      - 3
      - 0
      - 0
    * - 100
      - 63
      - 63
-     - 0
+     - 6
      - 0
    * - 150
-     - \-
-     - \-
-     - \-
-     - 63
-   * - 200
-     - \-
-     - \-
      - 63
      - 63
-   * - 300
-     - \-
-     - \-
-     - \-
      - 63
-   * - 400
-     - \-
-     - \-
-     - \-
      - 63
 
 The specification's 30 uA amplitude gives no error up to an off level of
 100 uA and fails at 150 uA. The smallest amplitude with no error is 4 uA (the
-smallest tried) at 0 and 20 uA, and 16 uA at 50 and 100 uA. Every failure is on
-the light side. Where 63 errors are listed, dout stays high after ready and
+smallest tried) at 0 and 20 uA, 16 uA at 50 uA and 30 uA at 100 uA. On the
+first TIA (commits 73d1ccf and 466f1de) 16 uA was still clean at 100 uA, and
+off levels of 200 to 400 uA failed at every amplitude tried. Every failure is
+on the light side. Where 63 errors are listed, dout stays high after ready and
 every zero of the 131 bits is wrong.
 
-The waveforms of these runs show two limits. The difference ls_p - ls_n,
+The waveforms of the runs on the first TIA show two limits. The difference ls_p - ls_n,
 less the 20 mV test offset, is the limiter's input. Taken as the middle
 between its 5% and 95% points after ready, it lies on the light side by 0.4 to
 0.7 mV at 20 uA, 1.0 to 1.5 mV at 50 uA and 2.6 to 3.3 mV at 100 uA over the
@@ -1029,15 +1026,14 @@ Each record is kept with its commit, command, parameter file and corner in
 ``build/model_records/RECORD/record.txt``.
 
 The figures below come from ``make model-records
-PARAMS=build/signoff/model_all2/spec/model/tt MODEL_JOBS=3`` on commit
-cdab107 at the default 50 ps model step, with the parameter file that
-``signoff sim signoff/amebrx.toml model --corner tt,ss_cold,ss_hot,ff_hot``
-made at tt on commit 0c955ab, whose model and ``benches/model.py`` are those
-of cdab107. The three records took 1 min 33 s on three cores. On an earlier
-version of the model (commit 3f35978, whose loop settled 17% faster than the
-transistors) Verilator wrote the same records as Icarus, and a 10 ps step gave
-the same points with and without errors, with the counts of the failing points
-moving by up to 2 bits.
+PARAMS=/work/ci_final2/build/signoff/amebrx/spec/model/tt MODEL_JOBS=3`` on
+commit 7854ed3, with the transistor points of this section typed into
+``benches/model_records.py``, at the default 50 ps model step and with the
+parameter file that the CI run of 7854ed3 wrote at tt. The three records took
+1 min 34 s on three cores. On an earlier version of the model (commit 3f35978,
+whose loop settled 17% faster than the transistors) Verilator wrote the same
+records as Icarus, and a 10 ps step gave the same points with and without
+errors, with the counts of the failing points moving by up to 2 bits.
 
 The records count from ready, 22 cycles after the release. The model has no
 noise, so a record without errors means that the model's eye is open at every
@@ -1054,20 +1050,20 @@ bit, not an error rate.
    * - PRBS15
      - 32767
      - 0
-     - 905.5
+     - 905.6
      - \-
    * - PRBS7
      - 131
      - 0
-     - 905.5
-     - 0 errors in 131 bits, 905.8 ns
+     - 905.6
+     - 0 errors in 131 bits, 906.1 ns
    * - PRBS7
      - 32767
      - 0
-     - 905.5
+     - 905.6
      - \-
 
-Every search ended at code 24, as in ``burst``. The longest runs of the PRBS15
+Every search ended at code 23, as in ``burst``. The longest runs of the PRBS15
 are 15 ones and 14 zeros, well inside the run length below.
 
 The run-length record sends the light of ``run_length`` (a 1010 from the light
@@ -1078,59 +1074,98 @@ bits after ready.
    :header-rows: 1
 
    * - N
+     - Bits
      - Model errors
      - Transistor errors
-   * - 8, 12, 16, 20, 24, 28, 32
+   * - 8
+     - 32
      - 0
-     - 0 at 8, 16 and 32
+     - \-
+   * - 12
+     - 48
+     - 0
+     - \-
+   * - 16
+     - 64
+     - 0
+     - \-
+   * - 20
+     - 80
+     - 0
+     - \-
+   * - 24
+     - 96
+     - 0
+     - \-
+   * - 28
+     - 112
+     - 0
+     - \-
+   * - 32
+     - 128
+     - 0
+     - 0
    * - 36
-     - 1
+     - 144
+     - 0
      - 0
    * - 37
-     - 3
+     - 148
+     - 0
      - \-
    * - 38
-     - 6
+     - 152
+     - 0
      - \-
    * - 39
-     - 8
+     - 156
+     - 0
      - \-
    * - 40
-     - 10
-     - 8
+     - 160
+     - 0
+     - 0
    * - 44
-     - 21
-     - 18
+     - 176
+     - 7
+     - 0
    * - 48
-     - 30
-     - 28
+     - 192
+     - 18
+     - 4
    * - 52
-     - 40
+     - 208
+     - 28
      - \-
    * - 56
-     - 49
+     - 224
+     - 38
      - \-
    * - 60
-     - 59
+     - 240
+     - 48
      - \-
    * - 64
-     - 67
-     - 66
+     - 256
+     - 58
+     - \-
    * - 80
-     - 104
+     - 320
+     - 95
      - \-
    * - 96
-     - 138
-     - 138
+     - 384
+     - 131
+     - \-
    * - 128
-     - 205
-     - 206
+     - 512
+     - 200
+     - \-
 
-The longest run with no error is 32 bits on the model and 36 bits on the
-transistors. At 36 bits the model gives 1 error and the transistors none, and
-from 40 bits both fail with counts within 3 bits of each other. The errors
-come from the droop of the detectors during a long run, which moves the
-threshold toward the run's level.
+The longest run with no error is 40 bits on the model and 44 bits on the
+transistors. At 44 bits the model gives 7 errors and the transistors none, and
+at 48 bits both fail (18 and 4). The errors come from the droop of the
+detectors during a long run, which moves the threshold toward the run's level.
 
 The off-level record sends the PRBS7 burst of ``off_level`` and counts 131 bits
 after ready. The table gives the model's bit errors at each off level (rows)
@@ -1172,8 +1207,8 @@ error.
      - 0
      - 2
    * - 20
-     - 29
-     - 4
+     - 38
+     - 7
      - 0 (0)
      - 0
      - 0 (0)
@@ -1182,9 +1217,9 @@ error.
      - 0 (0)
      - 4
    * - 30
-     - 61
-     - 29
-     - 9
+     - 63
+     - 33
+     - 12
      - 0
      - 0
      - 0
@@ -1193,9 +1228,9 @@ error.
      - 6
    * - 40
      - 63
-     - 58
-     - 28
-     - 5
+     - 61
+     - 35
+     - 6
      - 0
      - 0
      - 0
@@ -1204,9 +1239,9 @@ error.
    * - 50
      - 63
      - 63
-     - 53 (54)
-     - 15
-     - 2 (3)
+     - 60 (49)
+     - 18
+     - 4 (3)
      - 0
      - 0 (0)
      - 0 (0)
@@ -1215,8 +1250,8 @@ error.
      - 63
      - 63
      - 63
-     - 29
-     - 9
+     - 44
+     - 12
      - 0
      - 0
      - 0
@@ -1225,8 +1260,8 @@ error.
      - 63
      - 63
      - 63
-     - 52
-     - 17
+     - 61
+     - 27
      - 0
      - 0
      - 0
@@ -1236,8 +1271,8 @@ error.
      - 63
      - 63
      - 63
-     - 32
-     - 1
+     - 56
+     - 2
      - 0
      - 0
      - 16
@@ -1246,8 +1281,8 @@ error.
      - 63
      - 63
      - 63
-     - 54
-     - 7
+     - 63
+     - 29
      - 0
      - 0
      - 16
@@ -1257,21 +1292,12 @@ error.
      - 63 (63)
      - 63
      - 63 (63)
-     - 22
+     - 63
+     - 35 (6)
      - 0 (0)
-     - 0 (0)
-     - 16
+     - 30
    * - 110
      - 63
-     - 63
-     - 63
-     - 63
-     - 63
-     - 55
-     - 6
-     - 0
-     - 30
-   * - 120
      - 63
      - 63
      - 63
@@ -1279,8 +1305,17 @@ error.
      - 63
      - 63
      - 58
-     - 0
-     - 30
+     - \-
+   * - 120
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - \-
    * - 130
      - 63
      - 63
@@ -1289,7 +1324,7 @@ error.
      - 63
      - 63
      - 63
-     - 58
+     - 63
      - \-
    * - 140
      - 63
@@ -1304,11 +1339,11 @@ error.
    * - 150
      - 63
      - 63
+     - 63 (63)
      - 63
+     - 63 (63)
      - 63
-     - 63
-     - 63
-     - 63
+     - 63 (63)
      - 63 (63)
      - \-
    * - 160
@@ -1358,8 +1393,8 @@ error.
      - 63
      - 63
      - 63
-     - 63 (63)
-     - 63 (63)
+     - 63
+     - 63
      - \-
    * - 250
      - 63
@@ -1379,7 +1414,7 @@ error.
      - 63
      - 63
      - 63
-     - 63 (63)
+     - 63
      - \-
    * - 400
      - 63
@@ -1389,31 +1424,28 @@ error.
      - 63
      - 63
      - 63
-     - 63 (63)
+     - 63
      - \-
 
-At 30 uA the model gives no error up to an off level of 120 uA and fails at
-130 uA (58 errors). The transistors gave none at 100 uA and 63 at 150 uA and
+At 30 uA the model gives no error up to an off level of 100 uA and fails at
+110 uA (58 errors). The transistors gave none at 100 uA and 63 at 150 uA and
 ran nothing between, so the model's limit lies inside their bracket but is not
-checked by them. In the model this limit fits the end of A_f's range. The
-shift that the loop must make for the off level and the light's mean is 71 mV
-at the level shifter at 120 uA and 77 mV at 130 uA, computed from ZT_OHM and
-LS_GAIN, against the 74.5 mV to which AF_LIMIT_V limits A_f.
+checked by them.
 
 The smallest amplitude with no error is 2 uA (the smallest run) at 0 and
-10 uA, 4 uA at 20 uA, 12 uA at 50 uA and 16 uA at 100 uA. The transistors, run
-at 4, 8, 16 and 30 uA only, gave 4 uA at 0 and 20 uA and 16 uA at 50 and
-100 uA, which fits.
+10 uA, 4 uA at 20 uA, 12 uA at 50 uA and 30 uA at 100 uA. The transistors, run
+at 4, 8, 16 and 30 uA only, gave 4 uA at 0 and 20 uA, 16 uA at 50 uA and
+30 uA at 100 uA.
 
-Every point that both ran agrees on whether it has errors (one burst, nine of
-the ten run lengths and 21 off-level points), except the run of 36 bits, where
-the model gives 1 error and the transistors none. The counts of the failing
-points differ by at most 3 bits. Both limits come from effects whose
-parameters the model takes from the block simulations, the detectors'
-discharge for the run length and the loop's residual and the end of A_f's
-range for the off level. The points between the transistor points (runs of 37
-to 39 bits, amplitudes of 2, 3, 6 and 12 uA, off levels between 100 and 150
-uA) and the PRBS15 rest on the model alone, at tt, without noise or mismatch.
+Every point that both ran agrees on whether it has errors (one burst, four of
+the five run lengths and all 20 off-level points), except the run of 44 bits,
+where the model gives 7 errors and the transistors none. The counts of the
+failing points differ by up to 14 bits (48 bits of run) and 29 bits (100 uA
+off at 16 uA). Both limits come from effects whose parameters the model takes
+from the block simulations, the detectors' discharge for the run length and
+the loop's residual and the end of A_f's range for the off level. The points
+between the transistor points and the PRBS15 rest on the model alone, at tt,
+without noise or mismatch.
 
 Sequencer
 ---------
