@@ -175,9 +175,10 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise the figures come from one run of ``bash .ci/run``
-on a clean clone of commit 7854ed3 on 2026-12-23, in which ``signoff run
+on a clean clone of commit 2048679 on 2026-12-23, in which ``signoff run
 signoff/amebrx.toml`` and ``signoff run signoff/amebrx_tia.toml`` both ended
-SIGNOFF PASS. Min and max are over the five corners, typ is tt, and mismatch
+SIGNOFF PASS. The run of 7854ed3, named in some rows below, gave the same
+figures. Min and max are over the five corners, typ is tt, and mismatch
 rows are over ten fixed-seed samples at tt. The source column gives what was
 simulated: T is the transistors, with the TIA pair from its extracted layout
 and every other block from its schematic, M is the real-number model with its

@@ -1599,6 +1599,11 @@ sequencer.
   shifter, and the model row gave no value there. Should ``loop_step`` stop
   the same way after a change, its deck goes back to 1e-4 (about 16 CPU-min
   more over the five corners).
+- With all of the above, ``bash .ci/run`` on a clean clone took 167.7 CPU-min
+  and 22 min 33 s on 8 cores for commit 7854ed3, and 160.9 CPU-min and
+  21 min 54 s for commit 2048679 (/usr/bin/time around the whole script),
+  against the 200 CPU-min that CI may take. ``signoff run
+  signoff/amebrx.toml`` is 159.5 CPU-min of the latter.
 
 Open observations
 -----------------

@@ -13,7 +13,7 @@ A pseudo-differential shunt-feedback TIA, whose reference comes from an identica
        |                                                       (R_pk, C_pk)
   [ sequencer, 62.5 MHz ] <-- dout through a two-flop synchroniser
     in: en, rst_n, trim_force, trim_in[4:0]    out: acquire, ready, trim[4:0]
-    to the analog blocks through kit buffers: pdn, pk_rst, code[4:0]
+    to the analog blocks: pdn and pk_rst through level shifters onto vdda, code[4:0] through kit buffers
   [ bias ] feeds every analog block and is off in power-down
 ```
 
@@ -101,7 +101,7 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit 7854ed3 on 2026-12-23. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
+The figures come from one run of `bash .ci/run` on a clean clone of commit 2048679 on 2026-12-23, which gave every figure of the run of 7854ed3 (whose output made the plots) to the last digit. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
 
 | Row | Limit | tt | ss_cold | ss_cold_bcs | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -142,7 +142,7 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit 7854e
 
 The extracted TIA pair alone (`signoff/amebrx_tia.toml`) has zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (14.59 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run took 22 min 33 s on 8 cores and 167.7 min of CPU (10059 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 166.4 min and `signoff/amebrx_tia.toml` 1.0 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run of 2048679 took 21 min 54 s on 8 cores and 160.9 min of CPU (9656 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 159.5 min and `signoff/amebrx_tia.toml` 1.2 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
