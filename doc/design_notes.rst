@@ -1513,17 +1513,20 @@ The figures below come from ``signoff sim signoff/amebrx.toml BENCH
   amebrx_bias_lane. With lane b asleep, lane a's line currents move by 0.003%
   to 0.041% over the corners, and the sleeping lane draws 0.026 to 1.87 uA.
   With lane b's switches forced on (a copy, at ff_hot) it read 142.7 uA.
-- The source nodes between a sleeping lane's switches and its output devices
-  float on leakage. While ngspice stalled in power-down at ss_cold, commit
-  1c6f811 tied each of them to its line through an NMOS on pdn. That put the
-  whole vdda across the 232 um of 0.13 um lane switches, and ``power_down``
-  at ff_hot rose from 2.03 uA to 2.95 uA, against 3 uA. The stalls had come
-  from the absolute current tolerance, and with abstol at 10 pA ``power_down``
-  and ``shared_bias`` run at all five corners without the ties, so they were
-  removed. That gives 2.20 uA in ``power_down`` at ff_hot, a sleeping lane of
-  2.37 uA at ff_hot (2.83 uA with the ties) and a shift of 0.041% at ss_hot,
-  on the old extraction of the TIA. The ties in the bias core stay, because
-  they pull their nodes towards the rail that the switch already holds.
+- The source nodes between the bias switches and the devices they feed float
+  on leakage in power-down. While ngspice stalled in power-down at ss_cold,
+  commit 1c6f811 tied each of them to a rail or a line through a small
+  switch, in the core and in each lane, and raised abstol from 1 pA to
+  10 pA. The lane's ties went to its lines at vssa, which put the whole vdda
+  across the 232 um of 0.13 um lane switches, and ``power_down`` at ff_hot
+  rose from 2.03 uA to 2.95 uA, against 3 uA. With abstol at 10 pA,
+  ``power_down``, ``shared_bias`` and ``bias_start`` run at all five corners
+  without any of the ties, so the stalls had come from the tolerance, and
+  every tie was removed. Without them ``power_down`` gives 2.01 uA at ff_hot
+  (2.18 uA with the core's ties alone), a sleeping lane draws 2.35 uA at
+  ff_hot and the other lane's currents move by 0.041% at ss_hot
+  (``signoff sim`` at the five corners on the netlists of 6ce7768 less the
+  ties).
 
 Reset buffer and the dummy's input
 ----------------------------------

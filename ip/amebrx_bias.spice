@@ -23,11 +23,6 @@ xsu4 kick pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; keeps the kick off in pow
 * power-down clamps
 xpd1 pg pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; every pmos gate to vdda
 xpd2 ng pdn vssa vssa sg13_lv_nmos w=1u l=0.13u  ; core nmos gates to vssa
-* Each source node between an open switch and an off device would float on leakage
-* alone, which at the slow and cold corners stalls ngspice's time step, so each is tied
-* to its device's drain.
-xsp1 sp1 pdn_b pg vdda sg13_lv_pmos w=0.5u l=0.13u  ; to pg, at vdda
-xsp2 sp2 pdn ng vssa sg13_lv_nmos w=0.5u l=0.13u  ; to ng, at vssa
 
 * dac reference
 * The core's difference falls from 133 mV at ff_hot to 80 mV at ss_cold, while the test
@@ -44,8 +39,6 @@ xpz z z spz vdda sg13_lv_pmos w=24u l=1u ng=24  ; 25 uA diode, low vsg for mb's 
 xepz spz pdn vdda vdda sg13_lv_pmos w=48u l=0.13u ng=8  ; 2 um a uA as ep1
 xpd3 ya pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; follower off in power-down
 xpd4 z pdn_b vdda vdda sg13_lv_pmos w=1u l=0.13u  ; mirror gates to vdda
-xspa spa pdn ya vssa sg13_lv_nmos w=0.5u l=0.13u  ; to ya, at vssa
-xspz spz pdn_b z vdda sg13_lv_pmos w=0.5u l=0.13u  ; to z, at vdda
 
 * first lane
 * Further lanes take an amebrx_bias_lane each on pg and z. The core must run while any
