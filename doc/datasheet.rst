@@ -175,10 +175,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise the figures come from one run of ``bash .ci/run``
-on a clean clone of commit 2048679 on 2026-12-23, in which ``signoff run
+on a clean clone of commit 6c07638 on 2026-12-23, in which ``signoff run
 signoff/amebrx.toml`` and ``signoff run signoff/amebrx_tia.toml`` both ended
-SIGNOFF PASS. The run of 7854ed3, named in some rows below, gave the same
-figures. Min and max are over the five corners, typ is tt, and mismatch
+SIGNOFF PASS. Min and max are over the five corners, typ is tt, and mismatch
 rows are over ten fixed-seed samples at tt. The source column gives what was
 simulated: T is the transistors, with the TIA pair from its extracted layout
 and every other block from its schematic, M is the real-number model with its
@@ -240,7 +239,7 @@ transient.
      - <= 200
      - T
    * - Input-referred noise at the searched code
-     - corners; mismatch 149.3 to 151.9
+     - corners; mismatch 148.9 to 152.5
      - 150.2
      - 150.2
      - 174.8
@@ -265,8 +264,8 @@ transient.
      - T
    * - Offset loop step overshoot
      - 20 mV step with the 30 uA 1010 and 2 mV step with the 4 uA 1010, the larger
-     - 0.00072
-     - 0.0013
+     - 0.00064
+     - 0.00064
      - 0.023
      - %
      - <= 0.5
@@ -274,16 +273,16 @@ transient.
    * - Offset loop settling after release
      - 1010 of 20 to 50 uA, code 24, 20 mV offset, 2% of the excursion
      - 74.8
-     - 125.5
-     - 342.9
+     - 125.6
+     - 342.8
      - ns
      -
      - T
    * - Model against transistors, settling after release
      - same case, Icarus and Verilator
-     - 0.52
-     - 3.74
-     - 8.94
+     - 0.53
+     - 3.77
+     - 8.92
      - %
      - <= 10
      - M
@@ -297,17 +296,17 @@ transient.
      - T
    * - Duty-cycle distortion after trim
      - 4 uA p-p 1010, mismatch
-     - 0.11
+     - 0.02
      -
-     - 3.40
+     - 3.48
      - %
      - <= 8
      - T
    * - Duty-cycle distortion before trim
      - 4 uA p-p 1010, code 16, mismatch
-     - 1.62
+     - 0.28
      -
-     - 9.92
+     - 10.53
      - %
      - printed
      - T
@@ -320,7 +319,7 @@ transient.
      - <= 8
      - T
    * - Trim code of the search
-     - 20 mV offset, dark; mismatch 21 to 26
+     - 20 mV offset, dark; mismatch 20 to 25
      - 23
      - 23
      - 24
@@ -377,9 +376,9 @@ transient.
      - T
    * - Bias start-up into the real blocks
      - en to 95% of the currents
-     - 76.8
-     - 113.8
-     - 151.5
+     - 76.0
+     - 112.5
+     - 150.5
      - ns
      - <= 200
      - T
@@ -452,11 +451,11 @@ Power
      - <= 12 at tt
    * - Power-down current of the analog blocks (vdda), worst of vddd at vdda,
        1.08 V and 1.32 V
-     - 0.0926
+     - 0.0909
+     - 0.0198
      - 0.0195
-     - 0.0192
-     - 0.124
-     - 2.18
+     - 0.122
+     - 2.01
      - uA
      - <= 3 at ff_hot
    * - Power-down current of vddd, worst of the three
@@ -468,7 +467,7 @@ Power
      - uA
      -
 
-All from the CI run of 7854ed3 (T). The specification sets active power at
+All from the CI run of 6c07638 (T). The specification sets active power at
 typical only, and at ff_hot the burst takes 14.59 mW, because A_f's 800 uA and
 every other tail follow the bias current, which is 45% above its typical
 value there.
@@ -497,7 +496,7 @@ sleeps, so a sleeping lane takes nothing from the core, and the blocks keep
 their own power-down clamps. The core must be powered while any lane is awake.
 With one lane asleep, the other lane's bias currents move by at most 0.041%
 (ss_hot) and the sleeping lane draws at most 2.35 uA (ff_hot), against 1% and
-3 uA (``shared_bias``, CI run of 7854ed3). Note that a lane waking disturbs
+3 uA (``shared_bias``, CI run of 6c07638). Note that a lane waking disturbs
 the other lanes' bias currents, by up to 38% and for about 75 ns at ff_hot (``shared_bias`` waveform on commit
 ffce8c6, read from a copy of its deck), so lanes should be woken outside the
 bursts of their neighbours or the neighbours' first 75 ns accepted as lost.
@@ -653,7 +652,7 @@ Views
 Curves
 ------
 
-The plots are made by ``doc/plots.py`` from the CI run of commit 7854ed3 (T).
+The plots are made by ``doc/plots.py`` from the CI run of commit 6c07638 (T).
 
 .. image:: amebrx_tia_zt.png
 

@@ -148,7 +148,7 @@ about 60 mS, three times the input device's gm at its current.
 The wider fingers of commit 1c6f811 (see "TIA layout") moved these figures a
 little. On the schematic they give 431.2 MHz and 51.3 degrees at ss_cold_bcs
 and 213.7 MHz and 57.0 degrees at ss_hot. On the redrawn pair the CI run of
-7854ed3 gives Zt 57.29 and 62.51 dBohm, 435.4 and 214.5 MHz, 49.9 and
+6c07638 gives Zt 57.29 and 62.51 dBohm, 435.4 and 214.5 MHz, 49.9 and
 55.9 degrees, noise 173.6 and 148.5 nA, and a stage ratio of 2.21 at
 ss_cold_bcs.
 
@@ -916,7 +916,7 @@ excursion from its final value.
 
 Both simulators give the same figures to the last digit. With its parameters
 from the same corner the model settles within 10% of the transistors at every
-corner (the CI run of 7854ed3, on the two-stage TIA; the attempts below ran on
+corner (the CI run of 6c07638, on the two-stage TIA; the attempts below ran on
 commit 0c955ab, with the first TIA). The margin is thinnest at ss_hot and
 ff_hot, where the model is faster:
 
@@ -928,11 +928,11 @@ ff_hot, where the model is faster:
      - Model (ns)
      - Error (%)
    * - tt
-     - 125.5
+     - 125.6
      - 120.8
-     - 3.7
+     - 3.8
    * - ss_cold
-     - 144.0
+     - 143.9
      - 135.2
      - 6.1
    * - ss_cold_bcs
@@ -940,13 +940,13 @@ ff_hot, where the model is faster:
      - 75.2
      - 0.5
    * - ss_hot
-     - 342.9
+     - 342.8
      - 312.2
      - 8.9
    * - ff_hot
-     - 134.3
+     - 134.1
      - 122.7
-     - 8.6
+     - 8.5
 
 The attempts, each run at tt on commit 0c955ab against the same transistor
 release (116.0 ns):
@@ -993,7 +993,7 @@ stamps. A comment that begins with the word Verilator is read by Verilator
 as a directive, and an unknown one is an error.
 
 The sensitivity estimate, a stretch row, is 4.6 to 7.9 uA p-p over the
-corners against 3 uA (CI run of 7854ed3). Its noise part alone, 14.07 times
+corners against 3 uA (CI run of 6c07638). Its noise part alone, 14.07 times
 148.5 to 173.6 nA, is 2.1 to 2.4 uA, and the loop's residual offset at the
 limiter input, 1.0 to 2.8 uA referred to the input and counted twice, is
 the larger part. The dead band adds 0.07 to 0.57 uA.
@@ -1603,15 +1603,15 @@ sequencer.
   the same way after a change, its deck goes back to 1e-4 (about 16 CPU-min
   more over the five corners).
 - With all of the above, ``bash .ci/run`` on a clean clone took 167.7 CPU-min
-  and 22 min 33 s on 8 cores for commit 7854ed3, and 160.9 CPU-min and
-  21 min 54 s for commit 2048679 (/usr/bin/time around the whole script),
+  and 22 min 33 s on 8 cores for commit 7854ed3, and 161.8 CPU-min and
+  21 min 34 s for commit 6c07638 (/usr/bin/time around the whole script),
   against the 200 CPU-min that CI may take. ``signoff run
-  signoff/amebrx.toml`` is 159.5 CPU-min of the latter.
+  signoff/amebrx.toml`` is 160.4 CPU-min of the latter.
 
 Open observations
 -----------------
 
-The figures below come from the CI run of commit 7854ed3 unless another run
+The figures below come from the CI run of commit 6c07638 unless another run
 is named.
 
 - ``tia_noise`` gives 148.5 to 173.6 nA over the corners with the extracted

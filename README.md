@@ -101,7 +101,7 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit 2048679 on 2026-12-23, which gave every figure of the run of 7854ed3 (whose output made the plots) to the last digit. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
+The figures come from one run of `bash .ci/run` on a clean clone of commit 6c07638 on 2026-12-23. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
 
 | Row | Limit | tt | ss_cold | ss_cold_bcs | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -110,30 +110,30 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit 20486
 | TIA phase margin, smaller loop (deg) | >= 45 | 59.6 | 58.5 | 49.9 | 55.9 | 56.6 | met | transistors |
 | Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.76 | 2.65 | 2.21 | 4.07 | 2.93 | met | transistors |
 | Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 148.9 | 150.2 | 173.6 | 148.5 | 149.2 | met | transistors, .noise |
-| Input-referred noise at the searched code (nA rms) | <= 200 | 150.2 | 151.3 | 174.8 | 150.8 | 151.3 | met, 149.3 to 151.9 over mismatch | transistors, .noise |
+| Input-referred noise at the searched code (nA rms) | <= 200 | 150.2 | 151.3 | 174.8 | 150.8 | 151.3 | met, 148.9 to 152.5 over mismatch | transistors, .noise |
 | PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | 0 | met | transistors |
 | Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | 131 | met | transistors |
 | Wake-up, en to ready and first bit (ns) | <= 1000 | 906.1 | 906.5 | 906.1 | 906.9 | 905.9 | met | transistors |
-| Offset loop step overshoot, larger of the two steps (%) | <= 0.5 | 0.0013 | 0.0025 | 0.001 | 0.023 | 0.00072 | met | transistors |
+| Offset loop step overshoot, larger of the two steps (%) | <= 0.5 | 0.00064 | 0.0025 | 0.001 | 0.023 | 0.0014 | met | transistors |
 | DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.27 | 0.42 | 0.68 | 0.06 | 0.17 | met | transistors |
-| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.11 to 3.40 | | | | | met | transistors |
-| DCD before trim, ten mismatch samples at tt (%) | printed | 1.62 to 9.92 | | | | | printed | transistors |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.02 to 3.48 | | | | | met | transistors |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 0.28 to 10.53 | | | | | printed | transistors |
 | DCD at forced code 15, one step below the eye (%) | <= 8 | 3.02 | 2.91 | 2.30 | 6.30 | 3.30 | met | transistors |
 | DCD at forced code 17, one step above the eye (%) | <= 8 | 3.53 | 3.71 | 3.52 | 6.00 | 3.68 | met | transistors |
 | Active power during the burst (mW) | <= 12 at tt | 10.11 | 6.87 | 9.20 | 7.06 | 14.59 | met at tt | transistors |
-| Power-down current of the analog blocks, worst vddd (uA) | <= 3 at ff_hot | 0.0926 | 0.0195 | 0.0192 | 0.124 | 2.18 | met | transistors |
-| Other lane's bias currents when one lane sleeps, change (%) | < 1 | 0.029 | 0.036 | 0.026 | 0.041 | 0.003 | met | transistors |
-| Sleeping lane on a shared bias (uA) | <= 3 | 0.0975 | 0.0263 | 0.0263 | 0.134 | 2.35 | met | transistors |
-| Bias start-up into the real blocks (ns) | <= 200 | 113.8 | 82.0 | 76.8 | 151.5 | 109.0 | met | transistors |
+| Power-down current of the analog blocks, worst vddd (uA) | <= 3 at ff_hot | 0.0909 | 0.0198 | 0.0195 | 0.122 | 2.01 | met | transistors |
+| Other lane's bias currents when one lane sleeps, change (%) | < 1 | 0.029 | 0.035 | 0.026 | 0.041 | 0.003 | met | transistors |
+| Sleeping lane on a shared bias (uA) | <= 3 | 0.0974 | 0.0262 | 0.0262 | 0.134 | 2.35 | met | transistors |
+| Bias start-up into the real blocks (ns) | <= 200 | 112.5 | 81.0 | 76.0 | 150.5 | 106.7 | met | transistors |
 | Final trim code of the burst | 1 to 30 | 23 | 23 | 23 | 23 | 23 | met | transistors |
-| Trim code of the search over operating points | 1 to 30 | 23 | 23 | 23 | 23 | 24 | met, 21 to 26 over mismatch | transistors |
+| Trim code of the search over operating points | 1 to 30 | 23 | 23 | 23 | 23 | 24 | met, 20 to 25 over mismatch | transistors |
 | Spare trim range beyond the test offset (mV) | >= 10.5 | 18.7 | 15.4 | 17.0 | 18.9 | 18.3 | met | transistors |
 | A_f above V_DSAT at the highest held peak (mV) | >= 50 | 285 | 436 | 438 | 247 | 122 | met | transistors |
-| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 8.0 | 6.6 | 11.2 | met | transistors |
+| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 8.0 | 6.7 | 11.2 | met | transistors |
 | Reset buffer phase margin (deg) | >= 45 | 72.7 | 117.8 | 105.2 | 79.9 | 68.3 | met | transistors |
-| Offset loop settling after release, transistors (ns) |  | 125.5 | 144.0 | 74.8 | 342.9 | 134.3 |  | transistors |
+| Offset loop settling after release, transistors (ns) |  | 125.6 | 143.9 | 74.8 | 342.8 | 134.1 |  | transistors |
 | Same, model in Icarus and Verilator (ns) |  | 120.8 | 135.2 | 75.2 | 312.2 | 122.7 |  | model |
-| Model settling against transistors (%) | <= 10 | 3.74 | 6.11 | 0.52 | 8.94 | 8.62 | met | model |
+| Model settling against transistors (%) | <= 10 | 3.77 | 6.10 | 0.53 | 8.92 | 8.54 | met | model |
 | Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.32 | 5.43 | 4.56 | 7.94 | 5.86 | printed, missed | model, .noise |
 | Sequencer testbench failures | 0 | 0 | | | | | met | RTL, Icarus and Verilator |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | | met | RTL, Icarus |
@@ -142,7 +142,7 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit 20486
 
 The extracted TIA pair alone (`signoff/amebrx_tia.toml`) has zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (14.59 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run of 2048679 took 21 min 54 s on 8 cores and 160.9 min of CPU (9656 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 159.5 min and `signoff/amebrx_tia.toml` 1.2 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run took 21 min 34 s on 8 cores and 161.8 min of CPU (9707 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 160.4 min and `signoff/amebrx_tia.toml` 1.1 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
