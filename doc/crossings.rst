@@ -55,7 +55,8 @@ Results
 The figures come from one run of ``make crossings JOBS=3`` on commit f04534b
 (``signoff sim crossings/amebrx_crossings.toml BENCH -j 3`` for each bench).
 Limits are the specification's where it has one and the project's own rows
-otherwise. No figure misses its limit.
+otherwise. Every figure holds its limit except the narrowest limiter stage
+over the TIA bandwidth at ff_bcs_cold, 1.77 against >= 1.96, which fails.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +167,8 @@ otherwise. No figure misses its limit.
      - 0.000812
      - 0.000212
      - 0.00514
+
+\* A figure that fails its limit.
 
 The DAC is monotonic at every crossing, with at most 0.08 LSB of DNL. The
 slicer's delay is 0.82 to 1.39 ns over the crossings and input amplitudes, and

@@ -168,8 +168,10 @@ acquire and one clock period after it, and must stay present until ready and
 beyond. Light before acquire falls into the search, which needs a dark input.
 The detectors are reset to a level a few millivolts above the limiter's dark
 output (the reset margin below), so a burst that starts after ready is
-acquired only after ready, and its first bits are not valid. The testbenches
-start the light one clock period after acquire, the latest start allowed.
+acquired only after ready, and its first bits are not valid. The burst and
+DCD testbenches, and the off-level and run-length records that reuse the
+burst's timing, start the light one clock period after acquire, the latest
+start allowed.
 
 Electrical characteristics
 --------------------------
@@ -271,7 +273,7 @@ transient.
      - <= 0.5
      - T
    * - Offset loop settling after release
-     - 1010 of 20 to 50 uA, code 24, 20 mV offset, 2% of the excursion
+     - 1010 of 20 to 50 uA, light from the release, code 24, 20 mV offset, 2% of the excursion
      - 74.8
      - 125.6
      - 342.8
@@ -611,7 +613,9 @@ Crossings
 
 Each block's shortest testbench was run once at six crossings of the
 specification's ranges outside the locked corners (``make crossings`` on
-commit f04534b, T, doc/crossings.rst). Every figure holds its limit there.
+commit f04534b, T, doc/crossings.rst). Every figure holds its limit there
+except the narrowest limiter stage over the TIA bandwidth at ff_bcs_cold, 1.77
+against >= 1.96, which fails.
 The tightest are the transimpedance at ff with bcs passives at -20 C,
 57.30 dBohm, and the TIA's phase margin at ss with bcs passives at 85 C,
 48.4 degrees.

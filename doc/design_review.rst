@@ -310,6 +310,12 @@ a copy. The locked limits gained the corner ss_cold_bcs from the first finding.
        extracted devices instead of 194).
      - the CI log's CPU time (``.ci/run`` prints each configuration's), in
        the README
+   * - 30
+     - Crossings called met with the narrowest limiter stage 1.77 times the
+       TIA bandwidth at ff_bcs_cold; the settling row hid its light start.
+     - minor
+     - The documents name the failing figure and the light start.
+     - doc/crossings.rst, the datasheet
 
 Two smaller findings were mended in the documents and comments. The datasheet
 gives the light start as between the rise of acquire and one clock period

@@ -131,7 +131,7 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit 6c076
 | A_f above V_DSAT at the highest held peak (mV) | >= 50 | 285 | 436 | 438 | 247 | 122 | met | transistors |
 | Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 8.0 | 6.7 | 11.2 | met | transistors |
 | Reset buffer phase margin (deg) | >= 45 | 72.7 | 117.8 | 105.2 | 79.9 | 68.3 | met | transistors |
-| Offset loop settling after release, transistors (ns) |  | 125.6 | 143.9 | 74.8 | 342.8 | 134.1 |  | transistors |
+| Offset loop settling after release, light from the release, transistors (ns) |  | 125.6 | 143.9 | 74.8 | 342.8 | 134.1 |  | transistors |
 | Same, model in Icarus and Verilator (ns) |  | 120.8 | 135.2 | 75.2 | 312.2 | 122.7 |  | model |
 | Model settling against transistors (%) | <= 10 | 3.77 | 6.10 | 0.53 | 8.92 | 8.54 | met | model |
 | Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.32 | 5.43 | 4.56 | 7.94 | 5.86 | printed, missed | model, .noise |
@@ -142,7 +142,7 @@ The figures come from one run of `bash .ci/run` on a clean clone of commit 6c076
 
 The extracted TIA pair alone (`signoff/amebrx_tia.toml`) has zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (14.59 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run took 21 min 34 s on 8 cores and 161.8 min of CPU (9707 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 160.4 min and `signoff/amebrx_tia.toml` 1.1 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run took 21 min 34 s on 8 cores and 161.8 min of CPU (9707 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 160.4 min and `signoff/amebrx_tia.toml` 1.1 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds except the narrowest limiter stage over the TIA bandwidth at ff_bcs_cold, 1.77 against >= 1.96, which fails) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
