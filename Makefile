@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 BUILD := build
 CONFIG := signoff/amebrx.toml
 
-.PHONY: all rtl layout layout-png stimulus test burst sequencer signoff flow run-length off-level crossings plots clean \
+.PHONY: all rtl layout layout-png stimulus test burst sequencer signoff flow run-length off-level crossings stage-ratio-grid plots clean \
 	model-records model-burst model-run-length model-off-level model-defaults
 
 all: rtl layout
@@ -61,6 +61,11 @@ crossings: rtl layout
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/amebrx_crossings.toml $$bench -j $(JOBS) || exit 1; \
 	done
+
+# chain_ac at the 27 crossings of process, temperature and passives, at three supplies
+stage-ratio-grid: rtl layout
+	$(PYTHON) crossings/grid.py $(BUILD)/crossings/amebrx_grid.toml
+	signoff sim $(BUILD)/crossings/amebrx_grid.toml chain_ac -j $(JOBS) --at vdd=1.08,1.2,1.32
 
 # the model's defaults, measured at tt by the model testbench; its run folder also
 # serves the records below

@@ -17,12 +17,12 @@ xtia vdda vssa off on ib_tia pd sum_dum tia_out tia_ref tia_out tia_ref amebrx_t
 xdcl vdda vssa off on off on ib_dcl tia_out tia_ref ls_p ls_n lim_out lim_out rbus rbus amebrx_dcl
 xlim vdda vssa off on ib_lim ls_p ls_n lim_out lim_out amebrx_lim
 
-* Slicer fed through the limiter's load resistance from a swept differential input.
+* Slicer fed through the limiter's load resistor, stage 3's rsil, from a swept differential input.
 * Its threshold is where both complementary outputs carry the same current.
 xslicer vdda vssa vdda vssa off on ib_slc in_p in_n dout amebrx_slicer
 cdout dout 0 50f
-xsrc_p slc_p in_p vssa rppd w=2u l=4.12u
-xsrc_n slc_n in_n vssa rppd w=2u l=4.12u
+xsrc_p slc_p in_p vssa rsil w=2u l=136.5u
+xsrc_n slc_n in_n vssa rsil w=2u l=136.5u
 vcm cm 0 {vdd-0.3}
 vdiff diff 0 0
 ep slc_p cm diff 0 0.5

@@ -62,9 +62,10 @@ xdsoff dsm pdn vssa vssa sg13_lv_nmos w=0.5u l=0.13u  ; holds the sinks off in p
 * reset level
 * The limiter output's common mode is its dark level whatever its differential state,
 * because its loads are equal and carry the whole tail. The margin current lifts the
-* averaging node by half the averaging resistance, rppd of the loads' width, so the
-* margin follows the output swing over the corners.
-xcmp lim_outp cm vssa rppd w=2u l=140.24u  ; 18.2 kohm, 32 of stage 3's loads, 3% off its gain
+* averaging node by half the averaging resistance. That resistance is rppd, which
+* moves little with temperature, so the margin stays within 6 to 12 mV over the corners
+* while the output swing follows stage 3's rsil loads.
+xcmp lim_outp cm vssa rppd w=2u l=140.24u  ; 18.2 kohm, 38 of stage 3's loads at tt, under 3% off its gain
 xcmn lim_outn cm vssa rppd w=2u l=140.24u  ; matched to cmp
 * Sixteen detectors in one. Its 2.3 to 4.4 uA bring the reset level down from where
 * the limiter's unbiased outputs leave it within 250 ns of power-up.
