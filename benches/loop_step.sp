@@ -38,10 +38,8 @@ voffset lim_inn ls_n pwl(0 0 {step_at} 0 {step_at + 0.2n} {offset})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The figures are means over whole periods. At ss_hot a reltol of 1e-3 gave the same
-* overshoot and settling as the configuration's 1e-4 (0.0232% and 272 ns for the small
-* step) in 0.6 of the time. reset restores the deck's options, so it is set again.
-option reltol=1e-3
+* The figures are means over whole periods. The deck runs at the configuration's
+* reltol of 1e-4: at 1e-3 its time step collapsed at ff, 1.32 V, 85 C, wcs.
 
 * 20 mV with the 30 uA 1010, which overdrives the limiter. The final level is the
 * mean of the last four periods, and the large step at ss_hot needs the whole 800 ns.
@@ -54,7 +52,6 @@ alterparam light=4u
 alterparam code=16
 alterparam offset=2m
 reset
-option reltol=1e-3
 tran 100p 1280n
 wrdata loop_step_small.txt v(ls_p) v(ls_n)
 .endc
