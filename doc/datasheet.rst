@@ -8,7 +8,8 @@ bits within 1 us. One instance serves one fibre lane.
 
 A pseudo-differential shunt-feedback TIA, whose reference comes from an
 identical dummy cell, feeds a level shifter, a three-stage limiting amplifier
-and a continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit
+whose rsil loads follow R_F, so that its stages widen with the TIA, and a
+continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit
 trim DAC at both TIA summing nodes is set by a successive-approximation search
 with the light off. During the burst, peak detectors on the limiter outputs
 drive a transconductor A_f that moves the level shifter until both output
@@ -177,9 +178,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise the figures come from one run of ``bash .ci/run``
-on a clean clone of commit 6c07638 on 2026-12-23, in which ``signoff run
-signoff/amebrx.toml`` and ``signoff run signoff/amebrx_tia.toml`` both ended
-SIGNOFF PASS. Min and max are over the five corners, typ is tt, and mismatch
+on a clean clone of commit ddeedcf on 2026-12-23, in which ``signoff run
+signoff/amebrx.toml``, ``signoff run signoff/amebrx_cold.toml`` and ``signoff
+run signoff/amebrx_tia.toml`` all ended SIGNOFF PASS. Min and max are over the five corners, typ is tt, and mismatch
 rows are over ten fixed-seed samples at tt. The source column gives what was
 simulated: T is the transistors, with the TIA pair from its extracted layout
 and every other block from its schematic, M is the real-number model with its
@@ -210,15 +211,15 @@ transient.
      - T
    * - TIA bandwidth (-3 dB)
      - 3.5 pF photodiode
-     - 214.5
-     - 333.0
-     - 435.4
+     - 214.6
+     - 333.1
+     - 433.9
      - MHz
      - >= 200
      - T
    * - TIA phase margin, smaller of signal and dummy loops
      -
-     - 49.9
+     - 49.7
      - 59.6
      - 59.6
      - deg
@@ -226,25 +227,33 @@ transient.
      - T
    * - Narrowest limiter stage over TIA bandwidth
      - each stage loaded by the next
-     - 2.21
-     - 2.76
-     - 4.07
+     - 2.73
+     - 2.85
+     - 3.58
+     -
+     - >= 1.96
+     - T
+   * - Narrowest limiter stage over TIA bandwidth
+     - -20 C, bcs passives, tt, ss and ff at 1.08, 1.2 and 1.32 V (signoff/amebrx_cold.toml), typ at tt and 1.2 V
+     - 2.12
+     - 2.36
+     - 2.73
      -
      - >= 1.96
      - T
    * - Input-referred noise, 175 MHz
      - code 16, detectors in reset
-     - 148.5
+     - 147.7
      - 148.9
-     - 173.6
+     - 184.7
      - nA rms
      - <= 200
      - T
    * - Input-referred noise at the searched code
-     - corners; mismatch 148.9 to 152.5
-     - 150.2
-     - 150.2
-     - 174.8
+     - corners; mismatch 149.0 to 152.5
+     - 150.0
+     - 150.3
+     - 185.6
      - nA rms
      - <= 200
      - T
@@ -258,65 +267,65 @@ transient.
      - T
    * - Wake-up, en to ready and the first correct bit
      - en 10 ns after a clock edge
-     - 905.9
-     - 906.1
-     - 906.9
+     - 906.0
+     - 906.2
+     - 907.0
      - ns
      - <= 1000
      - T
    * - Offset loop step overshoot
      - 20 mV step with the 30 uA 1010 and 2 mV step with the 4 uA 1010, the larger
-     - 0.00064
-     - 0.00064
-     - 0.023
+     - 0.00019
+     - 0.0038
+     - 0.0044
      - %
      - <= 0.5
      - T
    * - Offset loop settling after release
      - 1010 of 20 to 50 uA, light from the release, code 24, 20 mV offset, 2% of the excursion
-     - 74.8
-     - 125.6
-     - 342.8
+     - 110.5
+     - 126.6
+     - 243.2
      - ns
      -
      - T
    * - Model against transistors, settling after release
      - same case, Icarus and Verilator
-     - 0.53
-     - 3.77
-     - 8.92
+     - 3.50
+     - 3.50
+     - 6.64
      - %
      - <= 10
      - M
    * - Duty-cycle distortion after trim
      - 4 uA p-p 1010, corners
-     - 0.06
-     - 0.27
-     - 0.68
+     - 0.02
+     - 0.26
+     - 1.05
      - %
      - <= 8
      - T
    * - Duty-cycle distortion after trim
      - 4 uA p-p 1010, mismatch
-     - 0.02
+     - 0.05
      -
-     - 3.48
+     - 2.86
      - %
      - <= 8
      - T
    * - Duty-cycle distortion before trim
      - 4 uA p-p 1010, code 16, mismatch
-     - 0.28
+     - 0.06
      -
-     - 10.53
+     - 10.79
      - %
      - printed
      - T
    * - Duty-cycle distortion at a forced code one step off the eye
      - codes 15 and 17
-     - 2.30
-     - 3.53
-     - 6.30
+     - 2.73
+     - 3.61
+     - 5.53
      - %
      - <= 8
      - T
@@ -330,9 +339,9 @@ transient.
      - T
    * - Trim range beyond the test offset
      - at the limiter input
-     - 15.4
+     - 16.0
      - 18.7
-     - 18.9
+     - 18.7
      - mV
      - >= 10.5
      - T
@@ -354,9 +363,9 @@ transient.
      - T
    * - Reset level above the detectors' dark level
      -
-     - 6.4
+     - 6.2
      - 8.6
-     - 11.2
+     - 11.6
      - mV
      - 4 to 12
      - T
@@ -370,25 +379,25 @@ transient.
      - T
    * - Reset buffer phase margin
      - loop broken at the buffer's input, driving both C_pk
-     - 68.3
-     - 72.7
+     - 68.4
+     - 72.6
      - 117.8
      - deg
      - >= 45
      - T
    * - Bias start-up into the real blocks
      - en to 95% of the currents
-     - 76.0
-     - 112.5
+     - 76.1
+     - 112.6
      - 150.5
      - ns
      - <= 200
      - T
    * - Sensitivity at a BER of 1e-12 (estimate)
      - 14.07 i_n from .noise, plus twice the loop's residual and the dead band, at the input
-     - 4.56
-     - 5.32
-     - 7.94
+     - 5.27
+     - 5.35
+     - 6.46
      - uA p-p
      - <= 3 (stretch)
      - M
@@ -426,8 +435,8 @@ transient.
      - G
 
 The sensitivity estimate misses the stretch goal of 3 uA p-p at every corner
-(4.56 to 7.94 uA p-p). The larger part is the offset loop's proportional
-residual, 1.02 to 2.77 uA at the input and counted twice.
+(5.27 to 6.46 uA p-p). The larger part is the offset loop's proportional
+residual, 1.36 to 2.09 uA at the input and counted twice.
 
 Power
 -----
@@ -444,20 +453,20 @@ Power
      - Unit
      - Limit
    * - Active power during the burst (vdda and vddd)
-     - 10.11
-     - 6.87
-     - 9.20
-     - 7.06
-     - 14.59
+     - 10.21
+     - 6.96
+     - 9.35
+     - 7.09
+     - 14.69
      - mW
      - <= 12 at tt
    * - Power-down current of the analog blocks (vdda), worst of vddd at vdda,
        1.08 V and 1.32 V
-     - 0.0909
-     - 0.0198
-     - 0.0195
+     - 0.0912
+     - 0.0200
+     - 0.0196
      - 0.122
-     - 2.01
+     - 2.02
      - uA
      - <= 3 at ff_hot
    * - Power-down current of vddd, worst of the three
@@ -469,8 +478,8 @@ Power
      - uA
      -
 
-All from the CI run of 6c07638 (T). The specification sets active power at
-typical only, and at ff_hot the burst takes 14.59 mW, because A_f's 800 uA and
+All from the CI run of ddeedcf (T). The specification sets active power at
+typical only, and at ff_hot the burst takes 14.69 mW, because A_f's 800 uA and
 every other tail follow the bias current, which is 45% above its typical
 value there.
 
@@ -498,7 +507,7 @@ sleeps, so a sleeping lane takes nothing from the core, and the blocks keep
 their own power-down clamps. The core must be powered while any lane is awake.
 With one lane asleep, the other lane's bias currents move by at most 0.041%
 (ss_hot) and the sleeping lane draws at most 2.35 uA (ff_hot), against 1% and
-3 uA (``shared_bias``, CI run of 6c07638). Note that a lane waking disturbs
+3 uA (``shared_bias``, CI run of ddeedcf). Note that a lane waking disturbs
 the other lanes' bias currents, by up to 38% and for about 75 ns at ff_hot (``shared_bias`` waveform on commit
 ffce8c6, read from a copy of its deck), so lanes should be woken outside the
 bursts of their neighbours or the neighbours' first 75 ns accepted as lost.
@@ -613,12 +622,14 @@ Crossings
 
 Each block's shortest testbench was run once at six crossings of the
 specification's ranges outside the locked corners (``make crossings`` on
-commit f04534b, T, doc/crossings.rst). Every figure holds its limit there
-except the narrowest limiter stage over the TIA bandwidth at ff_bcs_cold, 1.77
-against >= 1.96, which fails.
+the files of commit 1c5ee5c, T, doc/crossings.rst). Every figure holds its
+limit there. The narrowest limiter stage over the TIA bandwidth was also run at
+81 crossings of tt, ss and ff, -20, 27 and 85 C, typ, bcs and wcs passives and
+1.08, 1.2 and 1.32 V (``make stage-ratio-grid`` on 1c5ee5c) and is 2.12 to 3.58
+against >= 1.96, lowest at ff, 1.32 V, -20 C with bcs passives.
 The tightest are the transimpedance at ff with bcs passives at -20 C,
 57.30 dBohm, and the TIA's phase margin at ss with bcs passives at 85 C,
-48.4 degrees.
+48.5 degrees.
 
 Layout
 ------
@@ -656,7 +667,7 @@ Views
 Curves
 ------
 
-The plots are made by ``doc/plots.py`` from the CI run of commit 6c07638 (T).
+The plots are made by ``doc/plots.py`` from the CI run of commit ddeedcf (T).
 
 .. image:: amebrx_tia_zt.png
 

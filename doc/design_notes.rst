@@ -328,6 +328,59 @@ Limiter and offset loop
   bias current, which reaches the buffer only through the reset level, and takes
   the loop gain as H/(1 - H) from the follower response H.
 
+Limiter loads and the stage ratio at the crossings
+--------------------------------------------------
+
+- At ff, 1.32 V, -20 C with bcs passives the narrowest limiter stage was 1.77
+  times the TIA bandwidth, against the specification's 1.96 (``chain_ac``:
+  TIA 541 MHz, stages 1054, 1243 and 959 MHz). The crossings run of f04534b
+  printed it, and the documents called it met. Of the 81 points of ``make
+  stage-ratio-grid`` five missed, all at -20 C with bcs passives: ff at 1.32 V
+  (1.772) and 1.2 V (1.852), tt at 1.32 V (1.839) and 1.2 V (1.940), ss at
+  1.32 V (1.890). ``signoff/amebrx_cold.toml`` now judges those nine points
+  in CI, and failed on that limiter (commit f1d1bb1).
+- Cause: R_F is rsil, whose 3100 ppm/K and passive corner take it to 0.73 of
+  its typical value there, so the TIA's bandwidth spans 215 MHz (ss_hot) to
+  541 MHz, while the limiter's rppd loads moved stage 3 only from 820 to
+  1040 MHz. The locked corners reach a TIA of at most 436 MHz (ss_cold_bcs),
+  so CI never saw the miss.
+- Attempt 1: loads of rsil with the same resistance at tt (1, 1.5 and 2 um
+  wide, at most 0.3 mA per um), so each stage follows R_F. The narrowest ratio
+  rose to 1.977, but rsil's area capacitance (about 10 to 17 fF at each
+  output) cut stage 3 at tt from 921 to 887 MHz.
+- Attempt 2, kept: as 1, with stage 3 at 480 ohm, an 88 um pair and a
+  1.24 mA tail (62 fingers instead of 58). The narrowest ratio is 2.12 at ff,
+  1.32 V, -20 C, bcs, and every point of the grid holds 1.96 (2.12 to 3.58,
+  ``make stage-ratio-grid`` on 1c5ee5c). Before the commit, ``signoff sim``
+  at single corners gave these moves against the CI run of 6c07638:
+
+  - The stage gains are 2.9 to 3.6 over the five corners (2.8 to 4.0
+    before), because rsil's tempco offsets the pairs' falling gm. The
+    limiter's gain rose at ss_hot (23.9 to 36.1) and ff_hot (34.7 to 43.0),
+    fell at ss_cold_bcs (44.2 to 27.2) and stayed at tt (36.9 to 36.4).
+  - ``dcd_forced`` at ss_hot fell from 6.30% to 4.04%. At ss_cold_bcs it is
+    5.54%.
+  - ``tia_noise`` at ss_cold_bcs rose from 173.6 to 184.7 nA. The rise is in
+    the reset switches that stand for C_pk's sampled kT/C: the limiter's
+    output common mode, and with it the reset level, sit about 50 mV higher
+    there, and the transmission gates' NMOS and PMOS share the noise
+    differently (split by device from ``.noise``). Stage 1's rsil loads alone
+    move it by less than 1 nA.
+  - The reset margin at ff_hot rose from 11.21 to 11.63 mV against 12, and
+    fell at ss_cold from 6.43 to 6.22 mV. It is a margin current on the rppd
+    averaging resistors, which do not follow the rsil loads.
+  - The sensitivity estimate at ss_hot fell from 7.94 to 6.46 uA p-p and the
+    model's settling error there from 8.92% to 6.64%. The burst's power at
+    ff_hot rose from 14.59 to 14.69 mW, and stage 1's tail keeps 79 mV above
+    V_DSAT at ss_hot, the least of the three.
+
+- ``loop_step`` at the crossing ff_wcs_hot stopped at 1.55 us with a time
+  step too small at the pdn level shifter's internal node, at the deck's
+  reltol of 1e-3 (``make crossings`` on 1c5ee5c). The same deck at 1e-4 ran
+  through in 7.4 min and gave 0.0017% overshoot, and the deck is back at the
+  configuration's 1e-4 since ddeedcf. The five locked corners had run at 1e-3
+  in about 4 min each in the CI run of 1c5ee5c.
+
 Offsets outside the loop
 ------------------------
 
@@ -916,9 +969,9 @@ excursion from its final value.
 
 Both simulators give the same figures to the last digit. With its parameters
 from the same corner the model settles within 10% of the transistors at every
-corner (the CI run of 6c07638, on the two-stage TIA; the attempts below ran on
-commit 0c955ab, with the first TIA). The margin is thinnest at ss_hot and
-ff_hot, where the model is faster:
+corner (the CI run of ddeedcf, on the two-stage TIA and the limiter's rsil
+loads; the attempts below ran on commit 0c955ab, with the first TIA). The
+model is faster at every corner, and the margin is thinnest at ss_hot:
 
 .. list-table::
    :header-rows: 1
@@ -928,25 +981,25 @@ ff_hot, where the model is faster:
      - Model (ns)
      - Error (%)
    * - tt
-     - 125.6
-     - 120.8
-     - 3.8
+     - 126.6
+     - 122.1
+     - 3.5
    * - ss_cold
-     - 143.9
-     - 135.2
-     - 6.1
+     - 176.0
+     - 167.5
+     - 4.8
    * - ss_cold_bcs
-     - 74.8
-     - 75.2
-     - 0.5
+     - 117.6
+     - 111.1
+     - 5.5
    * - ss_hot
-     - 342.8
-     - 312.2
-     - 8.9
+     - 243.2
+     - 227.0
+     - 6.6
    * - ff_hot
-     - 134.1
-     - 122.7
-     - 8.5
+     - 110.5
+     - 104.2
+     - 5.7
 
 The attempts, each run at tt on commit 0c955ab against the same transistor
 release (116.0 ns):
@@ -992,11 +1045,11 @@ Two traps of the simulators were met. Verilator passes ``$realtime`` to
 stamps. A comment that begins with the word Verilator is read by Verilator
 as a directive, and an unknown one is an error.
 
-The sensitivity estimate, a stretch row, is 4.6 to 7.9 uA p-p over the
-corners against 3 uA (CI run of 6c07638). Its noise part alone, 14.07 times
-148.5 to 173.6 nA, is 2.1 to 2.4 uA, and the loop's residual offset at the
-limiter input, 1.0 to 2.8 uA referred to the input and counted twice, is
-the larger part. The dead band adds 0.07 to 0.57 uA.
+The sensitivity estimate, a stretch row, is 5.3 to 6.5 uA p-p over the
+corners against 3 uA (CI run of ddeedcf). Its noise part alone, 14.07 times
+147.7 to 184.7 nA, is 2.1 to 2.6 uA, and the loop's residual offset at the
+limiter input, 1.4 to 2.1 uA referred to the input and counted twice, is
+the larger part. The dead band adds 0.11 to 0.46 uA.
 
 Records on the model
 --------------------
@@ -1601,22 +1654,30 @@ sequencer.
   at ff_hot 678 ns into the run, at the internal node of the pdn level
   shifter, and the model row gave no value there. Should ``loop_step`` stop
   the same way after a change, its deck goes back to 1e-4 (about 16 CPU-min
-  more over the five corners).
+  more over the five corners). It did, at the crossing ff_wcs_hot after the
+  limiter's loads became rsil, and the deck is back at 1e-4 since ddeedcf.
 - With all of the above, ``bash .ci/run`` on a clean clone took 167.7 CPU-min
   and 22 min 33 s on 8 cores for commit 7854ed3, and 161.8 CPU-min and
   21 min 34 s for commit 6c07638 (/usr/bin/time around the whole script),
   against the 200 CPU-min that CI may take. ``signoff run
   signoff/amebrx.toml`` is 160.4 CPU-min of the latter.
+- With the limiter's rsil loads, the CI run of 1c5ee5c took 145.0 CPU-min
+  with ``loop_step`` at 1e-3, and that of ddeedcf, with ``loop_step`` back at
+  1e-4, 161.3 CPU-min and 21 min 36 s on 8 cores (159.9 CPU-min in
+  ``signoff/amebrx.toml``, 0.3 in ``signoff/amebrx_cold.toml``). The two
+  runs give the same figures except the loop's overshoot, which stays below
+  0.005%.
 
 Open observations
 -----------------
 
-The figures below come from the CI run of commit 6c07638 unless another run
+The figures below come from the CI run of commit ddeedcf unless another run
 is named.
 
-- ``tia_noise`` gives 148.5 to 173.6 nA over the corners with the extracted
-  TIA, and ``trim_search`` 150.2 to 174.8 nA at the searched code, the
-  highest at ss_cold_bcs, where R_F's current noise is largest. In a split by
+- ``tia_noise`` gives 147.7 to 184.7 nA over the corners with the extracted
+  TIA, and ``trim_search`` 150.0 to 185.6 nA at the searched code, the
+  highest at ss_cold_bcs, where R_F's current noise is largest and the reset
+  switches' share has grown since the limiter's loads became rsil (above). In a split by
   device at tt on the first cut (``signoff sim``, outside CI) the largest terms
   were the two R_F (54 and 56 nA), the limiter's first pair (57 nA a device),
   the level shifter's resistors and A_f (about 40 nA a device each), and the
@@ -1630,17 +1691,22 @@ is named.
 - The transimpedance peaks by 1.6 to 2.6 dB before it rolls off (1.71 dB at
   168 MHz at tt, 2.64 dB at 224 MHz at ss_cold_bcs, 1.90 dB at 112 MHz at
   ss_hot, read from ``tia_ac``'s curves), which goes with the loop's phase
-  margin of 49.9 to 59.6 degrees. The burst and the DCD rows hold with it,
+  margin of 49.7 to 59.6 degrees. The burst and the DCD rows hold with it,
   and no row of the specification bounds it.
-- The stage ratio is lowest at ss_cold_bcs (2.21), where R_F is lowest and the
-  TIA widest (435 MHz), and the bandwidth lowest at ss_hot (214.5 MHz), so
-  the one spread leaves 7 to 13% of margin on each side.
-- The offset loop is slowest at ss_hot. ``loop_step`` settles in 408 ns for
-  the large step and 272 ns for the small one there, against 56 to 208 ns at
-  the other corners, and ``dcd_forced`` gives 6.30% at code 15 there. That
-  row moved by 0.08 points between a 100 ps and a 20 ps time step on 11b8c8d,
-  so its figure carries the solver's error of that size.
-- The burst's power at ff_hot is 14.59 mW (row power_corners, printed),
+- Over the five corners the stage ratio is lowest at ss_cold_bcs (2.73), and
+  over the crossings at ff, 1.32 V, -20 C with bcs passives (2.12, the TIA at
+  540 MHz, ``signoff/amebrx_cold.toml``), 8% above the specification's 1.96.
+  The TIA's bandwidth is lowest at ss_hot (214.6 MHz), 7% above 200 MHz.
+- The offset loop is slowest at ss_hot. ``loop_step`` settles in 336 ns for
+  the large step and 192 ns for the small one there, against 88 to 232 ns at
+  the other corners. ``dcd_forced`` is highest at ss_cold_bcs, 5.53% at code
+  17, where the limiter's gain is lowest. That row moved by 0.08 points
+  between a 100 ps and a 20 ps time step on 11b8c8d, so its figure carries
+  the solver's error of that size.
+- The reset margin is 11.63 mV at ff_hot, 0.37 mV under the limit of 12
+  (11.21 mV before the limiter's loads became rsil), and 6.22 mV at
+  ss_cold.
+- The burst's power at ff_hot is 14.69 mW (row power_corners, printed),
   because A_f's 800 uA and every tail follow the bias current, which is 45%
   above its typical value there.
 - A lane that wakes while another runs kicks the shared mirror gate, and the

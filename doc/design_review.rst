@@ -316,6 +316,12 @@ a copy. The locked limits gained the corner ss_cold_bcs from the first finding.
      - minor
      - The documents name the failing figure and the light start.
      - doc/crossings.rst, the datasheet
+   * - 31
+     - The narrowest limiter stage was 1.77 times the TIA bandwidth at ff,
+       1.32 V, -20 C, bcs; rppd loads did not follow rsil's R_F.
+     - moderate
+     - rsil limiter loads; stage 3 at 480 ohm and 1.24 mA.
+     - ``chain_ac`` in ``signoff/amebrx_cold.toml`` (row lim_stage_bw_cold)
 
 Two smaller findings were mended in the documents and comments. The datasheet
 gives the light start as between the rise of acquire and one clock period

@@ -2,7 +2,7 @@
 
 amebrx is a burst-mode optical receiver lane, a hard macro for IHP SG13G2. It takes the current of a DC-coupled photodiode and gives CMOS bits at 250 Mb/s. It sleeps between bursts, and after a wake-up it is deciding bits within 1 us. One instance serves one fibre lane of a parallel optical-link chip.
 
-A pseudo-differential shunt-feedback TIA, whose reference comes from an identical dummy cell, feeds a level shifter, a three-stage limiting amplifier and a continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit trim DAC at both TIA summing nodes is set by a successive-approximation search with the light off. During the burst, peak detectors on the limiter outputs drive a transconductor A_f that moves the level shifter until both output peaks are equal. A series resistor R_pk sets the detector pole so that this loop never rings. The detectors are reset to the limiter outputs' own common mode plus a small margin, and A_f sinks its current at a tap near the top of the level shifter, so it stays saturated at the highest held peak. A SystemVerilog sequencer at 62.5 MHz runs the wake-up.
+A pseudo-differential shunt-feedback TIA, whose reference comes from an identical dummy cell, feeds a level shifter, a three-stage limiting amplifier whose rsil loads follow R_F, so that its stages widen with the TIA, and a continuous-time slicer. Offsets are removed twice. At wake-up a 5-bit trim DAC at both TIA summing nodes is set by a successive-approximation search with the light off. During the burst, peak detectors on the limiter outputs drive a transconductor A_f that moves the level shifter until both output peaks are equal. A series resistor R_pk sets the detector pole so that this loop never rings. The detectors are reset to the limiter outputs' own common mode plus a small margin, and A_f sinks its current at a tap near the top of the level shifter, so it stays saturated at the highest held peak. A SystemVerilog sequencer at 62.5 MHz runs the wake-up.
 
 ```
   photodiode                                                               pk_rst
@@ -97,52 +97,53 @@ The TIA pair is drawn by `layout/amebrx_tia.py`, a KLayout script that places th
 
 ![TIA pair](doc/amebrx_tia.png)
 
-`signoff/amebrx_tia.toml` signs off the drawn pair on its own (DRC, LVS, capacitance extraction and `tia_ac` with the level shifter and limiter as its load). In `signoff/amebrx.toml` the TIA is simulated from that extraction in every testbench, and the other blocks from their schematics.
+`signoff/amebrx_tia.toml` signs off the drawn pair on its own (DRC, LVS, capacitance extraction and `tia_ac` with the level shifter and limiter as its load). In `signoff/amebrx.toml` the TIA is simulated from that extraction in every testbench, and the other blocks from their schematics. `signoff/amebrx_cold.toml` runs `chain_ac` on the same netlists at -20 C with bcs passives, with tt, ss and ff transistors at 1.08, 1.2 and 1.32 V, where R_F is lowest and the TIA widest, and judges the specification's stage ratio there.
 
 ## Results
 
-The figures come from one run of `bash .ci/run` on a clean clone of commit 6c07638 on 2026-12-23. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
+The figures come from one run of `bash .ci/run` on a clean clone of commit ddeedcf on 2026-12-23. `signoff run signoff/amebrx.toml` and `signoff run signoff/amebrx_tia.toml` both ended SIGNOFF PASS at the specification's five corners, `signoff run signoff/amebrx_cold.toml` ended SIGNOFF PASS at its nine crossings, and all four planted faults were caught. In every transistor figure the TIA is the extracted layout and the other blocks are schematics. Mismatch is run at tt over ten fixed samples. ss_cold_bcs pairs slow transistors at 1.08 V and -20 C with best-case passives, where R_F and so the transimpedance are lowest. The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the records made outside CI.
 
 | Row | Limit | tt | ss_cold | ss_cold_bcs | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| TIA transimpedance (dBohm) | >= 57 | 59.95 | 59.72 | 57.29 | 62.51 | 60.07 | met | transistors |
-| TIA bandwidth (MHz) | >= 200 | 333.0 | 309.0 | 435.4 | 214.5 | 349.9 | met | transistors |
-| TIA phase margin, smaller loop (deg) | >= 45 | 59.6 | 58.5 | 49.9 | 55.9 | 56.6 | met | transistors |
-| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.76 | 2.65 | 2.21 | 4.07 | 2.93 | met | transistors |
-| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 148.9 | 150.2 | 173.6 | 148.5 | 149.2 | met | transistors, .noise |
-| Input-referred noise at the searched code (nA rms) | <= 200 | 150.2 | 151.3 | 174.8 | 150.8 | 151.3 | met, 148.9 to 152.5 over mismatch | transistors, .noise |
+| TIA transimpedance (dBohm) | >= 57 | 59.95 | 59.73 | 57.29 | 62.51 | 60.07 | met | transistors |
+| TIA bandwidth (MHz) | >= 200 | 333.1 | 308.8 | 433.9 | 214.6 | 350.0 | met | transistors |
+| TIA phase margin, smaller loop (deg) | >= 45 | 59.6 | 58.4 | 49.7 | 56.0 | 56.6 | met | transistors |
+| Narrowest limiter stage over TIA bandwidth | >= 1.96 | 2.85 | 3.00 | 2.73 | 3.58 | 2.79 | met | transistors |
+| Same, at -20 C with bcs passives, tt, ss and ff at 1.08, 1.2 and 1.32 V (`signoff/amebrx_cold.toml`) | >= 1.96 | 2.12 to 2.73 | | | | | met, lowest at ff and 1.32 V | transistors |
+| Input-referred noise at code 16, 175 MHz (nA rms) | <= 200 | 148.9 | 153.4 | 184.7 | 147.7 | 148.6 | met | transistors, .noise |
+| Input-referred noise at the searched code (nA rms) | <= 200 | 150.3 | 154.4 | 185.6 | 150.0 | 150.7 | met, 149.0 to 152.5 over mismatch | transistors, .noise |
 | PRBS7 burst bit errors after ready | 0 | 0 | 0 | 0 | 0 | 0 | met | transistors |
 | Bits compared after ready | >= 127 | 131 | 131 | 131 | 131 | 131 | met | transistors |
-| Wake-up, en to ready and first bit (ns) | <= 1000 | 906.1 | 906.5 | 906.1 | 906.9 | 905.9 | met | transistors |
-| Offset loop step overshoot, larger of the two steps (%) | <= 0.5 | 0.00064 | 0.0025 | 0.001 | 0.023 | 0.0014 | met | transistors |
-| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.27 | 0.42 | 0.68 | 0.06 | 0.17 | met | transistors |
-| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.02 to 3.48 | | | | | met | transistors |
-| DCD before trim, ten mismatch samples at tt (%) | printed | 0.28 to 10.53 | | | | | printed | transistors |
-| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.02 | 2.91 | 2.30 | 6.30 | 3.30 | met | transistors |
-| DCD at forced code 17, one step above the eye (%) | <= 8 | 3.53 | 3.71 | 3.52 | 6.00 | 3.68 | met | transistors |
-| Active power during the burst (mW) | <= 12 at tt | 10.11 | 6.87 | 9.20 | 7.06 | 14.59 | met at tt | transistors |
-| Power-down current of the analog blocks, worst vddd (uA) | <= 3 at ff_hot | 0.0909 | 0.0198 | 0.0195 | 0.122 | 2.01 | met | transistors |
-| Other lane's bias currents when one lane sleeps, change (%) | < 1 | 0.029 | 0.035 | 0.026 | 0.041 | 0.003 | met | transistors |
-| Sleeping lane on a shared bias (uA) | <= 3 | 0.0974 | 0.0262 | 0.0262 | 0.134 | 2.35 | met | transistors |
-| Bias start-up into the real blocks (ns) | <= 200 | 112.5 | 81.0 | 76.0 | 150.5 | 106.7 | met | transistors |
+| Wake-up, en to ready and first bit (ns) | <= 1000 | 906.2 | 906.5 | 906.1 | 907.0 | 906.0 | met | transistors |
+| Offset loop step overshoot, larger of the two steps (%) | <= 0.5 | 0.0038 | 0.00023 | 0.0044 | 0.0022 | 0.00019 | met | transistors |
+| DCD after trim, 4 uA p-p 1010 (%) | <= 8 | 0.26 | 0.53 | 1.05 | 0.02 | 0.13 | met | transistors |
+| DCD after trim, ten mismatch samples at tt (%) | <= 8 | 0.05 to 2.86 | | | | | met | transistors |
+| DCD before trim, ten mismatch samples at tt (%) | printed | 0.06 to 10.79 | | | | | printed | transistors |
+| DCD at forced code 15, one step below the eye (%) | <= 8 | 3.08 | 3.88 | 3.65 | 4.03 | 2.73 | met | transistors |
+| DCD at forced code 17, one step above the eye (%) | <= 8 | 3.61 | 4.81 | 5.53 | 4.04 | 2.99 | met | transistors |
+| Active power during the burst (mW) | <= 12 at tt | 10.21 | 6.96 | 9.35 | 7.09 | 14.69 | met at tt | transistors |
+| Power-down current of the analog blocks, worst vddd (uA) | <= 3 at ff_hot | 0.0912 | 0.02 | 0.0196 | 0.122 | 2.02 | met | transistors |
+| Other lane's bias currents when one lane sleeps, change (%) | < 1 | 0.029 | 0.035 | 0.026 | 0.041 | 0.0029 | met | transistors |
+| Sleeping lane on a shared bias (uA) | <= 3 | 0.0975 | 0.0262 | 0.0262 | 0.134 | 2.35 | met | transistors |
+| Bias start-up into the real blocks (ns) | <= 200 | 112.6 | 81.0 | 76.1 | 150.5 | 106.8 | met | transistors |
 | Final trim code of the burst | 1 to 30 | 23 | 23 | 23 | 23 | 23 | met | transistors |
 | Trim code of the search over operating points | 1 to 30 | 23 | 23 | 23 | 23 | 24 | met, 20 to 25 over mismatch | transistors |
-| Spare trim range beyond the test offset (mV) | >= 10.5 | 18.7 | 15.4 | 17.0 | 18.9 | 18.3 | met | transistors |
+| Spare trim range beyond the test offset (mV) | >= 10.5 | 18.7 | 16.2 | 16.0 | 18.5 | 18.3 | met | transistors |
 | A_f above V_DSAT at the highest held peak (mV) | >= 50 | 285 | 436 | 438 | 247 | 122 | met | transistors |
-| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.4 | 8.0 | 6.7 | 11.2 | met | transistors |
-| Reset buffer phase margin (deg) | >= 45 | 72.7 | 117.8 | 105.2 | 79.9 | 68.3 | met | transistors |
-| Offset loop settling after release, light from the release, transistors (ns) |  | 125.6 | 143.9 | 74.8 | 342.8 | 134.1 |  | transistors |
-| Same, model in Icarus and Verilator (ns) |  | 120.8 | 135.2 | 75.2 | 312.2 | 122.7 |  | model |
-| Model settling against transistors (%) | <= 10 | 3.77 | 6.10 | 0.53 | 8.92 | 8.54 | met | model |
-| Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.32 | 5.43 | 4.56 | 7.94 | 5.86 | printed, missed | model, .noise |
+| Reset level above the detectors' dark level (mV) | 4 to 12 | 8.6 | 6.2 | 7.5 | 7.2 | 11.6 | met | transistors |
+| Reset buffer phase margin (deg) | >= 45 | 72.6 | 114.0 | 117.8 | 82.6 | 68.4 | met | transistors |
+| Offset loop settling after release, light from the release, transistors (ns) |  | 126.6 | 176.0 | 117.6 | 243.2 | 110.5 |  | transistors |
+| Same, model in Icarus and Verilator (ns) |  | 122.1 | 167.5 | 111.1 | 227.0 | 104.2 |  | model |
+| Model settling against transistors (%) | <= 10 | 3.50 | 4.84 | 5.51 | 6.64 | 5.71 | met | model |
+| Sensitivity at 1e-12, estimate (uA p-p) | <= 3, stretch | 5.35 | 6.05 | 5.74 | 6.46 | 5.27 | printed, missed | model, .noise |
 | Sequencer testbench failures | 0 | 0 | | | | | met | RTL, Icarus and Verilator |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | | met | RTL, Icarus |
 | Sequencer routing and antenna violations | 0 | 0 | | | | | met | routed gates |
 | Sequencer setup and hold slack, slow and fast, 5% derate (ns) | >= 0 | 1.717 and 0.105 | | | | | met | routed gates |
 
-The extracted TIA pair alone (`signoff/amebrx_tia.toml`) has zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (14.59 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
+The extracted TIA pair alone (`signoff/amebrx_tia.toml`) has zero DRC errors and an LVS match. The planted faults and what caught them: `fault_circuit` (the limiter's first tail at a tenth of its width, the noise row), `fault_circuit_model` (the detectors' discharge sink cut to half its stack, the reset margin row, which also moves the model's discharge parameter and settling), `fault_logic` (the trim code left out of the sequencer's reset, the reset test) and `fault_layout` (tia_ref's drop drawn onto tia_out, LVS). Active power at ff_hot (14.69 mW) is above 12 mW, which the specification sets at typical only, and is printed by a row of the project's own. The sensitivity estimate misses its stretch goal because the offset loop's proportional residual, counted twice, is larger than the noise term. At ss_cold the operating point of `detector_op` with the detectors released converges only through ngspice's transient fallback, which signoff notes.
 
-The whole CI run took 21 min 34 s on 8 cores and 161.8 min of CPU (9707 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 160.4 min and `signoff/amebrx_tia.toml` 1.1 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds except the narrowest limiter stage over the TIA bandwidth at ff_bcs_cold, 1.77 against >= 1.96, which fails) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
+The whole CI run took 21 min 36 s on 8 cores and 161.3 min of CPU (9678 s of user and system time, from /usr/bin/time around `bash .ci/run`). Of that, `signoff run signoff/amebrx.toml` took 159.9 min, `signoff/amebrx_cold.toml` 0.3 min and `signoff/amebrx_tia.toml` 0.8 min, as the CI log prints. Records outside CI are in `doc/crossings.rst` (each block's shortest testbench at six crossings of the specification's ranges, where every figure holds, and the narrowest limiter stage over the TIA bandwidth at 81 crossings of process, temperature, passives and supply, 2.12 to 3.58 against >= 1.96) and in the design notes (the longest run of equal bits, the smallest amplitude at each off level, and the same records at more points on the model). Every open item and its reason is in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -156,7 +157,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | `make layout-png` | Redraws `doc/amebrx_tia.png` from that GDS |
 | `make model-defaults` | Runs the `model` testbench at tt and writes its parameters into `model/amebrx_defaults.svh`, the model's defaults |
 | `make burst` | Builds the sequencer for co-simulation and the layout, and runs the PRBS7 burst at typical (`signoff sim signoff/amebrx.toml burst --corner tt`) |
-| `make test` | Runs the tests of the measurement code, the model testbench's fits, the stimulus generator, the model records and the plot script (`python3 -m pytest -q tests`) |
+| `make test` | Runs the tests of the measurement code, the model testbench's fits, the stimulus generator, the model records, the grid generator and the plot script (`python3 -m pytest -q tests`) |
 | `make sequencer` | Runs the sequencer's testbench in Icarus and Verilator and its reset test in Icarus, in `build/sequencer` and `build/sequencer_reset` |
 | `make signoff` | `signoff run signoff/amebrx.toml`, every testbench at every corner |
 | `make flow` | Runs the sequencer through the ORFS flow on sg13g2_stdcell into `build/flow`, and prints its DRC and antenna violations and its setup and hold slack at the slow and fast corners (`flow/run.sh`, the `flow` bench) |
@@ -165,6 +166,7 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | `make plots RUN=build/signoff/amebrx COMMIT=...` | Draws the datasheet plots into doc/ from the output folder of a signoff run (`doc/plots.py`) |
 | `make model-records PARAMS=...` | Runs the PRBS15 burst, the run length and the off level on the model, outside CI, from the parameter file that the `model` testbench wrote into PARAMS |
 | `make crossings` | Runs each block's shortest testbench at the crossings in `crossings/amebrx_crossings.toml`, outside CI |
+| `make stage-ratio-grid` | Runs `chain_ac` at the 27 crossings of tt, ss and ff, -20, 27 and 85 C and typ, bcs and wcs passives, at 1.08, 1.2 and 1.32 V, outside CI (`crossings/grid.py` writes its configuration into build/) |
 | `bash .ci/run` | Continuous integration from a clean clone |
 
 ## Layout of the repository
@@ -178,6 +180,6 @@ The project needs ngspice 45 with its Icarus co-simulation library (ivlng), Icar
 | layout/ | The TIA pair's layout script |
 | benches/ | ngspice testbenches, the co-simulation wrapper, the light patterns and their generator, the waveform measurements, and the sequencer's SystemVerilog testbenches |
 | signoff/ | The sign-off configurations, the specification's locked limits, and the pending list |
-| crossings/ | The configuration of the crossings run outside CI |
+| crossings/ | The configuration of the crossings run outside CI, and the generator of the stage-ratio grid's |
 | doc/ | The datasheet, design review, design notes, crossings, the layout picture with its script, the datasheet plots and their script |
 | tests/ | pytest tests of the measurement code and the plot script, their own inputs (tests/cases), and the planted faults (tests/faults) |
