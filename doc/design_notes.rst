@@ -362,10 +362,10 @@ Limiter loads and the stage ratio at the crossings
     5.54%.
   - ``tia_noise`` at ss_cold_bcs rose from 173.6 to 184.7 nA. The rise is in
     the reset switches that stand for C_pk's sampled kT/C: the limiter's
-    output common mode, and with it the reset level, sit about 50 mV higher
+    output common mode, and with it the reset level, sit 55 mV higher
     there, and the transmission gates' NMOS and PMOS share the noise
     differently (split by device from ``.noise``). Stage 1's rsil loads alone
-    move it by less than 1 nA.
+    move it by 1.0 nA.
   - The reset margin at ff_hot rose from 11.21 to 11.63 mV against 12, and
     fell at ss_cold from 6.43 to 6.22 mV. It is a margin current on the rppd
     averaging resistors, which do not follow the rsil loads.
