@@ -1705,7 +1705,11 @@ is named.
   the solver's error of that size.
 - The reset margin is 11.63 mV at ff_hot, 0.37 mV under the limit of 12
   (11.21 mV before the limiter's loads became rsil), and 6.22 mV at
-  ss_cold.
+  ss_cold. The smallest peak of the 4 uA p-p 1010 above the common mode,
+  against which the upper limit was set, was not measured again after the
+  change, which lowered the limiter's gain at the cold corners (27.2 at
+  ss_cold_bcs). The detectors there still charge from the 4 uA 1010: ``dcd``
+  gives 1.05% and ``dcd_forced`` 5.53% at ss_cold_bcs.
 - The burst's power at ff_hot is 14.69 mW (row power_corners, printed),
   because A_f's 800 uA and every tail follow the bias current, which is 45%
   above its typical value there.
