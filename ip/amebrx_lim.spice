@@ -4,7 +4,7 @@
 * falls to 0.73 of its typical value at -20 C with bcs passives, so loads of the same
 * resistor widen each stage with the TIA over temperature and passive corner, and
 * their 3100 ppm/K offsets the pairs' gm falling with temperature, so each stage's gain
-* stays between 2.9 and 3.6 over the corners. Every load carries at most 0.3 mA per um
+* stays between 2.9 and 3.6 over the corners. Every load carries at most 0.31 mA per um
 * of width.
 
 * bias reference
@@ -48,7 +48,7 @@ xs2 u2 pdn_b vssa vssa sg13_lv_nmos w=38u l=0.13u ng=6
 * detectors at -20 C with bcs passives, where the TIA is widest
 xr3p vdda outp vssa rsil w=2u l=136.5u
 xr3n vdda outn vssa rsil w=2u l=136.5u
-* same density as stage 2, wider with the tail so that the lower load keeps the gain
+* 7.0 uA/um against stage 2's 6.5, wider with the tail so that the lower load keeps the gain
 xm3p outp s2p t3 vssa sg13_lv_nmos w=88u l=0.16u ng=8
 xm3n outn s2n t3 vssa sg13_lv_nmos w=88u l=0.16u ng=8
 * 29 fF
